@@ -1,0 +1,11 @@
+* copadscan sensitiser, $kind session: $cell at $corner
+$models
+.temp $temperature
+.include $netlist
+
+$circuit
+
+.control
+$control
+.endc
+.end

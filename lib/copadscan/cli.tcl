@@ -1,0 +1,91 @@
+# Command line
+namespace eval copadscan::cli {
+    variable usage {usage: copadscan STEP PADSPEC [--corner C[,C]] [--jobs N] [--emit-jobs FILE]
+       copadscan run-deck build/runs/KEY
+       copadscan bench sensitise PADSPEC
+steps: run netlist sensitise report}
+}
+
+proc copadscan::cli::main {arguments} {
+    variable usage
+    if {[llength $arguments] == 0} {
+        puts stderr $usage
+        exit 2
+    }
+    set arguments [lassign $arguments command]
+    if {[catch {Dispatch $command $arguments} message options]} {
+        if {[lindex [dict get $options -errorcode] 0] eq "COPADSCAN"} {
+            puts stderr "copadscan $command: $message"
+        } else {
+            puts stderr "copadscan $command: [dict get $options -errorinfo]"
+        }
+        exit 1
+    }
+    exit 0
+}
+
+proc copadscan::cli::Options {arguments} {
+    variable usage
+    set options [dict create corner {} jobs {} emit {}]
+    set rest {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        switch -- $word {
+            --corner { set arguments [lassign $arguments value]; dict set options corner [split $value ,] }
+            --jobs { set arguments [lassign $arguments value]; dict set options jobs $value }
+            --emit-jobs { set arguments [lassign $arguments value]; dict set options emit $value }
+            default {
+                if {[string match -* $word]} {
+                    copadscan::fail cli "unknown option $word\n$usage"
+                }
+                lappend rest $word
+            }
+        }
+    }
+    if {[dict get $options jobs] ne ""} {
+        if {![string is integer -strict [dict get $options jobs]] || [dict get $options jobs] < 1} {
+            copadscan::fail cli "--jobs takes a whole number of at least 1"
+        }
+        copadscan::spice::configure -jobs [dict get $options jobs]
+    }
+    return [list $options $rest]
+}
+
+proc copadscan::cli::Dispatch {command arguments} {
+    variable usage
+    switch -- $command {
+        run-deck {
+            if {[llength $arguments] != 1} {
+                copadscan::fail cli $usage
+            }
+            puts [copadscan::spice::run_deck [lindex $arguments 0]]
+            return
+        }
+        bench {
+            lassign [Options $arguments] options rest
+            if {[llength $rest] != 2 || [lindex $rest 0] ne "sensitise"} {
+                copadscan::fail cli $usage
+            }
+            copadscan::bench::sensitise [copadscan::pad::read [lindex $rest 1]]
+            return
+        }
+    }
+    lassign [Options $arguments] options rest
+    if {[llength $rest] != 1} {
+        copadscan::fail cli $usage
+    }
+    set spec [copadscan::pad::read [lindex $rest 0]]
+    set corner [dict get $options corner]
+    set emit [dict get $options emit]
+    switch -- $command {
+        netlist { copadscan::steps::netlist $spec }
+        sensitise { copadscan::steps::sensitise $spec $corner $emit }
+        report { copadscan::report::write $spec }
+        run {
+            copadscan::steps::netlist $spec
+            copadscan::steps::sensitise $spec $corner $emit
+            copadscan::report::write $spec
+        }
+        default { copadscan::fail cli "unknown step $command\n$usage" }
+    }
+}

@@ -1,0 +1,10 @@
+# copadscan package loader
+namespace eval copadscan {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+}
+
+foreach part {util liberty netlist spice corners pad sensitise steps bench report cli} {
+    source [file join [file dirname [info script]] $part.tcl]
+}
+
+package provide copadscan 0.1

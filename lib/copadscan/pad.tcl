@@ -1,0 +1,69 @@
+# Pad spec reader: a Tcl file of data, read in a safe interpreter
+namespace eval copadscan::pad {
+    variable keys {
+        cell pad netlist columns substitute observe tie start package ci_sample
+    }
+    variable required {cell pad netlist columns observe tie}
+}
+
+# Each key is a command in the spec, for example `cell sky130_fd_io__top_gpiov2`.
+proc copadscan::pad::read {path} {
+    variable keys
+    variable required
+    set text [copadscan::read_file $path]
+    set interp [interp create -safe]
+    set spec [dict create file $path]
+    foreach key $keys {
+        interp alias $interp $key {} copadscan::pad::Set $interp $key
+    }
+    $interp eval {set ::copadscan_spec {}}
+    if {[catch {$interp eval $text} message]} {
+        interp delete $interp
+        copadscan::fail pad "$path: $message"
+    }
+    set values [$interp eval {set ::copadscan_spec}]
+    interp delete $interp
+    foreach key $required {
+        if {![dict exists $values $key]} {
+            copadscan::fail pad "$path: no '$key' given"
+        }
+    }
+    set spec [dict merge $spec $values]
+    dict set spec netlist [Expand [dict get $spec netlist] $path]
+    foreach key {substitute start ci_sample} {
+        if {![dict exists $spec $key]} {
+            dict set spec $key {}
+        }
+    }
+    return $spec
+}
+
+proc copadscan::pad::Set {interp key args} {
+    if {[llength $args] != 1} {
+        return -code error "$key takes one value"
+    }
+    set values [$interp eval {set ::copadscan_spec}]
+    if {[dict exists $values $key]} {
+        return -code error "$key given twice"
+    }
+    dict set values $key [lindex $args 0]
+    $interp eval [list set ::copadscan_spec $values]
+    return
+}
+
+# $PDK_ROOT in the netlist path
+proc copadscan::pad::Expand {value path} {
+    global env
+    if {[string match {*$PDK_ROOT*} $value]} {
+        if {![info exists env(PDK_ROOT)]} {
+            copadscan::fail pad "$path: PDK_ROOT is not set"
+        }
+        set value [string map [list {$PDK_ROOT} $env(PDK_ROOT)] $value]
+    }
+    return $value
+}
+
+# Build folder of a pad, and of one corner below it
+proc copadscan::pad::build {spec args} {
+    return [file join $copadscan::root build [dict get $spec cell] {*}$args]
+}

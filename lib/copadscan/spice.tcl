@@ -1,0 +1,684 @@
+# Simulation runner and cache
+#
+# A job writes a rendered deck into build/runs/KEY/, where KEY digests the deck,
+# the files it includes, the ngspice version and the .spiceinit. run-deck runs
+# ngspice there, checks the log, the tagged result lines and the outputs, and
+# moves a good run into build/cache/KEY/. Steps read results only from the cache.
+namespace eval copadscan::spice {
+    variable build ""
+    variable jobs ""
+    variable ngspice ngspice
+    variable worker [list [info nameofexecutable] \
+        [file join $copadscan::root bin copadscan] run-deck]
+    variable version_line ""
+
+    variable spiceinit "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+
+    # Log messages that fail a run, matched case-insensitively anywhere in a line
+    variable failures {
+        error
+        aborted
+        {iteration limit}
+        {timestep too small}
+        {singular matrix}
+        {gmin stepping failed}
+        {source stepping failed}
+        {could not find a valid modelname}
+        {no convergence}
+        {simulation interrupted}
+        {no such command}
+    }
+
+    # Harmless lines from loading the kit models
+    variable harmless {
+        {^Warning: Model issue on line \d+ :}
+        {unrecognized parameter \(tref\) - ignored}
+        {^Note: Starting dynamic gmin stepping\s*$}
+        {^Note: Dynamic gmin stepping completed\s*$}
+    }
+}
+
+# Settings
+
+proc copadscan::spice::configure {args} {
+    variable build
+    variable jobs
+    if {[llength $args] % 2 != 0} {
+        copadscan::fail spice "configure: options come in pairs: $args"
+    }
+    foreach {option value} $args {
+        switch -- $option {
+            -build {
+                set build [file normalize $value]
+            }
+            -jobs {
+                if {![string is integer -strict $value] || $value < 1} {
+                    copadscan::fail spice "configure: -jobs must be a positive integer, not '$value'"
+                }
+                set jobs $value
+            }
+            default {
+                copadscan::fail spice "configure: unknown option '$option'"
+            }
+        }
+    }
+    return [dict create build [build_folder] jobs [pool_size]]
+}
+
+proc copadscan::spice::build_folder {} {
+    variable build
+    if {$build eq ""} {
+        set build [file join $copadscan::root build]
+    }
+    return $build
+}
+
+proc copadscan::spice::pool_size {} {
+    variable jobs
+    if {$jobs eq ""} {
+        if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+            copadscan::fail spice "nproc gave no core count: $count"
+        }
+        set jobs $count
+    }
+    return $jobs
+}
+
+proc copadscan::spice::version {} {
+    variable version_line
+    variable ngspice
+    if {$version_line ne ""} {
+        return $version_line
+    }
+    if {[catch {exec $ngspice -v 2>@1} output]} {
+        copadscan::fail spice "$ngspice -v failed: $output"
+    }
+    foreach line [split $output \n] {
+        if {[regexp {(ngspice-\S+.*?)\s*$} $line -> found]} {
+            set version_line $found
+            return $version_line
+        }
+    }
+    copadscan::fail spice "$ngspice -v names no version: $output"
+}
+
+# Templates
+
+proc copadscan::spice::render {template vars} {
+    if {[file pathtype $template] eq "absolute"} {
+        set path $template
+    } else {
+        set path [file join $copadscan::root $template]
+    }
+    set text [copadscan::read_file $path]
+    if {[catch {dict size $vars}]} {
+        copadscan::fail spice "$path: variables are not a dict: $vars"
+    }
+    if {[dict exists $vars args]} {
+        copadscan::fail spice "$path: 'args' cannot be a deck variable"
+    }
+
+    # The dict keys become the only local variables of a lambda whose body is
+    # the subst, so a template cannot pick up a variable of ours by accident.
+    set lambda [list [dict keys $vars] [list subst $text]]
+    if {[catch {apply $lambda {*}[dict values $vars]} result]} {
+        if {[regexp {^can't read "([^"]+)": no such variable} $result -> name]} {
+            copadscan::fail spice "$path: template uses variable '$name', which is not given"
+        }
+        copadscan::fail spice "$path: $result"
+    }
+    return $result
+}
+
+# Include lines
+
+# Return {} for an ordinary line, or {path section} for .include, .inc and
+# .lib FILE SECTION. A .lib with one word opens a section and is not an include.
+proc copadscan::spice::include_of {line where} {
+    if {![regexp -nocase {^\s*\.(include|inc|lib)(?:\s+(.*?))?\s*$} $line -> directive rest]} {
+        return {}
+    }
+    set words {}
+    foreach word [regexp -all -inline {"[^"]*"|'[^']*'|[^\s"']+} $rest] {
+        if {[string index $word 0] in {\" '}} {
+            set word [string range $word 1 end-1]
+        }
+        lappend words $word
+    }
+    set directive [string tolower $directive]
+    if {$directive eq "lib"} {
+        switch -- [llength $words] {
+            1 { return {} }
+            2 { return $words }
+        }
+    } elseif {[llength $words] == 1} {
+        return [list [lindex $words 0] ""]
+    }
+    copadscan::fail spice "$where: cannot read include line '[string trim $line]'"
+}
+
+# Read every file reached through include lines. Returns a dict from file to
+# its list of {file section}, in line order.
+proc copadscan::spice::scan_includes {text dir where filesVar} {
+    upvar 1 $filesVar files
+    set children {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set include [include_of $line "$where line $number"]
+        if {$include eq ""} {
+            continue
+        }
+        lassign $include path section
+        set path [file normalize [file join $dir $path]]
+        if {![file isfile $path]} {
+            copadscan::fail spice "$where line $number: included file $path not found"
+        }
+        lappend children [list $path $section]
+        if {![dict exists $files $path]} {
+            dict set files $path {}
+            set channel [open $path r]
+            fconfigure $channel -translation binary
+            set content [read $channel]
+            close $channel
+            dict set files $path [scan_includes $content [file dirname $path] $path files]
+        }
+    }
+    return $children
+}
+
+# Digests
+
+# tcllib's sha256 runs in pure Tcl here, at about 5 s per MB, and the kit
+# models alone are over 3 MB, so digests go through coreutils sha256sum.
+proc copadscan::spice::digest_text {text} {
+    set channel [open |[list sha256sum -b] r+]
+    fconfigure $channel -translation binary
+    puts -nonewline $channel [encoding convertto utf-8 $text]
+    chan close $channel write
+    set output [read $channel]
+    close $channel
+    if {![regexp {^([0-9a-f]{64}) } $output -> digest]} {
+        copadscan::fail spice "sha256sum gave no digest: $output"
+    }
+    return $digest
+}
+
+proc copadscan::spice::digest_files {paths} {
+    if {[llength $paths] == 0} {
+        return {}
+    }
+    if {[catch {exec sha256sum -b -- {*}$paths} output]} {
+        copadscan::fail spice "sha256sum failed: $output"
+    }
+    set digests {}
+    foreach line [split [string trimright $output \n] \n] {
+        if {![regexp {^\\?([0-9a-f]{64}) } $line -> digest]} {
+            copadscan::fail spice "sha256sum gave a garbled line: $line"
+        }
+        lappend digests $digest
+    }
+    if {[llength $digests] != [llength $paths]} {
+        copadscan::fail spice "sha256sum gave [llength $digests] digests for [llength $paths] files"
+    }
+    return [dict create {*}[concat {*}[lmap path $paths digest $digests {list $path $digest}]]]
+}
+
+# Write a file's digest and, in line order, the tree of what it includes. A file
+# that includes itself again (a .lib section calling another section of the same
+# file) is written as a back reference, since its content is already counted.
+proc copadscan::spice::tree {path files digests stack} {
+    set text "file [dict get $digests $path]\n"
+    lappend stack $path
+    foreach child [dict get $files $path] {
+        lassign $child file section
+        if {$file in $stack} {
+            append text "again [dict get $digests $file] section $section\n"
+        } else {
+            append text "include section $section\n"
+            append text [tree $file $files $digests $stack]
+        }
+    }
+    append text "end\n"
+    return $text
+}
+
+proc copadscan::spice::key {text {dir .}} {
+    variable spiceinit
+    set dir [file normalize $dir]
+    set files [dict create]
+    scan_includes $text $dir "deck in $dir" files
+    set digests [digest_files [dict keys $files]]
+
+    # Each include line gives way to the tree of file digests, so no path
+    # enters the key.
+    set keytext "ngspice [version]\nspiceinit [list $spiceinit]\n"
+    foreach line [split $text \n] {
+        set include [include_of $line deck]
+        if {$include eq ""} {
+            append keytext "line $line\n"
+            continue
+        }
+        lassign $include path section
+        set path [file normalize [file join $dir $path]]
+        append keytext "include section $section\n"
+        append keytext [tree $path $files $digests {}]
+    }
+    return [digest_text $keytext]
+}
+
+# Jobs
+
+proc copadscan::spice::job {text args} {
+    variable spiceinit
+    set tags {}
+    set outputs {}
+    set label [string trim [lindex [split $text \n] 0]]
+    if {[llength $args] % 2 != 0} {
+        copadscan::fail spice "job: options come in pairs: $args"
+    }
+    foreach {option value} $args {
+        switch -- $option {
+            -tags { set tags $value }
+            -outputs { set outputs $value }
+            -label { set label $value }
+            default { copadscan::fail spice "job: unknown option '$option'" }
+        }
+    }
+
+    # Checks on the declaration
+    foreach tag $tags {
+        if {![regexp {^[^\s=]+$} $tag]} {
+            copadscan::fail spice "job $label: bad tag name '$tag'"
+        }
+    }
+    if {[llength [lsort -unique $tags]] != [llength $tags]} {
+        copadscan::fail spice "job $label: a tag is declared twice: $tags"
+    }
+    foreach output $outputs {
+        if {$output in {deck.sp .spiceinit expect.txt ngspice.log ngspice.pid status FAILED}
+            || [file tail $output] ne $output || $output in {. ..}} {
+            copadscan::fail spice "job $label: output '$output' must be a plain file name of its own"
+        }
+    }
+
+    # ngspice runs the deck inside the run folder, where a relative include
+    # would point elsewhere, so only absolute ones are taken.
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set include [include_of $line "job $label line $number"]
+        if {$include ne "" && [file pathtype [lindex $include 0]] ne "absolute"} {
+            copadscan::fail spice "job $label line $number: include path '[lindex $include 0]' is not absolute"
+        }
+    }
+
+    set key [key $text]
+    set rundir [file join [build_folder] runs $key]
+    set cachedir [file join [build_folder] cache $key]
+    set job [dict create key $key label $label cached 0 rundir $rundir cachedir $cachedir]
+    if {[file isdirectory $cachedir]} {
+        dict set job cached 1
+        return $job
+    }
+
+    file delete -force $rundir
+    file mkdir $rundir
+    copadscan::write_file [file join $rundir deck.sp] $text
+    copadscan::write_file [file join $rundir .spiceinit] $spiceinit
+    copadscan::write_file [file join $rundir expect.txt] \
+        [dict create label $label tags $tags outputs $outputs]\n
+    return $job
+}
+
+proc copadscan::spice::read_expect {path} {
+    set text [copadscan::read_file $path]
+    if {[catch {dict size $text}] || [lsort [dict keys $text]] ne {label outputs tags}} {
+        copadscan::fail spice "$path: expected a dict of label, tags and outputs"
+    }
+    return $text
+}
+
+# Log checks
+
+# Read the tagged lines of a log into {TAG {name value ...}} in printed order.
+# Problems go to problemsVar when given, and fail at once when not.
+proc copadscan::spice::tagged {text where {problemsVar ""}} {
+    if {$problemsVar ne ""} {
+        upvar 1 $problemsVar problems
+    }
+    set results {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![string match "@@*" $line]} {
+            continue
+        }
+        set problem ""
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne "@@" || [llength $words] < 2} {
+            set problem "$where line $number: garbled tagged line '$line'"
+        } else {
+            set tag [lindex $words 1]
+            set values {}
+            foreach word [lrange $words 2 end] {
+                if {![regexp {^([^=]+)=(.*)$} $word -> name value]} {
+                    set problem "$where line $number: '$word' in tag $tag is not name=value"
+                    break
+                }
+                if {![regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $value]} {
+                    set problem "$where line $number: $name of tag $tag is '$value', not a number"
+                    break
+                }
+                if {[dict exists $values $name]} {
+                    set problem "$where line $number: tag $tag gives $name twice"
+                    break
+                }
+                dict set values $name $value
+            }
+        }
+        if {$problem ne ""} {
+            if {$problemsVar eq ""} {
+                copadscan::fail spice $problem
+            }
+            lappend problems $problem
+            continue
+        }
+        lappend results [list $tag $values]
+    }
+    return $results
+}
+
+# Return the problems of a log: ngspice error and convergence messages, and
+# tags missing, repeated, unexpected or garbled.
+proc copadscan::spice::check_log {text tags where} {
+    variable failures
+    variable harmless
+    set problems {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        # A deck title that holds a word such as "error" is no message.
+        if {[string match "@@*" $line] || [string match "Circuit: *" $line]} {
+            continue
+        }
+        set exempt 0
+        foreach pattern $harmless {
+            if {[regexp -nocase $pattern $line]} {
+                set exempt 1
+                break
+            }
+        }
+        if {$exempt} {
+            continue
+        }
+        set lower [string tolower $line]
+        foreach message $failures {
+            if {[string first $message $lower] >= 0} {
+                lappend problems "$where line $number: [string trim $line]"
+                break
+            }
+        }
+    }
+
+    set counts [dict create]
+    foreach result [tagged $text $where problems] {
+        dict incr counts [lindex $result 0]
+    }
+    foreach tag $tags {
+        if {![dict exists $counts $tag]} {
+            lappend problems "tag $tag was not printed"
+        } elseif {[dict get $counts $tag] > 1} {
+            lappend problems "tag $tag was printed [dict get $counts $tag] times"
+        }
+    }
+    dict for {tag count} $counts {
+        if {$tag ni $tags} {
+            lappend problems "tag $tag was printed but not expected"
+        }
+    }
+    return $problems
+}
+
+# One run
+
+proc copadscan::spice::run_deck {rundir} {
+    variable spiceinit
+    variable ngspice
+    set rundir [file normalize $rundir]
+    set key [file tail $rundir]
+    set deck [file join $rundir deck.sp]
+    set log [file join $rundir ngspice.log]
+    if {![regexp {^[0-9a-f]{64}$} $key] || [file tail [file dirname $rundir]] ne "runs"} {
+        copadscan::fail spice "run-deck: $rundir is not a run folder (runs/KEY)"
+    }
+    foreach name {deck.sp .spiceinit expect.txt} {
+        if {![file isfile [file join $rundir $name]]} {
+            copadscan::fail spice "run-deck: $rundir has no $name"
+        }
+    }
+    set expect [read_expect [file join $rundir expect.txt]]
+    set label [dict get $expect label]
+    set cache [file join [file dirname [file dirname $rundir]] cache]
+
+    # Leftovers of an earlier attempt
+    foreach path [glob -nocomplain -directory $rundir * .*] {
+        if {[file tail $path] ni {deck.sp .spiceinit expect.txt . ..}} {
+            file delete -force $path
+        }
+    }
+
+    # A host with another kit or ngspice would file its result under a key
+    # that does not describe it, so the key is taken again before running.
+    set problems {}
+    set text [copadscan::read_file $deck]
+    if {[copadscan::read_file [file join $rundir .spiceinit]] ne $spiceinit} {
+        lappend problems ".spiceinit differs from the runner's"
+    } elseif {[catch {key $text $rundir} now]} {
+        lappend problems "cannot take the key: $now"
+    } elseif {$now ne $key} {
+        lappend problems "the deck's key is now $now: an included file or the ngspice version changed after the job was written"
+    }
+
+    if {[llength $problems] == 0} {
+        # ngspice buffers stdout in blocks when it goes to a file, so stderr
+        # lines could land inside a tagged line. stdbuf keeps stdout in lines.
+        set here [pwd]
+        set started [clock milliseconds]
+        cd $rundir
+        try {
+            set pipe [open |[list env OMP_NUM_THREADS=1 stdbuf -oL $ngspice -b deck.sp \
+                < /dev/null 2>@1] r]
+        } finally {
+            cd $here
+        }
+        copadscan::write_file [file join $rundir ngspice.pid] [pid $pipe]\n
+        set channel [open $log w]
+        fconfigure $pipe -translation binary
+        fconfigure $channel -translation binary
+        fcopy $pipe $channel
+        close $channel
+        set status 0
+        if {[catch {close $pipe} message options]} {
+            set code [dict get $options -errorcode]
+            switch -- [lindex $code 0] {
+                CHILDSTATUS { set status [lindex $code 2] }
+                CHILDKILLED { set status [lindex $code 2] }
+                default { set status "failed: $message" }
+            }
+        }
+        copadscan::write_file [file join $rundir status] $status\n
+        copadscan::write_file [file join $rundir seconds] [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]\n
+
+        # Checks
+        if {$status ne "0"} {
+            if {[string is integer -strict $status]} {
+                lappend problems "ngspice exit status $status"
+            } else {
+                lappend problems "ngspice ended by $status"
+            }
+        }
+        lappend problems {*}[check_log [copadscan::read_file $log] [dict get $expect tags] ngspice.log]
+        foreach output [dict get $expect outputs] {
+            set path [file join $rundir $output]
+            if {![file isfile $path]} {
+                lappend problems "output $output was not written"
+            } elseif {[file size $path] == 0} {
+                lappend problems "output $output is empty"
+            }
+        }
+    }
+
+    if {[llength $problems] > 0} {
+        copadscan::write_file [file join $rundir FAILED] [join $problems \n]\n
+        copadscan::fail run "run of deck $deck ($label) failed, log $log:\n  [join $problems "\n  "]"
+    }
+
+    # Into the cache
+    set cachedir [file join $cache $key]
+    set temporary [file join $cache .tmp-$key-[pid]]
+    file mkdir $cache
+    file delete -force $temporary
+    file copy $rundir $temporary
+    if {[catch {file rename $temporary $cachedir} message]} {
+        # Another worker filed the same key first, which holds the same result.
+        file delete -force $temporary
+        if {![file isdirectory $cachedir]} {
+            copadscan::fail run "run of deck $deck: cannot move it into $cachedir: $message"
+        }
+    }
+    file delete -force $rundir
+    return $cachedir
+}
+
+# Pool
+
+proc copadscan::spice::run {jobs args} {
+    set emit ""
+    set prefix ""
+    if {[llength $args] % 2 != 0} {
+        copadscan::fail spice "run: options come in pairs: $args"
+    }
+    foreach {option value} $args {
+        switch -- $option {
+            -emit { set emit $value }
+            -progress { set prefix $value }
+            default { copadscan::fail spice "run: unknown option '$option'" }
+        }
+    }
+
+    # Uncached runs, each key once
+    set waiting {}
+    foreach job $jobs {
+        foreach name {key label rundir cachedir} {
+            if {[catch {dict get $job $name}]} {
+                copadscan::fail spice "run: job has no $name: $job"
+            }
+        }
+        set rundir [dict get $job rundir]
+        if {![file isdirectory [dict get $job cachedir]] && $rundir ni $waiting} {
+            if {![file isfile [file join $rundir deck.sp]]} {
+                copadscan::fail spice "run: job [dict get $job label] has no run folder $rundir"
+            }
+            lappend waiting $rundir
+        }
+    }
+
+    if {$emit ne ""} {
+        set root [file normalize $copadscan::root]
+        set lines ""
+        foreach rundir $waiting {
+            set path [file normalize $rundir]
+            if {[string first $root/ $path] == 0} {
+                set path [string range $path [string length $root/] end]
+            }
+            append lines "bin/copadscan run-deck $path\n"
+        }
+        copadscan::write_file $emit $lines
+        if {[llength $waiting] > 0} {
+            copadscan::fail uncached "[llength $waiting] of [llength $jobs] runs are not cached; run the lines of $emit, then this step again"
+        }
+    } else {
+        pool $waiting $prefix
+    }
+
+    set folders {}
+    foreach job $jobs {
+        set cachedir [dict get $job cachedir]
+        if {![file isdirectory $cachedir]} {
+            copadscan::fail run "run: job [dict get $job label] left no cache folder $cachedir"
+        }
+        lappend folders $cachedir
+    }
+    return $folders
+}
+
+proc copadscan::spice::pool {rundirs prefix} {
+    variable worker
+    variable pool
+    set limit [pool_size]
+    array unset pool
+    set pool(running) 0
+    set pool(done) 0
+    set pool(failed) {}
+    set pool(peak) 0
+    set total [llength $rundirs]
+    set queue $rundirs
+
+    while {[llength $queue] > 0 || $pool(running) > 0} {
+        while {[llength $queue] > 0 && $pool(running) < $limit} {
+            set queue [lassign $queue rundir]
+            if {[catch {open |[list {*}$worker $rundir < /dev/null 2>@1] r} channel]} {
+                lappend pool(failed) "$rundir: cannot start the worker: $channel"
+                incr pool(done)
+                continue
+            }
+            fconfigure $channel -blocking 0
+            set pool(output,$channel) ""
+            fileevent $channel readable [list [namespace current]::collect $channel $rundir]
+            incr pool(running)
+            set pool(peak) [expr {max($pool(peak), $pool(running))}]
+        }
+        if {$pool(running) > 0} {
+            vwait [namespace current]::pool(done)
+            if {$prefix ne ""} {
+                puts "$prefix: $pool(done) of $total runs done"
+            }
+        }
+    }
+
+    if {[llength $pool(failed)] > 0} {
+        copadscan::fail run "[llength $pool(failed)] of $total runs failed:\n[join $pool(failed) \n]"
+    }
+}
+
+proc copadscan::spice::collect {channel rundir} {
+    variable pool
+    append pool(output,$channel) [read $channel]
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel}]} {
+        set output [string trim $pool(output,$channel)]
+        if {$output eq ""} {
+            set output "$rundir: the worker failed without a message"
+        }
+        lappend pool(failed) $output
+    }
+    unset pool(output,$channel)
+    incr pool(running) -1
+    incr pool(done)
+}
+
+# Results
+
+proc copadscan::spice::results {cachedir} {
+    set cachedir [file normalize $cachedir]
+    set cache [file join [build_folder] cache]
+    if {[file dirname $cachedir] ne [file normalize $cache]} {
+        copadscan::fail spice "results: $cachedir is not a folder of the cache $cache"
+    }
+    set log [file join $cachedir ngspice.log]
+    return [tagged [copadscan::read_file $log] $log]
+}

@@ -1,0 +1,8 @@
+library (case_garbled) {
+	nom_temperature : 25.0;
+	cell (case_pad) {
+		pin (PAD) {
+			direction inout;
+		}
+	}
+}

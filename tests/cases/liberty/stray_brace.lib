@@ -1,0 +1,4 @@
+library (case_stray) {
+	nom_temperature : 25.0;
+}
+}

@@ -1,0 +1,3 @@
+* A subcircuit that end of file leaves open
+.SUBCKT cell A B
+XR1 A B sky130_fd_pr__res_generic_po W=1 L=2

@@ -1,0 +1,1 @@
+R4 b 0 2meg

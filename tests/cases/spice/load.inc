@@ -1,0 +1,2 @@
+* load on the divider
+R3 b 0 1meg

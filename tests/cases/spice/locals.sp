@@ -1,0 +1,3 @@
+runner locals
+* $path $text $vars $template
+.end
