@@ -1,6 +1,7 @@
 * copadscan sensitiser, $kind session: $cell at $corner
 $models
 .temp $temperature
+.option klu
 .include $netlist
 
 $circuit

@@ -19,7 +19,9 @@ substitute {
      from sky130_fd_pr__esd_nfet_g5v0d10v5 to sky130_fd_pr__nfet_g5v0d10v5}
 }
 
-# Outputs read by the sensitiser, and pins tied to VSSA through 1 GOhm
+# The receiver's core output, other outputs left open, and pins tied to VSSA
+# through 1 GOhm
+receiver IN
 observe {IN IN_H TIE_HI_ESD TIE_LO_ESD}
 tie {AMUXBUS_A AMUXBUS_B PAD_A_ESD_0_H PAD_A_ESD_1_H PAD_A_NOESD_H}
 

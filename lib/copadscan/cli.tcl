@@ -3,6 +3,7 @@ namespace eval copadscan::cli {
     variable usage {usage: copadscan STEP PADSPEC [--corner C[,C]] [--jobs N] [--emit-jobs FILE]
        copadscan run-deck build/runs/KEY
        copadscan bench sensitise PADSPEC
+       copadscan check-pending signoff/pending
 steps: run netlist sensitise report}
 }
 
@@ -59,6 +60,13 @@ proc copadscan::cli::Dispatch {command arguments} {
                 copadscan::fail cli $usage
             }
             puts [copadscan::spice::run_deck [lindex $arguments 0]]
+            return
+        }
+        check-pending {
+            if {[llength $arguments] != 1} {
+                copadscan::fail cli $usage
+            }
+            copadscan::pending::check [lindex $arguments 0]
             return
         }
         bench {

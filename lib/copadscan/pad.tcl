@@ -1,9 +1,9 @@
 # Pad spec reader: a Tcl file of data, read in a safe interpreter
 namespace eval copadscan::pad {
     variable keys {
-        cell pad netlist columns substitute observe tie start package ci_sample
+        cell pad receiver netlist columns substitute observe tie start package ci_sample
     }
-    variable required {cell pad netlist columns observe tie}
+    variable required {cell pad receiver netlist columns observe tie}
 }
 
 # Each key is a command in the spec, for example `cell sky130_fd_io__top_gpiov2`.

@@ -17,7 +17,7 @@ namespace eval copadscan::sensitise {
     variable end_time 300e-9
     variable settle_time 50e-9
     variable edge 1e-9
-    variable step 1e-9
+    variable step 5e-9
 }
 
 # Pad state at VDDIO/2, from the current out of the pad into the source
@@ -254,7 +254,7 @@ proc copadscan::sensitise::context {spec column} {
         hash [string trim [copadscan::read_file [file join $netlist_dir flat.sha256]]] \
         ports $ports inputs $inputs high $high cone $cone_pins drive $drive \
         start [start_vector $inputs [dict get $spec start]] \
-        arcs $arcs reference $reference pad $pad input $input \
+        arcs $arcs reference $reference pad $pad input $input receiver [dict get $spec receiver] \
         liberty [dict get $corner liberty]]
 }
 
@@ -430,7 +430,7 @@ proc copadscan::sensitise::hold_control {context states} {
             }
             lappend lines "tran [Time $step] [Time $end_time]"
             # The end current is averaged over the last 50 ns. The last point
-            # alone carries microamps of integration noise at a 1 ns step,
+            # alone carries microamps of integration noise at a 5 ns step,
             # against nanoamps of leakage.
             lappend lines "meas tran ipad avg vpad#branch from=[Time [expr {$end_time - $settle_time}]] to=[Time $end_time]"
             lappend lines "echo \"@@ $tag ipad=\$&ipad\""
@@ -559,7 +559,7 @@ proc copadscan::sensitise::vector_control {context plan} {
         lappend lines "alter vpad dc [dict get $pads [dict get $vector pad]]"
         lappend lines op
         lappend lines "let ipad = i(vpad)"
-        lappend lines "let vin = v([node IN])"
+        lappend lines "let vin = v([node [dict get $context receiver]])"
         lappend lines "echo \"@@ $tag ipad=\$&ipad in=\$&vin\""
         lappend lines "destroy all"
     }
@@ -850,7 +850,7 @@ proc copadscan::sensitise::polarity_mismatches {reference enable modes} {
     return [dict create count $count notes $notes]
 }
 
-proc copadscan::sensitise::mode_mismatches {arc_settings enable modes unsteady flips} {
+proc copadscan::sensitise::mode_mismatches {arc_settings enable modes unsteady} {
     set found {}
     foreach mode $modes {
         lappend found [dict get $mode setting]
@@ -879,10 +879,6 @@ proc copadscan::sensitise::mode_mismatches {arc_settings enable modes unsteady f
     foreach key $unsteady {
         incr count
         lappend notes "mode $key drives at some corners only"
-    }
-    foreach flip $flips {
-        incr count
-        lappend notes $flip
     }
     return [dict create count $count notes $notes]
 }

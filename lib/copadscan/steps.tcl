@@ -111,7 +111,8 @@ proc copadscan::steps::netlist {spec} {
 proc copadscan::steps::Port_directions {flat} {
     set result {}
     foreach port [dict get $flat ports] {
-        lassign $port name direction
+        set name [dict get $port name]
+        set direction [dict get $port direction]
         if {$direction eq ""} {
             copadscan::fail steps "port $name of [dict get $flat top] has no *.PININFO direction"
         }
@@ -135,21 +136,25 @@ proc copadscan::steps::sensitise {spec only emit} {
     set started [clock milliseconds]
     set columns [columns $spec $only]
     set contexts [dict create]
-    foreach column $columns {
+    foreach column [lsort -unique [concat [lindex [dict keys [dict get $spec columns]] 0] $columns]] {
         dict set contexts $column [copadscan::sensitise::context $spec $column]
     }
 
     # Holds and enables, one transient session per corner
+    # The written states come from the first column's arcs, so that every
+    # corner runs the same stimulus. The ss Liberty names more settings.
     set jobs {}
     set states [dict create]
+    set written [copadscan::sensitise::hold_states [dict get $contexts [lindex [dict keys [dict get $spec columns]] 0]]]
     foreach column $columns {
         set context [dict get $contexts $column]
-        dict set states $column [copadscan::sensitise::hold_states $context]
-        set control [copadscan::sensitise::hold_control $context [dict get $states $column]]
+        dict set states $column $written
+        set control [copadscan::sensitise::hold_control $context $written]
         lappend jobs [copadscan::spice::job [copadscan::sensitise::deck $context tran [dict get $control text]] \
             -tags [dict get $control tags] -label "sensitise holds [dict get $context corner]"]
     }
     set folders [Run $jobs $emit "sensitise holds"]
+    Deck_times $spec $folders
     set classes [dict create]
     set domains [Domains $spec]
     set enable {}
@@ -192,6 +197,7 @@ proc copadscan::steps::sensitise {spec only emit} {
             -tags [dict get $control tags] -label "sensitise vectors [dict get $context corner]"]
     }
     set folders [Run $jobs $emit "sensitise vectors"]
+    Deck_times $spec $folders
 
     # Per-corner results and figures
     set corner_results {}
@@ -207,8 +213,8 @@ proc copadscan::steps::sensitise {spec only emit} {
         set polarity [copadscan::sensitise::polarity_mismatches [dict get $context reference] $enable [dict get $found modes]]
         set flips [copadscan::sensitise::flip_changes $plan $result]
         set mode [copadscan::sensitise::mode_mismatches [dict get $context arcs all] $enable \
-            [dict get $found modes] [dict get $found unsteady] $flips]
-        Write_corner $context $plan [dict get $classes $column] $result $found $polarity $mode
+            [dict get $found modes] [dict get $found unsteady]]
+        Write_corner $context $plan [dict get $classes $column] $result $found $polarity $mode $flips
         puts "sensitise [dict get $context corner]: polarity_mismatches [dict get $polarity count], mode_mismatches [dict get $mode count], [llength [dict get $found modes]] drive modes"
     }
 
@@ -237,10 +243,29 @@ proc copadscan::steps::Domains {spec} {
 }
 
 proc copadscan::steps::Run {jobs emit label} {
-    if {$emit ne ""} {
-        return [copadscan::spice::run $jobs -emit $emit -progress $label]
+    return [copadscan::spice::run $jobs -emit $emit -progress $label]
+}
+
+# ngspice time of each deck of a step, as measured when it ran
+proc copadscan::steps::Deck_times {spec folders} {
+    set path [copadscan::pad::build $spec deck_times.tsv]
+    set times [dict create]
+    if {[file exists $path]} {
+        foreach line [split [string trim [copadscan::read_file $path]] \n] {
+            lassign [split $line \t] label seconds
+            dict set times $label $seconds
+        }
     }
-    return [copadscan::spice::run $jobs -progress $label]
+    foreach folder $folders {
+        set expect [copadscan::read_file [file join $folder expect.txt]]
+        set seconds [string trim [copadscan::read_file [file join $folder seconds]]]
+        dict set times [dict get $expect label] $seconds
+    }
+    set text ""
+    foreach label [lsort [dict keys $times]] {
+        append text "$label\t[dict get $times $label]\n"
+    }
+    copadscan::write_file $path $text
 }
 
 # Tagged results as a dict tag -> name -> value
@@ -253,7 +278,7 @@ proc copadscan::steps::Results {folder} {
     return $results
 }
 
-proc copadscan::steps::Write_corner {context plan classes result found polarity mode} {
+proc copadscan::steps::Write_corner {context plan classes result found polarity mode flips} {
     set spec [dict get $context spec]
     set corner [dict get $context corner]
     set out [copadscan::pad::build $spec $corner]
@@ -282,11 +307,15 @@ proc copadscan::steps::Write_corner {context plan classes result found polarity 
     append text "mode_mismatches\t[dict get $mode count]\n"
     append text "weakest_drive_a\t[dict get $margin weakest]\n"
     append text "largest_released_a\t[dict get $margin leakiest]\n"
+    append text "flip_changes\t[llength $flips]\n"
     foreach note [dict get $polarity notes] {
         append text "polarity_note\t$note\n"
     }
     foreach note [dict get $mode notes] {
         append text "mode_note\t$note\n"
+    }
+    foreach note $flips {
+        append text "flip_note\t$note\n"
     }
     copadscan::write_file [file join $out figures.tsv] $text
 }
@@ -313,8 +342,8 @@ proc copadscan::steps::Write_table {spec corners columns rows} {
                 set least [dict get $corner least]
                 set greatest [dict get $corner greatest]
                 set strength [Ohms $least]
-                if {$greatest > $least} {
-                    set strength "[Ohms $least]..[Ohms $greatest]"
+                if {[Ohms $greatest] ne $strength} {
+                    set strength "$strength..[Ohms $greatest]"
                 }
             }
             lappend fields [dict get $corner state] [dict get $corner input] $strength

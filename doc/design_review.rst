@@ -1,0 +1,165 @@
+Design review table
+==================
+
+The first nine cases below were found by reading the plan against the kit
+files before design work began, and four more by reading the plan and the
+specification later. Each row names the failing case, its severity, the fix
+taken into the design, and the test or run that covers it.
+Where that test belongs to a step that is not built yet, the row says which
+step, and the item stands on signoff/pending until it is built.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - Open-drain DM = 100 and open-source DM = 101 with fixtures to VSSIO. The
+       open-drain falling waveforms run from 0 V to 0 V, the open-source
+       release never settles through 1 MOhm and 50 pF, and the playback load
+       parks the released pad at VDDIO/2.
+     - Fixtures and the playback load by Model_type: open drain to VDDIO, open
+       source to VSSIO. One coefficient solved by least squares.
+       three_state_disable arcs left out of the kit median.
+     - V-t extractor and playback bench, both not built yet, on DM = 100 in the
+       CI sample.
+   * - R2
+     - high
+     - ENABLE_H = 0 and OE_N = 1 both release the pad and both make it ignore OUT
+       and DM. HLD_H_N = 0 leaves the level shifters as undriven cross-coupled
+       pairs, so .op returns either state.
+     - Each cone pin is classified by a write, flip and change transient. The
+       IBIS enable is the one core-domain enable that is not a hold, and must
+       equal the Liberty's three_state pin and polarity.
+     - tests/sensitise.test 8.1 and 8.2 on the two-latch case netlist, and the
+       polarity row of the sensitise bench at every corner.
+   * - R3
+     - high
+     - DM = 111 at 50 pF has tau of about 275 ns. A fixed 40 ns window doubled four
+       times never settles, and a 10 ps step over a long enough window costs an
+       hour per corner.
+     - Window of 8 tau from the mode's measured strength, one edge per
+       transient, TMAX a two-thousandth of the window after the delay.
+     - V-t extractor, not built yet, on DM = 111 in the CI sample.
+   * - R4
+     - high
+     - The kit's tt, ss and ff sections use nominal resistors and capacitors, but
+       the plan labelled min and max as high and low R and C. signoff corners
+       with res = "high" would run the 85-square weak path about 11% slower
+       than the tables.
+     - R and C nominal in every column, no res or cap in the signoff corners,
+       and the model include lists compared with signoff's header.
+     - tests/corners.test (include lists of tt, ss and ff against the headers
+       signoff left), and the sensitise bench, which compares the header
+       signoff hands it with the flow's model lines at each corner.
+   * - R5
+     - high
+     - Emitted jobs that keep no status and move nothing into the cache. A
+       killed task leaves truncated outputs, and ngspice goes on after a failed
+       .op inside a control block.
+     - Emitted lines call bin/copadscan run-deck, the same code as the local
+       pool. Steps read only build/cache. Tagged result lines, and any error or
+       convergence message fails the run.
+     - tests/spice.test: a garbled log, a missing tag, a non-zero exit, a run
+       killed half-way, and a copied deck that hits the cache.
+   * - R6
+     - high
+     - With both fixtures of an edge on one side, the end of a rising edge into
+       the second load carries no pull-up current, and Ku at the end rests on
+       two small differences.
+     - The two fixtures of an edge pull toward opposite rails. Ku and Kd are
+       held where the determinant falls under 1% of its largest value.
+     - Playback bench, not built yet: a unit test of the Ku and Kd solver with a
+       known answer.
+   * - R7
+     - high
+     - Doubling the length of one of the 28 strong pull-down legs moves
+       [Pulldown] by 3% at most, so the netlist fault could not fail.
+     - Double L on the one transistor statement of the unit cell
+       sky130_fd_io__com_pddrvr_unit_2_5, checked to fit a model bin.
+     - I-V extractor and its fault, not built yet. The netlist reader's tests
+       already find the unit cell and show that L = 1.2 um fits a bin.
+   * - R8
+     - medium
+     - Recounted on 2 cores, the CI sample and benches passed 60 minutes.
+     - The flow's playback step leaves CI, invariant benches read built files,
+       fault builds remake only what the patch touches, and step times are
+       logged.
+     - .ci/run prints the time of each part, and the report lists the time of
+       every step and deck.
+   * - R9
+     - medium
+     - A phantom 0.25 mA between two clamp rows at mid-rail would cancel the weak
+       pull and pass every whole-range figure.
+     - Forced rows at 0 V and each VDDIO, and the window figure
+       iv.window_error_pct against the mode's weakest drive current.
+     - I-V extractor and iv bench, not built yet, with a unit test of a table
+       that holds such a phantom.
+
+Second review
+-------------
+
+None of these four cases concerns a part that is built now, so each rule
+below is part of the design of its step, and the case stands on
+signoff/pending until the step is built and the case is a test. The figures in
+the cases were checked against our own runs where a run could show them. The
+sensitiser run recorded in reports/sky130_fd_io__top_gpiov2.md gives
+R_up = 4786 Ohm and R_down = 23.6 Ohm for DM = 010 at tt, so the falling ramp
+of C2 spans about 34 mV (with R_down rounded to 50 Ohm) and the pad of C3 sits
+at 0.51 VDDIO before the falling edge. For C4, a one-off .op run at tt, made
+from the sensitiser's deck with OE_N high and not kept in the repository, held
+the pad at 4.5 V and at 5.5 V and measured 0.22 A and 0.97 A into the upper
+clamp, current that a [GND Clamp] column ending at 5.5 V would count twice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - high
+     - A mode that fails playback stays in the delivered .ibs file, because the
+       writer runs before the playback bench and nothing writes the file again.
+     - The writer's file is a draft. After playback the file is written again
+       without the failing modes and corners, with the selector and [Notes]
+       updated, and the misses go to signoff/pending.
+     - IBIS writer and playback bench, not built yet.
+   * - C2
+     - high
+     - [Ramp] is taken from the second load, which for push-pull models is on the
+       rail the edge moves toward. For DM = 010 the falling ramp then spans only
+       tens of millivolts, and the writer checks [Ramp] against the same
+       waveforms.
+     - For push-pull models, [Ramp] comes from its own transients with a
+       resistor only, to VSSIO for the rising edge and to VDDIO for the falling
+       edge, and is checked against those transients.
+     - V-t extractor, not built yet.
+   * - C3
+     - high
+     - With 3 R of the edge's own driver to VDDIO/2, the weak side of DM = 010 and
+       011 holds the pad near mid-rail before the strong edge, so the edge never
+       crosses 20% or 80%.
+     - For both edges of a push-pull mode, the unseen load is three times the
+       larger of R_up and R_down to VDDIO/2, with 15 pF.
+     - Playback bench, not built yet.
+   * - C4
+     - medium
+     - The [GND Clamp] columns share one voltage column that reaches the largest
+       VDDIO. A column that holds the disabled sweep above its own VDDIO counts
+       the upper clamp twice.
+     - Above a column's own VDDIO, [GND Clamp] holds the constant
+       I_disabled(VDDIO). The sum of both clamp tables is checked against the
+       disabled sweep off the grid.
+     - I-V extractor, not built yet.

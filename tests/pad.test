@@ -1,0 +1,29 @@
+package require tcltest 2.5
+namespace import -force tcltest::*
+package require copadscan
+
+set cases [file join [file dirname [file normalize [info script]]] cases pad]
+
+test pad-1.1 {the gpiov2 spec reads, with its netlist path expanded} -body {
+    set spec [copadscan::pad::read [file join $copadscan::root pads sky130_fd_io__top_gpiov2.tcl]]
+    list [dict get $spec cell] [dict get $spec pad] [dict keys [dict get $spec columns]] \
+        [string match $::env(PDK_ROOT)/* [dict get $spec netlist]] [llength [dict get $spec substitute]]
+} -result {sky130_fd_io__top_gpiov2 PAD {typ min max} 1 1}
+
+test pad-1.2 {a key given twice fails} -body {
+    copadscan::pad::read [file join $cases twice.tcl]
+} -returnCodes error -match glob -result {*twice.tcl: cell given twice}
+
+test pad-1.3 {a spec cannot run commands} -body {
+    copadscan::pad::read [file join $cases command.tcl]
+} -returnCodes error -match glob -result {*command.tcl: invalid command name "exec"}
+
+test pad-1.4 {a missing key fails} -body {
+    copadscan::pad::read [file join $cases missing.tcl]
+} -returnCodes error -match glob -result {*missing.tcl: no 'pad' given}
+
+test pad-1.5 {a missing spec fails} -body {
+    copadscan::pad::read [file join $cases nopad.tcl]
+} -returnCodes error -match glob -result {*nopad.tcl: no such file}
+
+cleanupTests
