@@ -109,7 +109,8 @@ Second review
 
 None of these four cases concerns a part that is built now, so each rule
 below is part of the design of its step, and the case stands on
-signoff/pending until the step is built and the case is a test. The figures in
+signoff/pending under design:case until the step is built and the case is a
+test. The figures in
 the cases were checked against our own runs where a run could show them. The
 sensitiser run recorded in reports/sky130_fd_io__top_gpiov2.md gives
 R_up = 4786 Ohm and R_down = 23.6 Ohm for DM = 010 at tt, so the falling ramp

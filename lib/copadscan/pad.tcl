@@ -1,7 +1,7 @@
 # Pad spec reader: a Tcl file of data, read in a safe interpreter
 namespace eval copadscan::pad {
     variable keys {
-        cell pad receiver netlist columns substitute observe tie start package ci_sample
+        cell pad receiver netlist columns substitute observe tie start
     }
     variable required {cell pad receiver netlist columns observe tie}
 }
@@ -30,7 +30,7 @@ proc copadscan::pad::read {path} {
     }
     set spec [dict merge $spec $values]
     dict set spec netlist [Expand [dict get $spec netlist] $path]
-    foreach key {substitute start ci_sample} {
+    foreach key {substitute start} {
         if {![dict exists $spec $key]} {
             dict set spec $key {}
         }

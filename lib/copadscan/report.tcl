@@ -51,7 +51,7 @@ proc copadscan::report::write {spec} {
     if {[Git status --porcelain --untracked-files=no] ne ""} {
         append commit " with uncommitted changes"
     }
-    set cores [exec nproc]
+    set cores [copadscan::cores]
 
     set text "# $cell\n\n"
     append text "This report was written by `bin/copadscan report` from the files of the last run in build/$cell.\n\n"

@@ -76,10 +76,7 @@ proc copadscan::spice::build_folder {} {
 proc copadscan::spice::pool_size {} {
     variable jobs
     if {$jobs eq ""} {
-        if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
-            copadscan::fail spice "nproc gave no core count: $count"
-        }
-        set jobs $count
+        set jobs [copadscan::cores]
     }
     return $jobs
 }

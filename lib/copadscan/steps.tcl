@@ -1,7 +1,5 @@
 # Flow steps: each reads the previous step's files under build/PAD and writes its own
-namespace eval copadscan::steps {
-    variable corners {}
-}
+namespace eval copadscan::steps {}
 
 # Step times, kept so that budgets rest on measured figures
 proc copadscan::steps::log_time {spec step corner seconds} {

@@ -50,3 +50,13 @@ proc copadscan::spice_number {text} {
     }
     fail number "not a number: '$text'"
 }
+
+# Cores this process may use. nproc also obeys OMP_NUM_THREADS, which every
+# ngspice run sets to 1, so that variable is dropped for the count.
+proc copadscan::cores {} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]
+        || ![string is integer -strict $count] || $count < 1} {
+        fail cores "nproc gave no core count: $count"
+    }
+    return $count
+}

@@ -1,0 +1,38 @@
+package require tcltest 2.5
+namespace import -force tcltest::*
+package require copadscan
+
+test util-1.1 {SPICE numbers with and without a scale} -body {
+    lmap {text value} {1.5k 1500 10u 1e-5 3meg 3e6 2.5 2.5 -4e-3 -0.004 7mil 1.778e-4 1f 1e-15} {
+        expr {abs([copadscan::spice_number $text] / $value - 1.0) < 1e-12}
+    }
+} -result {1 1 1 1 1 1 1}
+
+test util-1.2 {a garbled number fails} -body {
+    copadscan::spice_number 1.2.3k
+} -returnCodes error -result {not a number: '1.2.3k'}
+
+test util-1.3 {a missing number fails} -body {
+    copadscan::spice_number ""
+} -returnCodes error -result {not a number: ''}
+
+test util-1.4 {a missing file fails naming it} -body {
+    copadscan::read_file [file join [temporaryDirectory] no_such_file]
+} -returnCodes error -match glob -result {*no_such_file: no such file}
+
+test util-1.5 {a written file reads back whole} -body {
+    set path [file join [temporaryDirectory] written.txt]
+    copadscan::write_file $path "a\tb\n"
+    copadscan::read_file $path
+} -result "a\tb\n"
+
+test util-1.6 {the core count ignores OMP_NUM_THREADS} -setup {
+    set saved [expr {[info exists ::env(OMP_NUM_THREADS)] ? $::env(OMP_NUM_THREADS) : ""}]
+    set ::env(OMP_NUM_THREADS) 1
+} -body {
+    expr {[copadscan::cores] == [exec env -u OMP_NUM_THREADS nproc]}
+} -cleanup {
+    if {$saved eq ""} { unset ::env(OMP_NUM_THREADS) } else { set ::env(OMP_NUM_THREADS) $saved }
+} -result 1
+
+cleanupTests
