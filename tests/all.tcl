@@ -42,7 +42,9 @@ set channel [chan create write capture]
 fconfigure $channel -buffering none -translation lf
 set ::tcltest::outputChannel $channel
 set ::tcltest::errorChannel $channel
-configure -singleproc 1 \
+set scratch [file join [file dirname $here] build tests]
+file mkdir $scratch
+configure -singleproc 1 -tmpdir $scratch \
     -testdir $here -file {*.test} -verbose {pe}
 if {[info exists env(TESTS)]} {
     configure -file $env(TESTS)

@@ -339,11 +339,11 @@ test sensitise-8.5 {fewer than two combinational settings fail} -body {
 
 test sensitise-9.1 {a table line with a missing field fails with file and line} -body {
     set path [makeFile "pin\tdomain\nOUT\n" garbled.tsv]
-    copadscan::sensitise::Read_table $path
+    copadscan::read_table $path
 } -returnCodes error -match glob -result {*garbled.tsv:2: 1 fields, the header has 2}
 
 test sensitise-9.2 {a missing result fails} -body {
-    copadscan::sensitise::Result {d1 {ipad 1e-3}} d2 ipad
+    copadscan::sensitise::result {d1 {ipad 1e-3}} d2 ipad
 } -returnCodes error -result {no result ipad for d2}
 
 cleanupTests

@@ -35,4 +35,14 @@ test util-1.6 {the core count ignores OMP_NUM_THREADS} -setup {
     if {$saved eq ""} { unset ::env(OMP_NUM_THREADS) } else { set ::env(OMP_NUM_THREADS) $saved }
 } -result 1
 
+test util-2.1 {a table reads back as dicts} -body {
+    set path [file join [temporaryDirectory] table.tsv]
+    copadscan::write_table $path {pin level} [list {pin OUT level 1} {pin OE_N level 0}]
+    copadscan::read_table $path
+} -result {{pin OUT level 1} {pin OE_N level 0}}
+
+test util-2.2 {an empty table file fails} -body {
+    copadscan::read_table [makeFile "" empty.tsv]
+} -returnCodes error -match glob -result {*empty.tsv:1: no header line}
+
 cleanupTests

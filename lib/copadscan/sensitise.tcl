@@ -196,8 +196,8 @@ proc copadscan::sensitise::context {spec column} {
     set process [dict get $corner process]
     set lib [copadscan::liberty::read [dict get $corner liberty]]
     set netlist_dir [copadscan::pad::build $spec netlist]
-    set ports [Read_table [file join $netlist_dir ports.tsv]]
-    set cone [Read_table [file join $netlist_dir cone.tsv]]
+    set ports [copadscan::read_table [file join $netlist_dir ports.tsv]]
+    set cone [copadscan::read_table [file join $netlist_dir cone.tsv]]
     set domains [copadscan::liberty::input_domains $lib $cell]
     set rails [dict get $corner rails]
 
@@ -256,39 +256,6 @@ proc copadscan::sensitise::context {spec column} {
         start [start_vector $inputs [dict get $spec start]] \
         arcs $arcs reference $reference pad $pad input $input receiver [dict get $spec receiver] \
         liberty [dict get $corner liberty]]
-}
-
-# Tab-separated table with a header line, as a list of dicts
-proc copadscan::sensitise::Read_table {path} {
-    set lines [split [string trim [copadscan::read_file $path]] \n]
-    set header [split [lindex $lines 0] \t]
-    set rows {}
-    set number 1
-    foreach line [lrange $lines 1 end] {
-        incr number
-        set fields [split $line \t]
-        if {[llength $fields] != [llength $header]} {
-            copadscan::fail sensitise "$path:$number: [llength $fields] fields, the header has [llength $header]"
-        }
-        set row [dict create]
-        foreach name $header value $fields {
-            dict set row $name $value
-        }
-        lappend rows $row
-    }
-    return $rows
-}
-
-proc copadscan::sensitise::Write_table {path header rows} {
-    set text [join $header \t]\n
-    foreach row $rows {
-        set fields {}
-        foreach name $header {
-            lappend fields [dict get $row $name]
-        }
-        append text [join $fields \t]\n
-    }
-    copadscan::write_file $path $text
 }
 
 # Deck text
@@ -444,8 +411,8 @@ proc copadscan::sensitise::hold_control {context states} {
 proc copadscan::sensitise::hold_classes {states results} {
     set found [dict create]
     foreach pin [dict get $states flips] {
-        set current_a [Result $results "hold_[node $pin]_a" ipad]
-        set current_b [Result $results "hold_[node $pin]_b" ipad]
+        set current_a [result $results "hold_[node $pin]_a" ipad]
+        set current_b [result $results "hold_[node $pin]_b" ipad]
         set a [state $current_a]
         set b [state $current_b]
         dict set found $pin [dict create \
@@ -456,7 +423,7 @@ proc copadscan::sensitise::hold_classes {states results} {
     return $found
 }
 
-proc copadscan::sensitise::Result {results tag name} {
+proc copadscan::sensitise::result {results tag name} {
     if {![dict exists $results $tag $name]} {
         copadscan::fail sensitise "no result $name for $tag"
     }
@@ -580,7 +547,7 @@ proc copadscan::sensitise::corner_rows {context plan results} {
             continue
         }
         set key [dict values [dict filter [dict get $vector setting] script {pin level} {expr {$pin in $modes}}]]
-        set level [Result $results [dict get $vector tag] in]
+        set level [result $results [dict get $vector tag] in]
         if {[dict get $vector pad] eq "low"} {
             dict set low $key $level
         } else {
@@ -594,7 +561,7 @@ proc copadscan::sensitise::corner_rows {context plan results} {
         if {[dict get $vector kind] eq "input"} {
             continue
         }
-        set current [Result $results [dict get $vector tag] ipad]
+        set current [result $results [dict get $vector tag] ipad]
         lappend currents $current
         set setting [dict get $vector setting]
         set key {}
@@ -840,11 +807,11 @@ proc copadscan::sensitise::polarity_mismatches {reference enable modes} {
     foreach mode $modes {
         if {[dict get $mode enable_polarity] ne [dict get $reference enable_polarity]} {
             incr count
-            lappend notes "[Setting_text [dict get $mode setting]]: enable [dict get $mode enable_polarity], Liberty [dict get $reference enable_polarity]"
+            lappend notes "[setting_text [dict get $mode setting]]: enable [dict get $mode enable_polarity], Liberty [dict get $reference enable_polarity]"
         }
         if {[dict get $mode polarity] ne [dict get $reference polarity]} {
             incr count
-            lappend notes "[Setting_text [dict get $mode setting]]: [dict get $mode polarity], Liberty [dict get $reference polarity]"
+            lappend notes "[setting_text [dict get $mode setting]]: [dict get $mode polarity], Liberty [dict get $reference polarity]"
         }
     }
     return [dict create count $count notes $notes]
@@ -867,13 +834,13 @@ proc copadscan::sensitise::mode_mismatches {arc_settings enable modes unsteady} 
     foreach setting $found {
         if {![Setting_in $setting $named]} {
             incr count
-            lappend notes "[Setting_text $setting] drives, but no arc names it"
+            lappend notes "[setting_text $setting] drives, but no arc names it"
         }
     }
     foreach setting $named {
         if {![Setting_in $setting $found]} {
             incr count
-            lappend notes "[Setting_text $setting] is named by an arc, but does not drive"
+            lappend notes "[setting_text $setting] is named by an arc, but does not drive"
         }
     }
     foreach key $unsteady {
@@ -901,7 +868,7 @@ proc copadscan::sensitise::Setting_in {setting list} {
     return 0
 }
 
-proc copadscan::sensitise::Setting_text {setting} {
+proc copadscan::sensitise::setting_text {setting} {
     set words {}
     dict for {pin level} $setting {
         lappend words $pin=$level
@@ -936,7 +903,7 @@ proc copadscan::sensitise::flip_changes {plan corner_result} {
             set changed [expr {abs($ratio - 1.0) > $strength_tolerance}]
         }
         if {$changed} {
-            lappend notes "$pin flipped from [Setting_text $key] changes the pad from [dict get $reference state] to [dict get $row state]"
+            lappend notes "$pin flipped from [setting_text $key] changes the pad from [dict get $reference state] to [dict get $row state]"
         }
     }
     return $notes

@@ -74,14 +74,14 @@ proc copadscan::steps::netlist {spec} {
     if {[llength $mismatches]} {
         copadscan::fail steps "control domains differ from the Liberty: [join $mismatches {; }]"
     }
-    copadscan::sensitise::Write_table [file join $out cone.tsv] {pin domain first_rail related_power_pin} $rows
+    copadscan::write_table [file join $out cone.tsv] {pin domain first_rail related_power_pin} $rows
 
     # Ports, pad devices, substitutions, prepared netlist and hash
     set ports {}
     foreach {port direction} [Port_directions $flat] {
         lappend ports [dict create port $port direction $direction]
     }
-    copadscan::sensitise::Write_table [file join $out ports.tsv] {port direction} $ports
+    copadscan::write_table [file join $out ports.tsv] {port direction} $ports
     set devices {}
     foreach entry $classes {
         lassign $entry name class
@@ -91,12 +91,12 @@ proc copadscan::steps::netlist {spec} {
             w [expr {[dict exists $params w] ? [dict get $params w] : "-"}] \
             l [expr {[dict exists $params l] ? [dict get $params l] : "-"}]]
     }
-    copadscan::sensitise::Write_table [file join $out pad_devices.tsv] {device class model w l} $devices
+    copadscan::write_table [file join $out pad_devices.tsv] {device class model w l} $devices
     set substituted {}
     foreach entry [copadscan::netlist::substituted $flat] {
         lappend substituted $entry
     }
-    copadscan::sensitise::Write_table [file join $out substitutions.tsv] {name from to w l} $substituted
+    copadscan::write_table [file join $out substitutions.tsv] {name from to w l} $substituted
     copadscan::write_file [file join $out $cell.sp] [copadscan::netlist::write $parsed $cell $substitutions]
     copadscan::write_file [file join $out flat.sha256] [copadscan::netlist::hash $flat]\n
     log_time $spec netlist - [expr {([clock milliseconds] - $started) / 1000.0}]
@@ -227,14 +227,14 @@ proc copadscan::steps::sensitise {spec only emit} {
     foreach column $columns {
         lappend corner_names [dict get $contexts $column corner]
     }
-    Write_table $spec $corner_names $table_columns $merged
+    Write_sensitisation $spec $corner_names $table_columns $merged
     Write_modes $spec $corner_names $plan $found
     log_time $spec sensitise [join $corner_names ,] [expr {([clock milliseconds] - $started) / 1000.0}]
 }
 
 proc copadscan::steps::Domains {spec} {
     set domains [dict create]
-    foreach row [copadscan::sensitise::Read_table [copadscan::pad::build $spec netlist cone.tsv]] {
+    foreach row [copadscan::read_table [copadscan::pad::build $spec netlist cone.tsv]] {
         dict set domains [dict get $row pin] [dict get $row domain]
     }
     return $domains
@@ -286,18 +286,18 @@ proc copadscan::steps::Write_corner {context plan classes result found polarity 
     set rows {}
     foreach row [dict get $result rows] {
         lappend rows [dict create tag [dict get $row tag] kind [dict get $row kind] \
-            setting [copadscan::sensitise::Setting_text [dict get $row setting]] \
+            setting [copadscan::sensitise::setting_text [dict get $row setting]] \
             current [dict get $row current] state [dict get $row state] \
             strength [Ohms [dict get $row strength]] input [dict get $row input]]
     }
-    copadscan::sensitise::Write_table [file join $out vectors.tsv] {tag kind setting current state strength input} $rows
+    copadscan::write_table [file join $out vectors.tsv] {tag kind setting current state strength input} $rows
 
     set rows {}
     dict for {pin class} $classes {
         lappend rows [dict create pin $pin a [dict get $class a] b [dict get $class b] \
             hold [dict get $class hold] enable [dict get $class enable]]
     }
-    copadscan::sensitise::Write_table [file join $out holds.tsv] {pin a b hold enable} $rows
+    copadscan::write_table [file join $out holds.tsv] {pin a b hold enable} $rows
 
     set margin [dict get $result margin]
     set text ""
@@ -306,6 +306,7 @@ proc copadscan::steps::Write_corner {context plan classes result found polarity 
     append text "weakest_drive_a\t[dict get $margin weakest]\n"
     append text "largest_released_a\t[dict get $margin leakiest]\n"
     append text "flip_changes\t[llength $flips]\n"
+    append text "enable_note\t[dict get $plan enable] is the IBIS enable, [copadscan::sensitise::enable_polarity [dict get $plan on]]\n"
     foreach note [dict get $polarity notes] {
         append text "polarity_note\t$note\n"
     }
@@ -325,7 +326,7 @@ proc copadscan::steps::Ohms {value} {
     return [format %.4g $value]
 }
 
-proc copadscan::steps::Write_table {spec corners columns rows} {
+proc copadscan::steps::Write_sensitisation {spec corners columns rows} {
     set header $columns
     foreach corner $corners {
         lappend header $corner.state $corner.input $corner.strength_ohm

@@ -60,3 +60,39 @@ proc copadscan::cores {} {
     }
     return $count
 }
+
+# Tab-separated table with a header line, as a list of dicts
+proc copadscan::read_table {path} {
+    set lines [split [string trim [read_file $path]] \n]
+    set header [split [lindex $lines 0] \t]
+    if {[lindex $header 0] eq ""} {
+        fail table "$path:1: no header line"
+    }
+    set rows {}
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [split $line \t]
+        if {[llength $fields] != [llength $header]} {
+            fail table "$path:$number: [llength $fields] fields, the header has [llength $header]"
+        }
+        set row [dict create]
+        foreach name $header value $fields {
+            dict set row $name $value
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc copadscan::write_table {path header rows} {
+    set text [join $header \t]\n
+    foreach row $rows {
+        set fields {}
+        foreach name $header {
+            lappend fields [dict get $row $name]
+        }
+        append text [join $fields \t]\n
+    }
+    write_file $path $text
+}

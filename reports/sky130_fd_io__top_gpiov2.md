@@ -6,10 +6,10 @@ This report was written by `bin/copadscan report` from the files of the last run
 
 | Item | Value |
 |---|---|
-| Commit | ad1fa7a41756 with uncommitted changes |
-| Date | 2026-12-19 21:37 UTC |
+| Commit | 912890e8a3eb with uncommitted changes |
+| Date | 2026-12-19 21:52 UTC |
 | Corners | tt, ss, ff |
-| Cores | 8 |
+| Cores | 6 |
 | ngspice | ngspice-45 : Circuit level simulation program |
 
 | Column | Process | Liberty condition |
@@ -26,8 +26,8 @@ Each line is the last run of that step. A run that found every deck in the cache
 
 | Step | Corners | Seconds | Ended (UTC) |
 |---|---|---|---|
-| netlist | - | 3.6 | 2026-12-19T20:53:50Z |
-| sensitise | tt,ss,ff | 4.3 | 2026-12-19T21:37:14Z |
+| netlist | - | 4.0 | 2026-12-19T21:52:04Z |
+| sensitise | tt,ss,ff | 4.2 | 2026-12-19T21:52:39Z |
 
 ngspice time of each deck, as measured when it ran:
 
@@ -97,6 +97,8 @@ Holds and enables, from the write, flip and change transients (pad state at the 
 | largest_released_a | 6.72141e-9 |
 | flip_changes | 0 |
 
+- OE_N is the IBIS enable, Active-Low
+
 ## Corner ss
 
 Holds and enables, from the write, flip and change transients (pad state at the end of runs a and b):
@@ -123,6 +125,8 @@ Holds and enables, from the write, flip and change transients (pad state at the 
 | largest_released_a | 9.78218e-9 |
 | flip_changes | 0 |
 
+- OE_N is the IBIS enable, Active-Low
+
 ## Corner ff
 
 Holds and enables, from the write, flip and change transients (pad state at the end of runs a and b):
@@ -148,6 +152,8 @@ Holds and enables, from the write, flip and change transients (pad state at the 
 | weakest_drive_a | 0.000631796 |
 | largest_released_a | 1.0972e-8 |
 | flip_changes | 0 |
+
+- OE_N is the IBIS enable, Active-Low
 
 ## Drive modes
 
