@@ -640,30 +640,12 @@ proc copadscan::netlist::hash {flat} {
 # .model inside a subcircuit belongs to that subcircuit only, as in ngspice,
 # and a subcircuit that wraps another takes the bins of the one it wraps.
 proc copadscan::netlist::bins {modelfile} {
-    set text [copadscan::read_file $modelfile]
     set statements {}
-    set pending ""
-    set start 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        set first [string index $line 0]
-        if {$first eq "+"} {
-            if {$pending eq ""} {
-                copadscan::fail netlist "$modelfile:$number: continuation line with nothing to continue"
-            }
-            append pending " " [string range $line 1 end]
-        } elseif {$first ne "*" && $line ne ""} {
-            if {$pending ne ""} {
-                lappend statements $start $pending
-            }
-            set pending $line
-            set start $number
+    foreach statement [Statements [copadscan::read_file $modelfile] $modelfile] {
+        lassign $statement number kind text
+        if {$kind eq "statement"} {
+            lappend statements $number $text
         }
-    }
-    if {$pending ne ""} {
-        lappend statements $start $pending
     }
 
     set models {}

@@ -141,23 +141,17 @@ proc copadscan::steps::sensitise {spec only emit} {
     # Holds and enables, one transient session per corner
     # The written states come from the first column's arcs, so that every
     # corner runs the same stimulus. The ss Liberty names more settings.
-    set jobs {}
-    set states [dict create]
     set written [copadscan::sensitise::hold_states [dict get $contexts [lindex [dict keys [dict get $spec columns]] 0]]]
+    set controls [dict create]
     foreach column $columns {
-        set context [dict get $contexts $column]
-        dict set states $column $written
-        set control [copadscan::sensitise::hold_control $context $written]
-        lappend jobs [copadscan::spice::job [copadscan::sensitise::deck $context tran [dict get $control text]] \
-            -tags [dict get $control tags] -label "sensitise holds [dict get $context corner]"]
+        dict set controls $column [copadscan::sensitise::hold_control [dict get $contexts $column] $written]
     }
-    set folders [Run $jobs $emit "sensitise holds"]
-    Deck_times $spec $folders
+    set folders [Sessions $spec $contexts $controls tran holds $emit]
     set classes [dict create]
     set domains [Domains $spec]
     set enable {}
     foreach column $columns folder $folders {
-        set found [copadscan::sensitise::hold_classes [dict get $states $column] [Results $folder]]
+        set found [copadscan::sensitise::hold_classes $written [Results $folder]]
         dict set classes $column $found
         copadscan::sensitise::margin_check [concat {*}[lmap {pin class} $found {
             list [dict get $class current_a] [dict get $class current_b]
@@ -168,34 +162,24 @@ proc copadscan::steps::sensitise {spec only emit} {
         }
         set enable $this
     }
-    set first [dict get $classes [lindex $columns 0]]
+    set reference [Holds [dict get $classes [lindex $columns 0]]]
     foreach column $columns {
-        set held {}
-        dict for {pin class} [dict get $classes $column] {
-            lappend held $pin [dict get $class hold] [dict get $class enable]
-        }
-        set reference {}
-        dict for {pin class} $first {
-            lappend reference $pin [dict get $class hold] [dict get $class enable]
-        }
+        set held [Holds [dict get $classes $column]]
         if {$held ne $reference} {
             copadscan::fail sensitise "holds and enables differ between corners: $reference at [lindex $columns 0], $held at $column"
         }
     }
 
     # Drive vectors, input states and single-pin flips, one .op session per corner
-    set jobs {}
     set plans [dict create]
+    set controls [dict create]
     foreach column $columns {
         set context [dict get $contexts $column]
         set plan [copadscan::sensitise::vector_plan $context $enable [dict get $classes $column]]
         dict set plans $column $plan
-        set control [copadscan::sensitise::vector_control $context $plan]
-        lappend jobs [copadscan::spice::job [copadscan::sensitise::deck $context op [dict get $control text]] \
-            -tags [dict get $control tags] -label "sensitise vectors [dict get $context corner]"]
+        dict set controls $column [copadscan::sensitise::vector_control $context $plan]
     }
-    set folders [Run $jobs $emit "sensitise vectors"]
-    Deck_times $spec $folders
+    set folders [Sessions $spec $contexts $controls op vectors $emit]
 
     # Per-corner results and figures
     set corner_results {}
@@ -240,8 +224,26 @@ proc copadscan::steps::Domains {spec} {
     return $domains
 }
 
-proc copadscan::steps::Run {jobs emit label} {
-    return [copadscan::spice::run $jobs -emit $emit -progress $label]
+# One ngspice session per corner, run in the pool; returns the cache folders
+proc copadscan::steps::Sessions {spec contexts controls kind name emit} {
+    set jobs {}
+    dict for {column control} $controls {
+        set context [dict get $contexts $column]
+        lappend jobs [copadscan::spice::job [copadscan::sensitise::deck $context $kind [dict get $control text]] \
+            -tags [dict get $control tags] -label "sensitise $name [dict get $context corner]"]
+    }
+    set folders [copadscan::spice::run $jobs -emit $emit -progress "sensitise $name"]
+    Deck_times $spec $folders
+    return $folders
+}
+
+# Hold and enable classes of every flipped pin, for comparing corners
+proc copadscan::steps::Holds {classes} {
+    set result {}
+    dict for {pin class} $classes {
+        lappend result $pin [dict get $class hold] [dict get $class enable]
+    }
+    return $result
 }
 
 # ngspice time of each deck of a step, as measured when it ran
