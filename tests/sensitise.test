@@ -335,6 +335,16 @@ test sensitise-8.5 {fewer than two combinational settings fail} -body {
     copadscan::sensitise::hold_states [case_context twolatch {OUT OE_N} {OUT OE_N} {{OE_N 0}}]
 } -returnCodes error -match glob -result {*fewer than two combinational settings*}
 
+
+test sensitise-8.6 {a hold that keeps a mode pin but not OUT is found} -body {
+    set context [case_context modehold {OUT OE_N M HLD_H_N} {OUT OE_N M HLD_H_N} \
+        {{OE_N 0 M 0} {OE_N 0 M 1}}]
+    set states [copadscan::sensitise::hold_states $context]
+    set results [run_session $context tran [copadscan::sensitise::hold_control $context $states]]
+    set classes [copadscan::sensitise::hold_classes $states $results]
+    list [dict get $classes HLD_H_N hold] [dict get $classes OE_N enable]
+} -result {1 1}
+
 # Garbled inputs
 
 test sensitise-9.1 {a table line with a missing field fails with file and line} -body {
