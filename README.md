@@ -31,7 +31,7 @@ make check    # unit tests, the CI sample of the flow, then signoff
 
 | Path | Contents |
 |---|---|
-| bin/copadscan | command line: run, netlist, sensitise, report, run-deck, bench |
+| bin/copadscan | command line: run, netlist, sensitise, report, run-deck, bench, check-pending |
 | lib/copadscan/ | the Tcl package |
 | decks/ | SPICE deck templates |
 | pads/ | pad specs |
