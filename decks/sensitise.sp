@@ -1,7 +1,9 @@
 * copadscan sensitiser, $kind session: $cell at $corner
 $models
 .temp $temperature
-.option klu
+* Plain Newton from zero fails on this netlist at every .op, so noopiter
+* goes straight to gmin stepping, which halves the session time.
+.option klu noopiter
 .include $netlist
 
 $circuit

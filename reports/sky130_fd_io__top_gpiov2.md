@@ -6,10 +6,10 @@ This report was written by `bin/copadscan report` from the files of the last run
 
 | Item | Value |
 |---|---|
-| Commit | 912890e8a3eb with uncommitted changes |
-| Date | 2026-12-19 21:52 UTC |
+| Commit | 6a5ca13d1f33 with uncommitted changes |
+| Date | 2026-12-19 22:12 UTC |
 | Corners | tt, ss, ff |
-| Cores | 6 |
+| Cores | 8 |
 | ngspice | ngspice-45 : Circuit level simulation program |
 
 | Column | Process | Liberty condition |
@@ -26,19 +26,19 @@ Each line is the last run of that step. A run that found every deck in the cache
 
 | Step | Corners | Seconds | Ended (UTC) |
 |---|---|---|---|
-| netlist | - | 4.0 | 2026-12-19T21:52:04Z |
-| sensitise | tt,ss,ff | 4.2 | 2026-12-19T21:52:39Z |
+| netlist | - | 4.2 | 2026-12-19T22:03:12Z |
+| sensitise | tt,ss,ff | 584.1 | 2026-12-19T22:12:56Z |
 
 ngspice time of each deck, as measured when it ran:
 
 | Deck | Seconds |
 |---|---|
-| sensitise holds ff | 227.1 |
-| sensitise holds ss | 155.6 |
-| sensitise holds tt | 150.2 |
-| sensitise vectors ff | 512.8 |
-| sensitise vectors ss | 345.3 |
-| sensitise vectors tt | 342.4 |
+| sensitise holds ff | 204.2 |
+| sensitise holds ss | 132.0 |
+| sensitise holds tt | 126.0 |
+| sensitise vectors ff | 373.6 |
+| sensitise vectors ss | 207.5 |
+| sensitise vectors tt | 201.2 |
 
 ## Netlist
 
