@@ -6,17 +6,20 @@ JOBS ?=
 COPADSCAN := $(TCLSH) bin/copadscan
 JOBS_OPTION := $(if $(JOBS),--jobs $(JOBS))
 
+# Runs a command and prints its wall time, so CI logs show the time of each part
+TIMED := bash -c 'start=$$SECONDS; "$$@"; status=$$?; echo "== $$0 took $$((SECONDS - start)) s"; exit $$status'
+
 .PHONY: ibis check test netlist sensitise report signoff
 
 # Whole flow on the default pad and corners
 ibis:
-	$(COPADSCAN) run $(SPEC) $(JOBS_OPTION)
+	$(TIMED) flow $(COPADSCAN) run $(SPEC) $(JOBS_OPTION)
 
-# Unit tests, the CI sample of the flow, then sign-off
+# Unit tests, the flow on the default pad, then sign-off
 check: test ibis signoff
 
 test:
-	$(TCLSH) tests/all.tcl
+	$(TIMED) tests $(TCLSH) tests/all.tcl
 
 netlist:
 	$(COPADSCAN) netlist $(SPEC)
@@ -28,4 +31,4 @@ report:
 	$(COPADSCAN) report $(SPEC)
 
 signoff:
-	signoff run signoff/copadscan.toml
+	$(TIMED) signoff signoff run signoff/copadscan.toml
