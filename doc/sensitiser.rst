@@ -153,6 +153,8 @@ of the states under OUT, and its Enable from the enable's driving level.
        but not found, and each setting that drives at some corners only
 
 The step writes build/PAD/CORNER/ with the vectors, holds and figures of that
-corner, and build/PAD/sensitisation.tsv and modes.tsv over the corners run.
+corner, and build/PAD/sensitisation.tsv and modes.tsv over all columns. A run
+of some corners only, such as ``--corner tt``, writes the corner folders and
+leaves the table and modes as they were.
 ``bin/copadscan report PADSPEC`` writes the report with the step times, and
 copies it and the table to reports/.

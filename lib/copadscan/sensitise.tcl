@@ -397,7 +397,7 @@ proc copadscan::sensitise::hold_control {context states} {
             }
             lappend lines "tran [Time $step] [Time $end_time]"
             # The end current is averaged over the last 50 ns. The last point
-            # alone carries microamps of integration noise at a 5 ns step,
+            # alone carried microamps of integration noise at a 1 ns step,
             # against nanoamps of leakage.
             lappend lines "meas tran ipad avg vpad#branch from=[Time [expr {$end_time - $settle_time}]] to=[Time $end_time]"
             lappend lines "echo \"@@ $tag ipad=\$&ipad\""

@@ -200,20 +200,31 @@ proc copadscan::steps::sensitise {spec only emit} {
         puts "sensitise [dict get $context corner]: polarity_mismatches [dict get $polarity count], mode_mismatches [dict get $mode count], [llength [dict get $found modes]] drive modes"
     }
 
-    # Table and modes over the corners run
+    set corner_names {}
+    foreach column $columns {
+        lappend corner_names [dict get $contexts $column corner]
+    }
+    log_time $spec sensitise [join $corner_names ,] [expr {([clock milliseconds] - $started) / 1000.0}]
+
+    # Table and modes over every column. A run of some corners only, such as
+    # the fault build at tt, must not overwrite the whole pad's table.
+    if {![complete $spec $columns]} {
+        puts "sensitise: [join $corner_names ,] only; sensitisation.tsv and modes.tsv need every column and are left as they were"
+        return
+    }
     set context [dict get $contexts [lindex $columns 0]]
     set plan [dict get $plans [lindex $columns 0]]
     set table_columns [concat [dict get $context drive] [dict get $plan remaining]]
     set rows [copadscan::sensitise::table_rows $table_columns [dict get $context start] $corner_results]
     set merged [copadscan::sensitise::merge $rows]
     set found [copadscan::sensitise::drive_modes $context $plan $corner_modes]
-    set corner_names {}
-    foreach column $columns {
-        lappend corner_names [dict get $contexts $column corner]
-    }
     Write_sensitisation $spec $corner_names $table_columns $merged
     Write_modes $spec $corner_names $plan $found
-    log_time $spec sensitise [join $corner_names ,] [expr {([clock milliseconds] - $started) / 1000.0}]
+}
+
+# True when the columns run are all the columns of the pad spec
+proc copadscan::steps::complete {spec columns} {
+    return [expr {[lsort -unique $columns] eq [lsort -unique [dict keys [dict get $spec columns]]]}]
 }
 
 proc copadscan::steps::Domains {spec} {

@@ -63,7 +63,7 @@ proc copadscan::cores {} {
 
 # Tab-separated table with a header line, as a list of dicts
 proc copadscan::read_table {path} {
-    set lines [split [string trim [read_file $path]] \n]
+    set lines [split [string trimright [read_file $path] \n] \n]
     set header [split [lindex $lines 0] \t]
     if {[lindex $header 0] eq ""} {
         fail table "$path:1: no header line"

@@ -6,10 +6,10 @@ This report was written by `bin/copadscan report` from the files of the last run
 
 | Item | Value |
 |---|---|
-| Commit | 6a5ca13d1f33 with uncommitted changes |
-| Date | 2026-12-19 22:12 UTC |
+| Commit | 3b34ad672f5a with uncommitted changes |
+| Date | 2026-12-19 22:43 UTC |
 | Corners | tt, ss, ff |
-| Cores | 8 |
+| Cores | 6 |
 | ngspice | ngspice-45 : Circuit level simulation program |
 
 | Column | Process | Liberty condition |
@@ -26,8 +26,9 @@ Each line is the last run of that step. A run that found every deck in the cache
 
 | Step | Corners | Seconds | Ended (UTC) |
 |---|---|---|---|
-| netlist | - | 4.2 | 2026-12-19T22:03:12Z |
-| sensitise | tt,ss,ff | 584.1 | 2026-12-19T22:12:56Z |
+| netlist | - | 3.9 | 2026-12-19T22:43:36Z |
+| sensitise | tt,ss,ff | 3.9 | 2026-12-19T22:43:40Z |
+| sensitise | tt | 0.9 | 2026-12-19T22:43:32Z |
 
 ngspice time of each deck, as measured when it ran:
 
