@@ -9,14 +9,18 @@ JOBS_OPTION := $(if $(JOBS),--jobs $(JOBS))
 # Runs a command and prints its wall time, so CI logs show the time of each part
 TIMED := bash -c 'start=$$SECONDS; "$$@"; status=$$?; echo "== $$0 took $$((SECONDS - start)) s"; exit $$status'
 
-.PHONY: ibis check test netlist sensitise report signoff
+.PHONY: ibis sample check test netlist sensitise iv report signoff
 
-# Whole flow on the default pad and corners
+# Whole flow on the default pad, every drive mode at every corner
 ibis:
 	$(TIMED) flow $(COPADSCAN) run $(SPEC) $(JOBS_OPTION)
 
-# Unit tests, the flow on the default pad, then sign-off
-check: test ibis signoff
+# The flow on the pad spec's CI sample of drive modes
+sample:
+	$(TIMED) flow $(COPADSCAN) run $(SPEC) --modes sample $(JOBS_OPTION)
+
+# Unit tests, the CI sample of the flow, then sign-off
+check: test sample signoff
 
 test:
 	$(TIMED) tests $(TCLSH) tests/all.tcl
@@ -26,6 +30,9 @@ netlist:
 
 sensitise:
 	$(COPADSCAN) sensitise $(SPEC) $(JOBS_OPTION)
+
+iv:
+	$(COPADSCAN) iv $(SPEC) $(JOBS_OPTION)
 
 report:
 	$(COPADSCAN) report $(SPEC)

@@ -85,8 +85,10 @@ First review
        [Pulldown] by 3% at most, so the netlist fault could not fail.
      - Double L on the one transistor statement of the unit cell
        sky130_fd_io__com_pddrvr_unit_2_5, checked to fit a model bin.
-     - I-V extractor and its fault, not built yet. The netlist reader's tests
-       already find the unit cell and show that L = 1.2 um fits a bin.
+     - The [[fault]] entry pulldown_length_doubled in signoff/copadscan.toml,
+       whose build prints the measured shift of [Pulldown], and
+       tests/faults.test (the copy changes one statement, all 28 legs take
+       L = 1.2 um, and the device fits a bin).
    * - R8
      - medium
      - Recounted on 2 cores, the CI sample and benches passed 60 minutes.
@@ -101,13 +103,14 @@ First review
        pull and pass every whole-range figure.
      - Forced rows at 0 V and each VDDIO, and the window figure
        iv.window_error_pct against the mode's weakest drive current.
-     - I-V extractor and iv bench, not built yet, with a unit test of a table
-       that holds such a phantom.
+     - The iv bench's row iv_window at every corner, tests/iv.test iv-7 (a
+       0.25 mA phantom passes error_pct and fails window_error_pct) and iv-8
+       (forced rows of the reduction).
 
 Second review
 -------------
 
-None of these four cases concerns a part that is built now, so each rule
+None of these four cases concerned a part that was built at the time, so each rule
 below is part of the design of its step, and the case stands on
 signoff/pending under design:case until the step is built and the case is a
 test. The figures in
@@ -163,4 +166,68 @@ clamp, current that a [GND Clamp] column ending at 5.5 V would count twice.
      - Above a column's own VDDIO, [GND Clamp] holds the constant
        I_disabled(VDDIO). The sum of both clamp tables is checked against the
        disabled sweep off the grid.
-     - I-V extractor, not built yet.
+     - tests/iv.test iv-1 (the constant above each column's own VDDIO, and
+       the sum of both clamp tables off the grid in every column), and the iv
+       bench, which compares each clamp table with fresh points by its own
+       definition.
+
+Review of the changed plan
+--------------------------
+
+The plan changed after the first landing, and one more review read the
+change with the landed code and the kit files. Its five cases and what
+covers each are below. Cases D1, D2 and D5 concern steps that are not built
+yet and stand on signoff/pending under design:case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - high
+     - The Liberty's IN function (PAD&!INP_DIS) has no DM term, but the
+       circuit switches the receiver off at DM = 000, so input_mismatches
+       would count eight rows on a correct pad.
+     - The pad spec names the settings outside the function, each with a
+       reason, and those rows are held to the declared state.
+     - Sensitiser repairs, not built yet. The locked row input stands on
+       signoff/pending until the sensitiser prints the figure.
+   * - D2
+     - high
+     - The swapped-waveform fault touches only the writer, so V-t decks hit
+       the cache and an endpoint figure from them would not change.
+     - vt.endpoint_error_mv is computed from the written .ibs after the
+       writer runs again.
+     - V-t extractor and IBIS writer, not built yet.
+   * - D3
+     - high
+     - A hash check in the iv bench would stop the netlist fault before it
+       prints iv.error_pct, and a fault copy that reran I-V at every corner
+       would cost about 18 CPU minutes.
+     - The iv bench is an accuracy bench that reads the written tables,
+       simulates signoff's netlist and checks no hash. The fault build reruns
+       I-V at tt only.
+     - The fault pulldown_length_doubled, caught by spec:iv_error, and
+       tests/bench.test (the bench prepares the netlist signoff hands it, not
+       the pad spec's).
+   * - D4
+     - medium
+     - The budget costed ff at tt's rate and left out the from-zero checks and
+       the fault's I-V rerun. A reset file sourced by its path would enter the
+       cache key, so fault copies would miss the cache.
+     - Budgets per corner from measured rates, and sourced files enter the key
+       by content.
+     - tests/spice.test spice-8 (sourced files by content, and a copied project
+       that hits the cache), and the times .ci/run prints for each part.
+   * - D5
+     - medium
+     - The hold transient reads only the pad current, so a held row's receiver
+       state is whatever the previous vector left.
+     - The hold transient steps the pad to 0 and to VDDIO to read IN, and held
+       rows are left out of input_mismatches.
+     - Sensitiser repairs, not built yet.

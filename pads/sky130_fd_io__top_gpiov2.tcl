@@ -28,3 +28,10 @@ tie {AMUXBUS_A AMUXBUS_B PAD_A_ESD_0_H PAD_A_ESD_1_H PAD_A_NOESD_H}
 # The name rule would start ANALOG_EN at its active level, which switches the
 # pad onto the analog bus. Every leakage state in the Liberty has it low.
 start {ANALOG_EN 0}
+
+# CI sample of drive modes: strong push-pull, weak push-pull and open drain
+sample {
+    {DM[2] 1 DM[1] 1 DM[0] 0 SLOW 0}
+    {DM[2] 1 DM[1] 1 DM[0] 1 SLOW 0}
+    {DM[2] 1 DM[1] 0 DM[0] 0 SLOW 0}
+}

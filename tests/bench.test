@@ -76,4 +76,62 @@ test bench-1.8 {a corner that the flow did not run fails} -body {
     run_bench $root $driver $header
 } -returnCodes error -match glob -result {no flow results for corner tt*}
 
+# iv bench: header and netlist
+
+set context [dict create corner tt temperature 25.0 rails {VCCD 1.8 VDDIO 3.3}]
+
+test bench-2.1 {a header at the flow's corner passes, and each value off by 0.01 fails naming both} -body {
+    set results [list [copadscan::bench::check_header \
+        [dict create temperature 25 params {vddio 3.3 vdd 1.8}] $context header.spice]]
+    foreach {temperature vddio vdd} {25.01 3.3 1.8  25 3.31 1.8  25 3.3 1.79} {
+        catch {copadscan::bench::check_header [dict create temperature $temperature \
+            params [list vddio $vddio vdd $vdd]] $context header.spice} message
+        lappend results $message
+    }
+    set results
+} -result {{} {header.spice: temperature is 25.01, the flow's corner tt has 25.0} {header.spice: vddio is 3.31, the flow's corner tt has 3.3} {header.spice: vdd is 1.79, the flow's corner tt has 1.8}}
+
+test bench-2.2 {a header without a rail parameter fails} -body {
+    copadscan::bench::check_header [dict create temperature 25 params {vdd 1.8}] $context header.spice
+} -returnCodes error -result {header.spice: no parameter vddio}
+
+test bench-2.3 {the header is read into includes, temperature and parameters} -body {
+    copadscan::bench::header [makeFile "* tt\n.param MC_MM_SWITCH=0\n.include /kit/a.spice\n.temp 100\n.param vdd=1.6\n.param vddio=3.0\n" header_read.spice]
+} -result {includes /kit/a.spice temperature 100 params {mc_mm_switch 0 vdd 1.6 vddio 3.0}}
+
+test bench-2.4 {a header without .temp or with a garbled one fails} -body {
+    list [catch {copadscan::bench::header [makeFile ".param vdd=1.8\n" header_none.spice]} first] $first \
+        [catch {copadscan::bench::header [makeFile ".temp hot\n" header_bad.spice]} second] $second
+} -match glob -result {1 {*header_none.spice: no .temp line} 1 {*header_bad.spice:1: cannot read '.temp hot'}}
+
+test bench-2.5 {the bench prepares the netlist signoff hands it, not the pad spec's} -body {
+    set spec [copadscan::pad::read [file join $::cases pad driver.tcl]]
+    dict set spec netlist [file join [temporaryDirectory] no_such_netlist.spice]
+    set folder [makeDirectory prepared]
+    set known {}
+    foreach {port direction} {VSSIO B PAD B DATA I EN_H I IN O VCCD B VDDIO B VSSD B} {
+        lappend known [dict create port $port direction $direction]
+    }
+    lassign [copadscan::bench::prepare $spec $driver $folder $known] path ports
+    list [file tail $path] [string match "* from $driver" [lindex [split [copadscan::read_file $path] \n] 0]] \
+        [lmap port $ports {list [dict get $port port] [dict get $port direction]}]
+} -result {sky130_test__driver.sp 1 {{PAD B} {DATA I} {EN_H I} {IN O} {VCCD B} {VDDIO B} {VSSD B} {VSSIO B}}}
+
+test bench-2.7 {a port the flow's netlist does not have, or one too few, fails} -body {
+    set spec [copadscan::pad::read [file join $::cases pad driver.tcl]]
+    set folder [makeDirectory prepared_ports]
+    set known {}
+    foreach {port direction} {PAD B DATA I EN_H I IN O VCCD B VDDIO B VSSD B} {
+        lappend known [dict create port $port direction $direction]
+    }
+    set first [catch {copadscan::bench::prepare $spec $driver $folder $known} message]
+    lappend known [dict create port VSSIO direction B] [dict create port EXTRA direction I]
+    set second [catch {copadscan::bench::prepare $spec $driver $folder $known} other]
+    list $first $message $second $other
+} -match glob -result {1 {*port VSSIO of sky130_test__driver is not a port of the netlist the flow read} 1 {*sky130_test__driver has 8 ports, the netlist the flow read has 9}}
+
+test bench-2.6 {a corner that is no column of the pad spec fails} -body {
+    copadscan::bench::Column [copadscan::pad::read [file join $::cases pad driver.tcl]] nokit
+} -returnCodes error -match glob -result {corner nokit is not a column of *driver.tcl}
+
 cleanupTests

@@ -277,6 +277,25 @@ test spice-5.2 {each error and convergence message fails} -body {
     set problems
 } -result {1 1 1 1 1 1 1 1 1 1 1}
 
+test spice-5.8 {dynamic gmin stepping that true gmin stepping then completes passes} -body {
+    copadscan::spice::check_log [join {
+        " Reference value :  7.80000e+01\r Reference value :  8.60000e+01\rNote: Starting dynamic gmin stepping"
+        "Warning: Dynamic gmin stepping failed"
+        "Note: Starting true gmin stepping"
+        " Reference value :  8.70000e+01\rNote: True gmin stepping completed"
+    } \n] {} ngspice.log
+} -result {}
+
+test spice-5.9 {dynamic gmin stepping that nothing completes fails} -body {
+    lmap tail {
+        {"Note: Starting true gmin stepping" "Warning: True gmin stepping failed"}
+        {"Note: Starting true gmin stepping"}
+        {"Note: Starting source stepping" "Note: Source stepping completed"}
+    } {
+        llength [copadscan::spice::check_log [join [concat {"Warning: Dynamic gmin stepping failed"} $tail] \n] {} ngspice.log]
+    }
+} -result {2 1 1}
+
 test spice-5.3 {a tagged line that is not name=value fails} -body {
     copadscan::spice::check_log "@@ op vb 0.9" op ngspice.log
 } -result {{ngspice.log line 1: 'vb' in tag op is not name=value} {tag op was not printed}}
@@ -341,6 +360,166 @@ test spice-6.4 {a failed run in the pool fails the step naming deck and log} -bo
 } -match glob -result {1 0 {1 of 2 runs failed:
 run of deck */deck.sp (exit status one) failed, log */ngspice.log:
   ngspice exit status 1}}
+
+# Compatibility reset
+
+test spice-7.1 {compatibility_reset unsets ngbehavior and sources the reset script} -body {
+    set path [file join $copadscan::root decks compatibility_reset.sp]
+    list [expr {[copadscan::spice::compatibility_reset] eq "unset ngbehavior\nsource $path"}] \
+        [lindex [split [copadscan::read_file $path] \n] 0]
+} -result {1 *ng_script}
+
+# With ngbehavior=hsa ngspice 45 gives (-2)**1.5 as 4, and in its own mode
+# as 2.828427, so an unchanged value means the flags were not read again.
+test spice-7.2 {an expression that differs between the modes changes after the reset} -body {
+    set text [copadscan::spice::render [file join $cases reset.sp] \
+        [dict create reset [copadscan::spice::compatibility_reset]]]
+    set job [copadscan::spice::job $text -tags {hsa reset}]
+    set folder [lindex [copadscan::spice::run [list $job]] 0]
+    set values {}
+    foreach result [copadscan::spice::results $folder] {
+        lassign $result tag found
+        lappend values $tag [format %.4f [dict get $found vb]]
+    }
+    set values
+} -result {hsa 4.0000 reset 2.8284}
+
+test spice-7.3 {a missing reset script fails} -setup {
+    set saved $copadscan::root
+    set empty [file join $scratch noreset]
+    file mkdir [file join $empty decks]
+} -body {
+    set copadscan::root $empty
+    copadscan::spice::compatibility_reset
+} -cleanup {
+    set copadscan::root $saved
+} -returnCodes error -match glob -result {*/noreset/decks/compatibility_reset.sp: no such file}
+
+# Sourced scripts in the key
+
+set sourced1 [file join $scratch sourced1]
+set sourced2 [file join $scratch sourced2]
+file copy [file join $cases sourced] $sourced1
+file copy [file join $cases sourced] $sourced2
+set sourcing [deck sourced/deck.sp]
+
+test spice-8.1 {copies of a sourced script at other paths give the same key} -body {
+    expr {[copadscan::spice::key $sourcing $sourced1] eq [copadscan::spice::key $sourcing $sourced2]}
+} -result 1
+
+test spice-8.2 {one character changed in a sourced script changes the key} -body {
+    set before [copadscan::spice::key $sourcing $sourced2]
+    set path [file join $sourced2 scripts outer.sp]
+    copadscan::write_file $path [string map {"key tests" "key test"} [copadscan::read_file $path]]
+    expr {[copadscan::spice::key $sourcing $sourced2] ne $before}
+} -result 1
+
+test spice-8.3 {a script sourced by an ng_script file enters the key} -body {
+    set before [copadscan::spice::key $sourcing $sourced2]
+    set path [file join $sourced2 scripts inner.sp]
+    copadscan::write_file $path [string map {"script 1" "script 2"} [copadscan::read_file $path]]
+    expr {[copadscan::spice::key $sourcing $sourced2] ne $before}
+} -result 1
+
+test spice-8.4 {a source line outside a control block is an ordinary line} -body {
+    set text "outside\nsource absent.sp\n.control\nop\n.endc\nsource absent.sp\n.end\n"
+    list [copadscan::spice::includes $text deck] \
+        [expr {[copadscan::spice::key $text $sourced1]
+               ne [copadscan::spice::key [string map {absent.sp other.sp} $text] $sourced1]}]
+} -result {{} 1}
+
+test spice-8.5 {a missing sourced script fails naming the line} -body {
+    copadscan::spice::key "missing\n.control\nsource scripts/absent.sp\n.endc\n" $sourced1
+} -returnCodes error -match glob -result {*line 3: included file */scripts/absent.sp not found}
+
+test spice-8.6 {a missing script sourced by an ng_script file fails naming that file} -body {
+    file delete [file join $sourced1 scripts inner.sp]
+    copadscan::spice::key $sourcing $sourced1
+} -returnCodes error -match glob -result {*/scripts/outer.sp line 3: included file */scripts/inner.sp not found}
+
+test spice-8.7 {a job with a relative sourced script fails} -body {
+    copadscan::spice::job $sourcing
+} -returnCodes error -match glob -result {*line 5: include path 'scripts/outer.sp' is not absolute}
+
+# The template names its netlist and reset script by absolute path, so the
+# copy is rendered again with its own folder before the job is taken.
+test spice-8.8 {a project copied to another folder hits the cache} -setup {
+    set savedBuild [dict get [copadscan::spice::configure] build]
+    set savedNgspice $copadscan::spice::ngspice
+    set original [file join $scratch project1]
+    set moved [file join $scratch project2]
+    file copy [file join $cases project] $original
+} -body {
+    copadscan::spice::configure -build [file join $original build]
+    set first [copadscan::spice::render [file join $original deck.sp] [dict create project $original]]
+    set job [copadscan::spice::job $first -tags op]
+    set before [copadscan::spice::results [lindex [copadscan::spice::run [list $job]] 0]]
+
+    file copy $original $moved
+    copadscan::spice::configure -build [file join $moved build]
+    set copadscan::spice::ngspice /nonexistent/ngspice
+    set second [copadscan::spice::render [file join $moved deck.sp] [dict create project $moved]]
+    set copied [copadscan::spice::job $second -tags op]
+    set folders [copadscan::spice::run [list $copied]]
+    list [dict get $job cached] [dict get $copied cached] \
+        [expr {$first ne $second}] [expr {[dict get $copied key] eq [dict get $job key]}] \
+        [string match $moved/build/cache/* [lindex $folders 0]] \
+        [file exists [dict get $copied rundir]] \
+        [expr {[copadscan::spice::results [lindex $folders 0]] eq $before}] $before
+} -cleanup {
+    copadscan::spice::configure -build $savedBuild
+    set copadscan::spice::ngspice $savedNgspice
+} -result {0 1 1 1 1 0 1 {{op {vb 0.9}}}}
+
+# Run cost
+
+test spice-9.1 {-cost of zero fails} -body {
+    copadscan::spice::job [divider 2.1] -cost 0
+} -returnCodes error -match glob -result {*-cost must be a positive number, not '0'}
+
+test spice-9.2 {a negative -cost fails} -body {
+    copadscan::spice::job [divider 2.1] -cost -1
+} -returnCodes error -match glob -result {*-cost must be a positive number, not '-1'}
+
+test spice-9.3 {a -cost that is not a number fails} -body {
+    copadscan::spice::job [divider 2.1] -cost abc
+} -returnCodes error -match glob -result {*-cost must be a positive number, not 'abc'}
+
+test spice-9.4 {a small positive -cost is taken and the default is one} -body {
+    list [dict get [copadscan::spice::job [divider 2.1] -cost 1e-6] cost] \
+        [dict get [copadscan::spice::job [divider 2.1]] cost]
+} -result {1e-6 1.0}
+
+# Order of the keys in the -emit file of a list of jobs
+proc started {jobs} {
+    set file [file join $::scratch started.txt]
+    if {![catch {copadscan::spice::run $jobs -emit $file} message]} {
+        return "run passed"
+    }
+    set keys {}
+    foreach line [split [string trim [copadscan::read_file $file]] \n] {
+        lappend keys [file tail [lindex $line end]]
+    }
+    return $keys
+}
+
+test spice-9.5 {uncached runs start with the largest cost in both input orders} -body {
+    set jobs {}
+    foreach vdd {2.2 2.3 2.4} cost {1 3 2.5} {
+        lappend jobs [copadscan::spice::job [divider $vdd] -tags op -cost $cost]
+    }
+    set expected [lmap index {1 2 0} {dict get [lindex $jobs $index] key}]
+    list [expr {[started $jobs] eq $expected}] [expr {[started [lreverse $jobs]] eq $expected}]
+} -result {1 1}
+
+test spice-9.6 {runs of equal cost keep the list order} -body {
+    set small [copadscan::spice::job [divider 2.5] -tags op -cost 0.5]
+    set first [copadscan::spice::job [divider 2.6] -tags op]
+    set second [copadscan::spice::job [divider 2.7] -tags op -cost 1]
+    lassign [lmap job [list $small $first $second] {dict get $job key}] smallKey firstKey secondKey
+    list [expr {[started [list $small $first $second]] eq [list $firstKey $secondKey $smallKey]}] \
+        [expr {[started [list $second $small $first]] eq [list $secondKey $firstKey $smallKey]}]
+} -result {1 1}
 
 file delete -force $scratch
 cleanupTests

@@ -70,3 +70,208 @@ proc copadscan::bench::sensitise {spec} {
         puts "$name = [dict get $figures $name]"
     }
 }
+
+# Header that signoff hands a bench: includes, temperature and parameters
+proc copadscan::bench::header {path} {
+    set includes {}
+    set params [dict create]
+    set temperature {}
+    set number 0
+    foreach line [split [copadscan::read_file $path] \n] {
+        incr number
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [string tolower [lindex $words 0]] {
+            .include - .inc {
+                lappend includes [string trim [lindex $words 1] {"'}]
+            }
+            .temp {
+                if {[llength $words] != 2 || ![string is double -strict [lindex $words 1]]} {
+                    copadscan::fail bench "$path:$number: cannot read '$line'"
+                }
+                set temperature [lindex $words 1]
+            }
+            .param {
+                foreach word [lrange $words 1 end] {
+                    if {![regexp {^([^=]+)=(.+)$} $word -> name value]} {
+                        copadscan::fail bench "$path:$number: cannot read parameter '$word'"
+                    }
+                    dict set params [string tolower $name] $value
+                }
+            }
+        }
+    }
+    if {$temperature eq ""} {
+        copadscan::fail bench "$path: no .temp line"
+    }
+    return [dict create includes $includes temperature $temperature params $params]
+}
+
+# The pad spec's column whose process signoff's corner names
+proc copadscan::bench::Column {spec corner} {
+    dict for {column entry} [dict get $spec columns] {
+        if {[dict get $entry process] eq $corner} {
+            return $column
+        }
+    }
+    copadscan::fail bench "corner $corner is not a column of [dict get $spec file]"
+}
+
+# The header's temperature, VDDIO and VCCD against the flow's corner
+proc copadscan::bench::check_header {read context path} {
+    set checks [list temperature [dict get $read temperature] [dict get $context temperature]]
+    foreach {name rail} {vddio VDDIO vdd VCCD} {
+        if {![dict exists $read params $name]} {
+            copadscan::fail bench "$path: no parameter $name"
+        }
+        lappend checks $name [dict get $read params $name] [dict get $context rails $rail]
+    }
+    foreach {name theirs ours} $checks {
+        if {![string is double -strict $theirs] || abs($theirs - $ours) > 1e-9} {
+            copadscan::fail bench "$path: $name is $theirs, the flow's corner [dict get $context corner] has $ours"
+        }
+    }
+}
+
+# signoff's netlist with the reader's substitutions, written into folder.
+# Returns its path and the pad cell's ports in that netlist's order, with the
+# directions of the flow's ports, since signoff's copy keeps no *.PININFO.
+proc copadscan::bench::prepare {spec netlist folder known} {
+    set cell [dict get $spec cell]
+    set parsed [copadscan::netlist::parse $netlist]
+    set flat [copadscan::netlist::flatten $parsed $cell [dict get $spec substitute]]
+    set path [file join $folder $cell.sp]
+    copadscan::write_file $path [copadscan::netlist::write $parsed $cell [dict get $spec substitute]]
+    set directions [dict create]
+    foreach row $known {
+        dict set directions [dict get $row port] [dict get $row direction]
+    }
+    set ports {}
+    foreach port [dict get $flat ports] {
+        set name [dict get $port name]
+        if {![dict exists $directions $name]} {
+            copadscan::fail bench "$netlist: port $name of $cell is not a port of the netlist the flow read"
+        }
+        lappend ports [dict create port $name direction [dict get $directions $name]]
+    }
+    if {[llength $ports] != [dict size $directions]} {
+        copadscan::fail bench "$netlist: $cell has [llength $ports] ports, the netlist the flow read has [dict size $directions]"
+    }
+    return [list $path $ports]
+}
+
+# Accuracy bench of the written I-V tables: fresh transistor points off the
+# 10 mV grid on signoff's netlist and header, against the tables read back
+proc copadscan::bench::iv {spec} {
+    set corner [Environment SIGNOFF_CORNER]
+    set netlist [Environment SIGNOFF_NETLIST]
+    set header [file normalize [Environment SIGNOFF_HEADER]]
+    set folder [file normalize [Environment SIGNOFF_DIR]]
+    set column [Column $spec $corner]
+    set context [copadscan::sensitise::context $spec $column]
+    check_header [header $header] $context $header
+
+    lassign [prepare $spec $netlist [file join $folder iv] [dict get $context ports]] prepared ports
+    dict set context ports $ports
+    dict set context netlist $prepared
+    dict set context models [list ".include $header"]
+
+    # Modes written by the flow with this column. A column the flow left out
+    # is NA in the tables and stands on signoff/pending by name.
+    set build [copadscan::pad::build $spec iv]
+    set modes {}
+    set skipped {}
+    foreach row [copadscan::read_table [file join $build modes.tsv]] {
+        set left_out [split [dict get $row left_out] ,]
+        if {"all" in $left_out} {
+            continue
+        }
+        if {$column in $left_out} {
+            lappend skipped [dict get $row mode]
+        } else {
+            lappend modes [dict get $row mode]
+        }
+    }
+    if {[llength $modes] == 0} {
+        copadscan::fail bench "[file join $build modes.tsv] lists no mode written with column $column"
+    }
+
+    set jobs {}
+    set work {}
+    set vddio [dict get $context vddio]
+    foreach mode $modes {
+        set tables [Tables [file join $build $mode]]
+        set ranges [dict create]
+        dict for {table written} $tables {
+            set voltages [dict get $written voltages]
+            dict set ranges $table [list [copadscan::iv::Steps [lindex $voltages 0] "$mode $table"] \
+                [copadscan::iv::Steps [lindex $voltages end] "$mode $table"]]
+        }
+        set points [copadscan::iv::check_points $ranges $vddio]
+        set voltages [copadscan::iv::check_voltages $points $vddio]
+        set controls [Controls [file join $build $mode controls.tsv]]
+        set deck [copadscan::iv::check_deck $context [dict create name $mode] $controls $voltages]
+        lappend jobs [copadscan::spice::job [dict get $deck text] -tags [dict get $deck tags] \
+            -outputs [dict get $deck outputs] -label "iv bench $mode $corner"]
+        lappend work [list $mode $tables $points $voltages]
+    }
+    set folders [copadscan::spice::run $jobs]
+
+    set compared {}
+    set violations 0
+    set notes {}
+    foreach item $work folder $folders {
+        lassign $item mode tables points voltages
+        set currents [copadscan::iv::read_checks $folder $voltages]
+        lappend compared {*}[copadscan::iv::compare $mode $column $vddio $points $currents $tables]
+        set found [copadscan::iv::table_violations $mode $tables]
+        incr violations [dict get $found count]
+        lappend notes {*}[dict get $found notes]
+    }
+    set figures [copadscan::iv::figures $compared]
+    puts "monotonic_violations = $violations"
+    puts [format "error_pct = %.4f" [dict get $figures error_pct]]
+    puts [format "window_error_pct = %.4f" [dict get $figures window_error_pct]]
+    puts "note: [llength $modes] modes ([join $modes {, }]), [llength $compared] points at $corner"
+    if {[llength $skipped]} {
+        puts "note: the flow left out column $column of [join $skipped {, }]; signoff/pending names it"
+    }
+    puts "note: worst error_pct at [copadscan::iv::describe [dict get $figures worst]]"
+    puts "note: worst window_error_pct at [copadscan::iv::describe [dict get $figures worst_window]]"
+    foreach note $notes {
+        puts "note: $note"
+    }
+}
+
+# Written tables of one mode
+proc copadscan::bench::Tables {folder} {
+    set tables [dict create]
+    foreach table [dict keys $copadscan::iv::tables] {
+        set path [file join $folder $table.tsv]
+        if {[file exists $path]} {
+            dict set tables $table [copadscan::iv::read_table $path]
+        }
+    }
+    foreach table {gnd_clamp power_clamp} {
+        if {![dict exists $tables $table]} {
+            copadscan::fail bench "$folder has no $table.tsv"
+        }
+    }
+    if {![dict exists $tables pulldown] && ![dict exists $tables pullup]} {
+        copadscan::fail bench "$folder has no driver table"
+    }
+    return $tables
+}
+
+proc copadscan::bench::Controls {path} {
+    set controls [dict create onhigh {} onlow {} disabled {}]
+    foreach row [copadscan::read_table $path] {
+        foreach state {onhigh onlow disabled} {
+            set level [dict get $row $state]
+            if {$level ni {0 1}} {
+                copadscan::fail bench "$path: [dict get $row pin] has level '$level' in $state"
+            }
+            dict set controls $state [dict get $row pin] $level
+        }
+    }
+    return $controls
+}

@@ -1,10 +1,10 @@
 # Command line
 namespace eval copadscan::cli {
-    variable usage {usage: copadscan STEP PADSPEC [--corner C[,C]] [--jobs N] [--emit-jobs FILE]
+    variable usage {usage: copadscan STEP PADSPEC [--corner C[,C]] [--modes sample|all] [--jobs N] [--emit-jobs FILE]
        copadscan run-deck build/runs/KEY
-       copadscan bench sensitise PADSPEC
+       copadscan bench sensitise|iv PADSPEC
        copadscan check-pending signoff/pending
-steps: run netlist sensitise report}
+steps: run netlist sensitise iv report}
 }
 
 proc copadscan::cli::main {arguments} {
@@ -27,7 +27,7 @@ proc copadscan::cli::main {arguments} {
 
 proc copadscan::cli::Options {arguments} {
     variable usage
-    set options [dict create corner {} jobs {} emit {}]
+    set options [dict create corner {} jobs {} emit {} modes all]
     set rest {}
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
@@ -35,6 +35,13 @@ proc copadscan::cli::Options {arguments} {
             --corner { set arguments [lassign $arguments value]; dict set options corner [split $value ,] }
             --jobs { set arguments [lassign $arguments value]; dict set options jobs $value }
             --emit-jobs { set arguments [lassign $arguments value]; dict set options emit $value }
+            --modes {
+                set arguments [lassign $arguments value]
+                if {$value ni {sample all}} {
+                    copadscan::fail cli "--modes takes sample or all\n$usage"
+                }
+                dict set options modes $value
+            }
             default {
                 if {[string match -* $word]} {
                     copadscan::fail cli "unknown option $word\n$usage"
@@ -71,10 +78,10 @@ proc copadscan::cli::Dispatch {command arguments} {
         }
         bench {
             lassign [Options $arguments] options rest
-            if {[llength $rest] != 2 || [lindex $rest 0] ne "sensitise"} {
+            if {[llength $rest] != 2 || [lindex $rest 0] ni {sensitise iv}} {
                 copadscan::fail cli $usage
             }
-            copadscan::bench::sensitise [copadscan::pad::read [lindex $rest 1]]
+            copadscan::bench::[lindex $rest 0] [copadscan::pad::read [lindex $rest 1]]
             return
         }
     }
@@ -88,10 +95,12 @@ proc copadscan::cli::Dispatch {command arguments} {
     switch -- $command {
         netlist { copadscan::steps::netlist $spec }
         sensitise { copadscan::steps::sensitise $spec $corner $emit }
+        iv { copadscan::steps::iv $spec $corner [dict get $options modes] $emit }
         report { copadscan::report::write $spec }
         run {
             copadscan::steps::netlist $spec
             copadscan::steps::sensitise $spec $corner $emit
+            copadscan::steps::iv $spec $corner [dict get $options modes] $emit
             copadscan::report::write $spec
         }
         default { copadscan::fail cli "unknown step $command\n$usage" }

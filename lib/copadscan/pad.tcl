@@ -1,7 +1,7 @@
 # Pad spec reader: a Tcl file of data, read in a safe interpreter
 namespace eval copadscan::pad {
     variable keys {
-        cell pad receiver netlist columns substitute observe tie start
+        cell pad receiver netlist columns substitute observe tie start sample
     }
     variable required {cell pad receiver netlist columns observe tie}
 }
@@ -30,7 +30,7 @@ proc copadscan::pad::read {path} {
     }
     set spec [dict merge $spec $values]
     dict set spec netlist [Expand [dict get $spec netlist] $path]
-    foreach key {substitute start} {
+    foreach key {substitute start sample} {
         if {![dict exists $spec $key]} {
             dict set spec $key {}
         }
@@ -51,7 +51,8 @@ proc copadscan::pad::Set {interp key args} {
     return
 }
 
-# $PDK_ROOT in the netlist path
+# $PDK_ROOT in the netlist path. A relative path is taken from the project
+# root, so that a copy of the project reads its own files.
 proc copadscan::pad::Expand {value path} {
     global env
     if {[string match {*$PDK_ROOT*} $value]} {
@@ -59,6 +60,9 @@ proc copadscan::pad::Expand {value path} {
             copadscan::fail pad "$path: PDK_ROOT is not set"
         }
         set value [string map [list {$PDK_ROOT} $env(PDK_ROOT)] $value]
+    }
+    if {[file pathtype $value] eq "relative"} {
+        set value [file join $copadscan::root $value]
     }
     return $value
 }

@@ -1,5 +1,11 @@
 # Run report: build/PAD/report.md, with a short copy in reports/
-namespace eval copadscan::report {}
+namespace eval copadscan::report {
+    variable gnuplot gnuplot
+
+    # Upper edges of the off-grid error bins, in percent of the curve's peak
+    variable bins {0.1 0.5 1 2 5}
+    variable colours {typ 1 min 2 max 7}
+}
 
 proc copadscan::report::Git {args} {
     if {[catch {exec git -C $copadscan::root {*}$args 2>/dev/null} output]} {
@@ -41,6 +47,10 @@ proc copadscan::report::Times {spec} {
 proc copadscan::report::write {spec} {
     set cell [dict get $spec cell]
     set build [copadscan::pad::build $spec]
+
+    # The plots are drawn again below, so an older report would name plots
+    # that are gone if this run fails.
+    file delete [file join $build report.md]
     set corners {}
     dict for {column entry} [dict get $spec columns] {
         if {[file exists [file join $build [dict get $entry process] figures.tsv]]} {
@@ -111,9 +121,385 @@ proc copadscan::report::write {spec} {
     append text [Table [lindex $modes 0] [lrange $modes 1 end]]
     append text "\nThe whole sensitisation table is build/$cell/sensitisation.tsv, with a copy in reports/.\n"
 
+    set vddios [dict create]
+    dict for {column entry} [dict get $spec columns] {
+        dict set vddios $column [dict get [copadscan::corners::column $cell $column $entry] vddio]
+    }
+    append text [iv_section $spec $vddios]
+
     copadscan::write_file [file join $build report.md] $text
     set reports [file join $copadscan::root reports]
     copadscan::write_file [file join $reports $cell.md] $text
     file copy -force [file join $build sensitisation.tsv] [file join $reports $cell.sensitisation.tsv]
     puts "report: [file join $build report.md]"
+}
+
+# I-V section
+
+proc copadscan::report::Rows {path names} {
+    set rows [copadscan::read_table $path]
+    if {[llength $rows] == 0} {
+        copadscan::fail report "$path: no rows"
+    }
+    foreach name $names {
+        if {![dict exists [lindex $rows 0] $name]} {
+            copadscan::fail report "$path: no column $name"
+        }
+    }
+    return $rows
+}
+
+proc copadscan::report::Number {value where} {
+    if {![regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $value]} {
+        copadscan::fail report "$where: '$value' is not a number"
+    }
+    return $value
+}
+
+# Check the numeric fields of every row, naming the file and row on a failure
+proc copadscan::report::Numbers {path rows names {blank ""}} {
+    set index 0
+    foreach row $rows {
+        incr index
+        foreach name $names {
+            set value [dict get $row $name]
+            if {$blank ne "" && $value eq $blank} {
+                continue
+            }
+            Number $value "$path: $name of row $index"
+        }
+    }
+    return $rows
+}
+
+# Points in each error bin. A value on an edge counts in the bin below the edge.
+proc copadscan::report::histogram {values} {
+    variable bins
+    set counts [lrepeat [expr {[llength $bins] + 1}] 0]
+    foreach value $values {
+        set index [llength $bins]
+        for {set i 0} {$i < [llength $bins]} {incr i} {
+            if {$value <= [lindex $bins $i]} {
+                set index $i
+                break
+            }
+        }
+        lset counts $index [expr {[lindex $counts $index] + 1}]
+    }
+    return $counts
+}
+
+proc copadscan::report::Bin_labels {} {
+    variable bins
+    set labels [list "up to [lindex $bins 0]"]
+    foreach low [lrange $bins 0 end-1] high [lrange $bins 1 end] {
+        lappend labels "$low to $high"
+    }
+    lappend labels "over [lindex $bins end]"
+    return $labels
+}
+
+proc copadscan::report::Bar {count} {
+    return [string trimright "$count [string repeat # $count]"]
+}
+
+# Off-grid point with the largest error_pct, the first of equal ones
+proc copadscan::report::worst {rows} {
+    if {[llength $rows] == 0} {
+        copadscan::fail report "no off-grid points to pick the worst from"
+    }
+    set found [lindex $rows 0]
+    foreach row [lrange $rows 1 end] {
+        if {[dict get $row error_pct] > [dict get $found error_pct]} {
+            set found $row
+        }
+    }
+    return $found
+}
+
+# Three 10 mV sweeps of one corner and mode over the points first..last
+proc copadscan::report::Sweeps {path first last} {
+    set rows [Numbers $path [Rows $path {voltage onhigh onlow disabled}] {voltage onhigh onlow disabled}]
+    if {[llength $rows] != $last - $first + 1} {
+        copadscan::fail report "$path: [llength $rows] points, the sweep has [expr {$last - $first + 1}]"
+    }
+    set sweeps [dict create onhigh {} onlow {} disabled {}]
+    set k $first
+    foreach row $rows {
+        if {abs([dict get $row voltage] - $k * 0.01) > 1e-6} {
+            copadscan::fail report "$path: point at [dict get $row voltage] V, expected [copadscan::iv::volts $k] V"
+        }
+        foreach state {onhigh onlow disabled} {
+            dict lappend sweeps $state [dict get $row $state]
+        }
+        incr k
+    }
+    return $sweeps
+}
+
+# ngspice seconds of each deck label
+proc copadscan::report::Deck_seconds {path} {
+    set seconds [dict create]
+    set number 0
+    foreach line [split [string trimright [copadscan::read_file $path] \n] \n] {
+        incr number
+        set fields [split $line \t]
+        if {[llength $fields] != 2} {
+            copadscan::fail report "$path:$number: expected a deck label and its seconds"
+        }
+        dict set seconds [lindex $fields 0] [Number [lindex $fields 1] "$path:$number"]
+    }
+    return $seconds
+}
+
+# PNG of one table through a data file and a gnuplot script beside it. Each
+# series is a dict of title, style and points (voltage and current pairs).
+proc copadscan::report::plot {folder name title series} {
+    variable gnuplot
+    set base [file join $folder $name]
+    set data ""
+    set lines {}
+    set index 0
+    foreach entry $series {
+        append data "# [dict get $entry title]\n"
+        foreach {v i} [dict get $entry points] {
+            append data "$v\t$i\n"
+        }
+        append data \n\n
+        lappend lines [format {'%s' index %d %s title '%s'} \
+            $base.dat $index [dict get $entry style] [dict get $entry title]]
+        incr index
+    }
+    copadscan::write_file $base.dat $data
+
+    set script "set terminal pngcairo size 960,640 noenhanced\n"
+    append script "set output '$base.png'\n"
+    append script "set title '$title'\n"
+    append script "set xlabel 'Table voltage (V)'\n"
+    append script "set ylabel 'Current into the pad (A)'\n"
+    append script "set grid\nset key below\nset offsets graph 0.02, graph 0.02, graph 0.05, graph 0.05\n"
+    append script "plot [join $lines ", \\\n    "]\n"
+    copadscan::write_file $base.gp $script
+
+    file delete $base.png
+    if {[catch {exec $gnuplot $base.gp 2>@1} output]} {
+        regsub {\n?child process exited abnormally$} $output "" output
+        copadscan::fail report "cannot plot with '$gnuplot $base.gp': $output"
+    }
+    if {![file exists $base.png] || [file size $base.png] == 0} {
+        copadscan::fail report "'$gnuplot $base.gp' wrote no $base.png"
+    }
+    return $base.png
+}
+
+# Plots of the written tables of one mode, each column against its raw curve
+proc copadscan::report::Mode_plots {spec mode tables vddios ranges} {
+    variable colours
+    set build [copadscan::pad::build $spec]
+    lassign [dict get $ranges sweep] first last
+    set curves [dict create]
+
+    set paths {}
+    foreach table $tables {
+        set written [copadscan::iv::read_table [file join $build iv $mode $table.tsv]]
+        set lines {}
+        set dots {}
+        dict for {column values} [dict get $written columns] {
+            if {"NA" in $values} {
+                continue
+            }
+            if {![dict exists $spec columns $column]} {
+                copadscan::fail report "[file join $build iv $mode $table.tsv]: column $column is not in the pad spec"
+            }
+            if {![dict exists $curves $column]} {
+                set process [dict get $spec columns $column process]
+                set sweeps [Sweeps [file join $build $process iv $mode.sweeps.tsv] $first $last]
+                dict set curves $column [copadscan::iv::column_tables $sweeps $first [dict get $vddios $column] $ranges]
+            }
+            set label "$column ([dict get $spec columns $column process])"
+            set colour [expr {[dict exists $colours $column] ? [dict get $colours $column] : 8}]
+            set k [lindex [dict get $ranges $table] 0]
+            set points {}
+            foreach value [dict get $curves $column $table] {
+                lappend points [copadscan::iv::volts $k] [format %.6e $value]
+                incr k
+            }
+            lappend lines [dict create title "$label 10 mV sweep" style "with lines lc $colour" points $points]
+            set points {}
+            foreach v [dict get $written voltages] value $values {
+                lappend points [format %.4f $v] [format %.6e $value]
+            }
+            lappend dots [dict create title "$label table rows" style "with points pt 7 ps 0.8 lc $colour" points $points]
+        }
+        if {[llength $lines] == 0} {
+            copadscan::fail report "[file join $build iv $mode $table.tsv]: no column has values"
+        }
+        set series [concat $lines $dots]
+        lappend paths $table [plot [file join $build plots] $mode.$table \
+            "[dict get $spec cell] $mode [dict get $copadscan::iv::tables $table keyword]" $series]
+    }
+    return $paths
+}
+
+proc copadscan::report::iv_section {spec vddios} {
+    set cell [dict get $spec cell]
+    set build [copadscan::pad::build $spec]
+    set ranges [copadscan::iv::ranges [dict values $vddios]]
+    set path [file join $build iv modes.tsv]
+    set modes [Rows $path {mode model_type status}]
+    foreach row $modes {
+        set status [dict get $row status]
+        if {$status ne "written" && ![string match "left out: ?*" $status] && ![string match "written without ?*: ?*" $status]} {
+            copadscan::fail report "$path: mode [dict get $row mode] has the status '[dict get $row status]'"
+        }
+    }
+    file delete -force [file join $build plots]
+
+    set text "\n## I-V tables\n\n"
+    append text "The I-V step sweeps the pad at 10 mV in each drive mode and writes the tables of the modes that pass to build/$cell/iv/MODE/. "
+    append text "A mode is left out when the monotone fit or the off-grid error of one of its tables exceeds a limit.\n\n"
+    append text [Table {Mode {Model type} Status} [lmap row $modes {
+        list [dict get $row mode] [dict get $row model_type] [lindex [split [dict get $row status] :] 0]
+    }]]
+    append text "\nThe reason a mode is left out is given under the mode below. Raw steps are steps against the expected sign larger than 1 pA in the clamp-subtracted 10 mV curve, "
+    append text "with the largest step and the table voltages where the first begins and the last ends. "
+    append text "The fit change is the largest move of a point by the monotone fit, which the clamp tables do not have. "
+    append text "The off-grid error compares the written table with fresh transistor points off the 10 mV grid, in percent of the curve's peak. "
+    append text "In the histograms each # is one point, and a point on a bin's upper edge counts in that bin.\n"
+
+    set used {}
+    foreach entry $modes {
+        set mode [dict get $entry mode]
+        set folder [file join $build iv $mode]
+        append text "\n### Mode $mode\n\n"
+        if {[dict get $entry status] eq "written"} {
+            append text "The tables of this mode are written.\n\n"
+        } else {
+            append text "This mode is [dict get $entry status].\n\n"
+        }
+
+        # Fit and violations
+        set path [file join $folder summary.tsv]
+        set summary [Rows $path {table column rows raw_steps raw_largest_a raw_from_v raw_to_v fit_change_a fit_change_pct fit_window_pct peak_a}]
+        Numbers $path $summary {rows raw_steps raw_largest_a fit_change_a fit_change_pct fit_window_pct peak_a}
+        Numbers $path $summary {raw_from_v raw_to_v} -
+        set tables {}
+        foreach row $summary {
+            if {[dict get $row table] ni [dict keys $copadscan::iv::tables]} {
+                copadscan::fail report "$path: unknown table [dict get $row table]"
+            }
+            if {[dict get $row table] ni $tables} {
+                lappend tables [dict get $row table]
+            }
+        }
+        append text [Table {Table Column Rows {Raw steps} {Largest step (A)} {From (V)} {To (V)} {Fit change (A)} {Fit change (% of peak)} {Fit change 0 to VDDIO (% of weakest drive)} {Peak (A)}} \
+            [lmap row $summary {
+                foreach name {raw_from_v raw_to_v} {
+                    if {[dict get $row $name] ne "-"} {
+                        dict set row $name [format %.2f [dict get $row $name]]
+                    }
+                }
+                lmap name {table column rows raw_steps raw_largest_a raw_from_v raw_to_v fit_change_a fit_change_pct fit_window_pct peak_a} {
+                    dict get $row $name
+                }
+            }]]
+
+        # Off-grid error
+        set path [file join $folder figures.tsv]
+        set figures [Numbers $path [Rows $path {column corner error_pct window_error_pct}] {error_pct window_error_pct}]
+        set worst_rows {}
+        foreach figure $figures {
+            set corner [dict get $figure corner]
+            if {$corner ni $used} {
+                lappend used $corner
+            }
+            append text "\nAt $corner ([dict get $figure column]) the worst off-grid error is [dict get $figure error_pct]% of the curve's peak "
+            append text "over the whole range and [dict get $figure window_error_pct]% of the weakest drive between 0 and VDDIO.\n\n"
+            set path [file join $folder offgrid.$corner.tsv]
+            set points [Numbers $path [Rows $path {table voltage model_a truth_a error_pct window_error_pct}] \
+                {voltage model_a truth_a error_pct}]
+            set errors [dict create]
+            set by_table [dict create]
+            foreach point $points {
+                dict lappend errors [dict get $point table] [dict get $point error_pct]
+                dict lappend by_table [dict get $point table] $point
+            }
+            set columns [lmap table [dict keys $errors] {histogram [dict get $errors $table]}]
+            set rows {}
+            set index 0
+            foreach label [Bin_labels] {
+                lappend rows [list $label {*}[lmap counts $columns {Bar [lindex $counts $index]}]]
+                incr index
+            }
+            append text [Table [list "Error at $corner (% of peak)" {*}[dict keys $errors]] $rows]
+            foreach table [dict keys $errors] {
+                set point [worst [dict get $by_table $table]]
+                lappend worst_rows [list $table $corner [dict get $point voltage] \
+                    [format %.4g [dict get $point model_a]] [format %.4g [dict get $point truth_a]] [dict get $point error_pct]]
+            }
+        }
+        append text "\nWorst off-grid point of each table:\n\n"
+        append text [Table {Table Corner {Voltage (V)} {Written (A)} {Transistor (A)} {Error (% of peak)}} $worst_rows]
+
+        # Plots
+        if {[string match written* [dict get $entry status]]} {
+            set plots [Mode_plots $spec $mode $tables $vddios $ranges]
+            append text "\nPlots of each table's rows against the raw 10 mV curves:\n\n"
+            append text [Table {Table Plot} [lmap {table path} $plots {
+                list $table [string range $path [string length $copadscan::root/] end]
+            }]]
+        }
+    }
+
+    # Step time
+    append text "\n### I-V step time\n\n"
+    set path [file join $build deck_times.tsv]
+    set seconds [Deck_seconds $path]
+    set rows {}
+    dict for {column entry} [dict get $spec columns] {
+        set corner [dict get $entry process]
+        if {$corner ni $used} {
+            continue
+        }
+        set decks 0
+        set sum 0.0
+        foreach row $modes {
+            set mode [dict get $row mode]
+            if {![file exists [file join $build iv $mode offgrid.$corner.tsv]]} {
+                continue
+            }
+            foreach kind {sweeps checks} {
+                set label "iv $kind $mode $corner"
+                if {![dict exists $seconds $label]} {
+                    copadscan::fail report "$path: no time for the deck '$label'"
+                }
+                incr decks
+                set sum [expr {$sum + [dict get $seconds $label]}]
+            }
+        }
+        lappend rows [list $corner $decks [format %.1f $sum]]
+    }
+    append text "The ngspice seconds of each corner's I-V decks, as measured when they ran:\n\n"
+    append text [Table {Corner Decks {ngspice seconds}} $rows]
+    set path [file join $build times.tsv]
+    set last {}
+    set number 0
+    foreach line [split [string trimright [copadscan::read_file $path] \n] \n] {
+        incr number
+        set fields [split $line \t]
+        if {[lindex $fields 0] eq "iv"} {
+            if {[llength $fields] != 4} {
+                copadscan::fail report "$path:$number: expected a step, its corners, seconds and end time"
+            }
+            Number [lindex $fields 2] "$path:$number"
+            set last $fields
+        }
+    }
+    if {$last eq ""} {
+        copadscan::fail report "$path: no time of the iv step"
+    }
+    lassign $last - corners wall ended
+    append text "\nThe last I-V step ran at [join [split $corners ,] {, }] and took $wall s of wall time, ending at $ended. "
+    append text "A step that finds every deck in the cache takes seconds.\n"
+    return $text
 }

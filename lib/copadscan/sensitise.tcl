@@ -264,8 +264,9 @@ proc copadscan::sensitise::Level {context pin logical} {
     return [expr {$logical ? [dict get $context high $pin] : 0.0}]
 }
 
-# Sources for rails, controls, the pad and tied pins, and the pad instance
-proc copadscan::sensitise::circuit {context kind} {
+# Sources for rails, controls, the pad and tied pins, and the pad instance.
+# The pad source holds VDDIO/2 unless its nodes and value are given.
+proc copadscan::sensitise::circuit {context kind {pad_source ""}} {
     set spec [dict get $context spec]
     set rails [dict get $context rails]
     set start [dict get $context start]
@@ -279,7 +280,10 @@ proc copadscan::sensitise::circuit {context kind} {
         if {[dict exists $rails $port]} {
             lappend lines "V[node $port] $node 0 [dict get $rails $port]"
         } elseif {$port eq $pad} {
-            lappend lines "Vpad $node 0 [expr {[dict get $context vddio] / 2.0}]"
+            if {$pad_source eq ""} {
+                set pad_source "0 [expr {[dict get $context vddio] / 2.0}]"
+            }
+            lappend lines "Vpad $node $pad_source"
         } elseif {$port in [dict get $context inputs]} {
             set level [Level $context $port [dict get $start $port]]
             if {$kind eq "tran"} {

@@ -35,6 +35,8 @@ namespace eval copadscan::spice {
         {unrecognized parameter \(tref\) - ignored}
         {^Note: Starting dynamic gmin stepping\s*$}
         {^Note: Dynamic gmin stepping completed\s*$}
+        {^Note: Starting true gmin stepping\s*$}
+        {^Note: True gmin stepping completed\s*$}
     }
 }
 
@@ -99,6 +101,19 @@ proc copadscan::spice::version {} {
     copadscan::fail spice "$ngspice -v names no version: $output"
 }
 
+# Compatibility reset
+
+# Control lines that every deck with a DC sweep runs after the circuit is
+# parsed. The kit loads fast only under ngbehavior=hsa, but with the hs flag
+# ngspice 45 solves every sweep point from zero with gmin stepping.
+proc copadscan::spice::compatibility_reset {} {
+    set path [file join $copadscan::root decks compatibility_reset.sp]
+    if {![file isfile $path]} {
+        copadscan::fail spice "$path: no such file"
+    }
+    return "unset ngbehavior\nsource $path"
+}
+
 # Templates
 
 proc copadscan::spice::render {template vars} {
@@ -130,9 +145,12 @@ proc copadscan::spice::render {template vars} {
 # Include lines
 
 # Return {} for an ordinary line, or {path section} for .include, .inc and
-# .lib FILE SECTION. A .lib with one word opens a section and is not an include.
-proc copadscan::spice::include_of {line where} {
-    if {![regexp -nocase {^\s*\.(include|inc|lib)(?:\s+(.*?))?\s*$} $line -> directive rest]} {
+# .lib FILE SECTION, and for `source FILE` when the line lies in a control
+# block. A .lib with one word opens a section and is not an include.
+proc copadscan::spice::include_of {line where {control 0}} {
+    if {$control && [regexp -nocase {^\s*source\s+(.*?)\s*$} $line -> rest]} {
+        set directive source
+    } elseif {![regexp -nocase {^\s*\.(include|inc|lib)(?:\s+(.*?))?\s*$} $line -> directive rest]} {
         return {}
     }
     set words {}
@@ -154,19 +172,38 @@ proc copadscan::spice::include_of {line where} {
     copadscan::fail spice "$where: cannot read include line '[string trim $line]'"
 }
 
+# Include lines of a text as {number path section}. A control block starts at
+# .control and ends at .endc; a file that starts with *ng_script is all control.
+proc copadscan::spice::includes {text where} {
+    set found {}
+    set control [string match "\*ng_script*" $text]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set word [string tolower [lindex [regexp -inline {\S+} $line] 0]]
+        if {$word eq ".control"} {
+            set control 1
+            continue
+        }
+        if {$word eq ".endc"} {
+            set control 0
+            continue
+        }
+        set include [include_of $line "$where line $number" $control]
+        if {$include ne ""} {
+            lappend found [list $number {*}$include]
+        }
+    }
+    return $found
+}
+
 # Read every file reached through include lines. Returns a dict from file to
 # its list of {file section}, in line order.
 proc copadscan::spice::scan_includes {text dir where filesVar} {
     upvar 1 $filesVar files
     set children {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set include [include_of $line "$where line $number"]
-        if {$include eq ""} {
-            continue
-        }
-        lassign $include path section
+    foreach include [includes $text $where] {
+        lassign $include number path section
         set path [file normalize [file join $dir $path]]
         if {![file isfile $path]} {
             copadscan::fail spice "$where line $number: included file $path not found"
@@ -250,13 +287,18 @@ proc copadscan::spice::key {text {dir .}} {
     # Each include line gives way to the tree of file digests, so no path
     # enters the key.
     set keytext "ngspice [version]\nspiceinit [list $spiceinit]\n"
+    set found [dict create]
+    foreach include [includes $text deck] {
+        dict set found [lindex $include 0] [lrange $include 1 end]
+    }
+    set number 0
     foreach line [split $text \n] {
-        set include [include_of $line deck]
-        if {$include eq ""} {
+        incr number
+        if {![dict exists $found $number]} {
             append keytext "line $line\n"
             continue
         }
-        lassign $include path section
+        lassign [dict get $found $number] path section
         set path [file normalize [file join $dir $path]]
         append keytext "include section $section\n"
         append keytext [tree $path $files $digests {}]
@@ -270,6 +312,7 @@ proc copadscan::spice::job {text args} {
     variable spiceinit
     set tags {}
     set outputs {}
+    set cost 1.0
     set label [string trim [lindex [split $text \n] 0]]
     if {[llength $args] % 2 != 0} {
         copadscan::fail spice "job: options come in pairs: $args"
@@ -279,6 +322,12 @@ proc copadscan::spice::job {text args} {
             -tags { set tags $value }
             -outputs { set outputs $value }
             -label { set label $value }
+            -cost {
+                if {![string is double -strict $value] || $value <= 0} {
+                    copadscan::fail spice "job: -cost must be a positive number, not '$value'"
+                }
+                set cost $value
+            }
             default { copadscan::fail spice "job: unknown option '$option'" }
         }
     }
@@ -301,19 +350,17 @@ proc copadscan::spice::job {text args} {
 
     # ngspice runs the deck inside the run folder, where a relative include
     # would point elsewhere, so only absolute ones are taken.
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set include [include_of $line "job $label line $number"]
-        if {$include ne "" && [file pathtype [lindex $include 0]] ne "absolute"} {
-            copadscan::fail spice "job $label line $number: include path '[lindex $include 0]' is not absolute"
+    foreach include [includes $text "job $label"] {
+        lassign $include number path
+        if {[file pathtype $path] ne "absolute"} {
+            copadscan::fail spice "job $label line $number: include path '$path' is not absolute"
         }
     }
 
     set key [key $text]
     set rundir [file join [build_folder] runs $key]
     set cachedir [file join [build_folder] cache $key]
-    set job [dict create key $key label $label cached 0 rundir $rundir cachedir $cachedir]
+    set job [dict create key $key label $label cached 0 rundir $rundir cachedir $cachedir cost $cost]
     if {[file isdirectory $cachedir]} {
         dict set job cached 1
         return $job
@@ -392,11 +439,33 @@ proc copadscan::spice::check_log {text tags where} {
     variable failures
     variable harmless
     set problems {}
+
+    # Messages, each with its line number. DC sweeps print their progress
+    # after carriage returns, so a line can hold several messages.
+    set messages {}
     set number 0
     foreach line [split $text \n] {
         incr number
+        foreach part [split $line \r] {
+            if {[string trim $part] ne "" && ![regexp {^\s*Reference value\s*:} $part]} {
+                lappend messages $number $part
+            }
+        }
+    }
+
+    set index -2
+    foreach {number line} $messages {
+        incr index 2
         # A deck title that holds a word such as "error" is no message.
         if {[string match "@@*" $line] || [string match "Circuit: *" $line]} {
+            continue
+        }
+
+        # ngspice falls back from dynamic to true gmin stepping by itself; a
+        # point that the fallback solves is as good as any .op from zero.
+        if {[regexp -nocase {^\s*Warning: Dynamic gmin stepping failed\s*$} $line]
+            && [regexp -nocase {^\s*Note: Starting true gmin stepping\s*$} [lindex $messages [expr {$index + 3}]]]
+            && [regexp -nocase {^\s*Note: True gmin stepping completed\s*$} [lindex $messages [expr {$index + 5}]]]} {
             continue
         }
         set exempt 0
@@ -564,9 +633,10 @@ proc copadscan::spice::run {jobs args} {
         }
     }
 
-    # Uncached runs, each key once
+    # Uncached runs, each key once, the most costly first
     set waiting {}
-    foreach job $jobs {
+    set ordered [lsort -decreasing -command [namespace current]::Compare_cost $jobs]
+    foreach job $ordered {
         foreach name {key label rundir cachedir} {
             if {[catch {dict get $job $name}]} {
                 copadscan::fail spice "run: job has no $name: $job"
@@ -608,6 +678,12 @@ proc copadscan::spice::run {jobs args} {
         lappend folders $cachedir
     }
     return $folders
+}
+
+proc copadscan::spice::Compare_cost {a b} {
+    set first [expr {[dict exists $a cost] ? [dict get $a cost] : 1.0}]
+    set second [expr {[dict exists $b cost] ? [dict get $b cost] : 1.0}]
+    return [expr {$first < $second ? -1 : ($first > $second ? 1 : 0)}]
 }
 
 proc copadscan::spice::pool {rundirs prefix} {

@@ -366,7 +366,7 @@ proc copadscan::steps::Write_sensitisation {spec corners columns rows} {
 }
 
 proc copadscan::steps::Write_modes {spec corners plan found} {
-    set header [concat [dict get $plan modes] {model_type polarity enable out_1 out_0}]
+    set header [concat [dict get $plan modes] {model_type polarity enable enable_pin out_1 out_0}]
     foreach corner $corners {
         lappend header $corner.r_up_ohm $corner.r_down_ohm
     }
@@ -375,7 +375,7 @@ proc copadscan::steps::Write_modes {spec corners plan found} {
     foreach mode [dict get $found modes] {
         set fields [dict values [dict get $mode setting]]
         lappend fields [join [dict get $mode model_type] /] [join [dict get $mode polarity] /] \
-            [dict get $mode enable_polarity] [dict get $mode high] [dict get $mode low]
+            [dict get $mode enable_polarity] [dict get $plan enable] [dict get $mode high] [dict get $mode low]
         foreach up [Pad [dict get $mode r_up] [llength $corners]] down [Pad [dict get $mode r_down] [llength $corners]] {
             lappend fields [Ohms $up] [Ohms $down]
         }
@@ -389,4 +389,272 @@ proc copadscan::steps::Pad {values count} {
         lappend values -
     }
     return $values
+}
+
+# Step 3: I-V and clamp extractor
+
+proc copadscan::steps::iv {spec only choice emit} {
+    set started [clock milliseconds]
+    set build [copadscan::pad::build $spec]
+    set columns [columns $spec $only]
+    set all_columns [dict keys [dict get $spec columns]]
+    set limits [dict create error [copadscan::spec_limit iv_error] window [copadscan::spec_limit iv_window]]
+
+    set modes [copadscan::iv::select [copadscan::iv::read_modes [file join $build modes.tsv]] \
+        [dict get $spec sample] $choice]
+    set table [copadscan::iv::read_sensitisation [file join $build sensitisation.tsv]]
+
+    # Contexts and ranges over every column of the pad
+    set contexts [dict create]
+    set vddios [dict create]
+    foreach column $all_columns {
+        set context [copadscan::sensitise::context $spec $column]
+        dict set contexts $column $context
+        dict set vddios $column [dict get $context vddio]
+    }
+    set ranges [copadscan::iv::ranges [dict values $vddios]]
+    lassign [dict get $ranges sweep] first last
+
+    # The half-rail check compares with the sensitiser's run of the same
+    # netlist at each corner.
+    set hash [string trim [copadscan::read_file [file join $build netlist flat.sha256]]]
+    foreach column $columns {
+        set corner [dict get $contexts $column corner]
+        set path [file join $build $corner netlist.sha256]
+        if {![file exists $path] || [string trim [copadscan::read_file $path]] ne $hash} {
+            copadscan::fail iv "the sensitiser's results at $corner are not of the current netlist; run bin/copadscan sensitise --corner $corner first"
+        }
+    }
+
+    # Decks: the three sweeps and the off-grid points of every corner and mode
+    set times [Known_times $spec]
+    set jobs {}
+    set work {}
+    foreach column $columns {
+        set context [dict get $contexts $column]
+        set corner [dict get $context corner]
+        set points [copadscan::iv::check_points $ranges [dict get $context vddio]]
+        set voltages [copadscan::iv::check_voltages $points [dict get $context vddio]]
+        foreach mode $modes {
+            set controls [copadscan::iv::controls $table [dict get $context start] [dict get $context input] $mode]
+            foreach {kind deck} [list \
+                sweeps [copadscan::iv::sweep_deck $context $mode $controls [dict get $ranges sweep]] \
+                checks [copadscan::iv::check_deck $context $mode $controls $voltages]] {
+                # A deck not timed before is costed by the corner's sensitiser
+                # vectors, whose time grows with the corner as the sweeps do.
+                set label "iv $kind [dict get $mode name] $corner"
+                set scale [expr {$kind eq "sweeps" ? 1.0 : 0.25}]
+                if {[dict exists $times $label]} {
+                    set cost [dict get $times $label]
+                } elseif {[dict exists $times "sensitise vectors $corner"]} {
+                    set cost [expr {$scale * [dict get $times "sensitise vectors $corner"]}]
+                } else {
+                    set cost $scale
+                }
+                lappend jobs [copadscan::spice::job [dict get $deck text] -tags [dict get $deck tags] \
+                    -outputs [dict get $deck outputs] -label $label -cost [expr {max($cost, 0.1)}]]
+            }
+            lappend work [dict create column $column mode $mode controls $controls points $points voltages $voltages]
+        }
+    }
+    set folders [copadscan::spice::run $jobs -emit $emit -progress "iv"]
+    Deck_times $spec $folders
+
+    # Sweeps of each corner, checked at VDDIO/2 against the sensitiser
+    set problems {}
+    set index 0
+    foreach item $work {
+        set column [dict get $item column]
+        set mode [dict get $item mode]
+        set context [dict get $contexts $column]
+        set corner [dict get $context corner]
+        set sweeps [copadscan::iv::read_sweeps [lindex $folders $index] $first $last]
+        set checks [copadscan::iv::read_checks [lindex $folders [expr {$index + 1}]] [dict get $item voltages]]
+        incr index 2
+        set strengths [copadscan::iv::corner_strengths [file join $build $corner vectors.tsv] [dict get $item controls]]
+        lappend problems {*}[copadscan::iv::half_rail [dict get $mode name] $corner $strengths $sweeps $first \
+            [dict get $context vddio] $copadscan::iv::half_rail_tolerance]
+        Write_sweeps [file join $build $corner iv [dict get $mode name].sweeps.tsv] $first $sweeps
+        Write_checks [file join $build $corner iv [dict get $mode name].checks.tsv] $checks
+    }
+    if {[llength $problems]} {
+        copadscan::fail iv "the I-V sweeps disagree with the sensitiser at VDDIO/2 by more than [expr {100 * $copadscan::iv::half_rail_tolerance}]%:\n  [join $problems "\n  "]"
+    }
+
+    # Tables of each mode from every column that has sweeps
+    set statuses {}
+    foreach mode $modes {
+        set name [dict get $mode name]
+        set column_sweeps [dict create]
+        foreach column $all_columns {
+            set path [file join $build [dict get $contexts $column corner] iv $name.sweeps.tsv]
+            if {[file exists $path]} {
+                dict set column_sweeps $column [Read_sweeps $path $first $last]
+            }
+        }
+        set result [copadscan::iv::mode_tables $mode $column_sweeps $vddios $ranges $limits]
+        set folder [file join $build iv $name]
+        file delete -force $folder
+        Write_controls [file join $folder controls.tsv] [dict get $result tables] [dict get $mode model_type] \
+            [dict get [lindex $work [lsearch -exact [lmap item $work {dict get $item mode name}] $name]] controls]
+        copadscan::write_table [file join $folder summary.tsv] \
+            {table column raw_steps raw_largest_a raw_from_v raw_to_v fit_change_a fit_change_pct fit_window_pct peak_a rows} \
+            [dict get $result summary]
+
+        # Off-grid error of the written tables at every corner that has points
+        set figures {}
+        set column_reasons [dict get $result column_reasons]
+        foreach column $all_columns {
+            set corner [dict get $contexts $column corner]
+            set path [file join $build $corner iv $name.checks.tsv]
+            if {![file exists $path] || ![dict exists $column_sweeps $column]} {
+                continue
+            }
+            set vddio [dict get $vddios $column]
+            set points [copadscan::iv::check_points $ranges $vddio]
+            set compared [copadscan::iv::compare $name $column $vddio $points [Read_checks $path] \
+                [dict get $result tables]]
+            set measured [copadscan::iv::figures $compared]
+            Write_compared [file join $folder offgrid.$corner.tsv] $compared
+            lappend figures [dict create column $column corner $corner \
+                error_pct [format %.4g [dict get $measured error_pct]] \
+                window_error_pct [format %.4g [dict get $measured window_error_pct]]]
+            foreach {figure limit worst} [list error_pct [dict get $limits error] worst \
+                window_error_pct [dict get $limits window] worst_window] {
+                if {[dict get $measured $figure] > $limit} {
+                    dict lappend column_reasons $column [format "%s %.3g%% at %s (%s)" $figure \
+                        [dict get $measured $figure] $corner [copadscan::iv::describe [dict get $measured $worst]]]
+                }
+            }
+        }
+        copadscan::write_table [file join $folder figures.tsv] {column corner error_pct window_error_pct} $figures
+
+        # A column that misses is left out; the mode is left out with its
+        # typical column, which IBIS requires.
+        set dropped [dict keys $column_reasons]
+        set reason [join [concat {*}[dict values $column_reasons]] "; "]
+        set typical [lindex $all_columns 0]
+        if {$typical in $dropped} {
+            set status "left out: $reason"
+            set left_out all
+        } else {
+            set tables [copadscan::iv::drop_columns [dict get $result tables] $dropped]
+            dict for {table written} $tables {
+                copadscan::iv::write_table [file join $folder $table.tsv] \
+                    "[dict get $copadscan::iv::tables $table keyword] of [dict get $spec cell] mode $name, written by bin/copadscan iv" \
+                    [dict get $written voltages] [dict get $written columns]
+            }
+            if {[llength $dropped] == 0} {
+                set status written
+                set left_out -
+            } else {
+                set status "written without [join $dropped { and }]: $reason"
+                set left_out [join $dropped ,]
+            }
+        }
+        lappend statuses [dict create mode $name model_type [dict get $mode model_type] \
+            left_out $left_out status $status]
+        puts "iv $name: $status"
+    }
+    Write_statuses [file join $build iv modes.tsv] $statuses
+
+    set corner_names [lmap column $columns {dict get $contexts $column corner}]
+    log_time $spec iv [join $corner_names ,] [expr {([clock milliseconds] - $started) / 1000.0}]
+}
+
+# Seconds of earlier runs of each deck, so that the pool starts the longest first
+proc copadscan::steps::Known_times {spec} {
+    set path [copadscan::pad::build $spec deck_times.tsv]
+    set times [dict create]
+    if {[file exists $path]} {
+        foreach line [split [string trim [copadscan::read_file $path]] \n] {
+            lassign [split $line \t] label seconds
+            if {[string is double -strict $seconds]} {
+                dict set times $label $seconds
+            }
+        }
+    }
+    return $times
+}
+
+proc copadscan::steps::Write_sweeps {path first sweeps} {
+    set text "voltage\tonhigh\tonlow\tdisabled\n"
+    set k $first
+    foreach high [dict get $sweeps onhigh] low [dict get $sweeps onlow] off [dict get $sweeps disabled] {
+        append text [format "%.2f\t%.8e\t%.8e\t%.8e\n" [expr {$k * 0.01}] $high $low $off]
+        incr k
+    }
+    copadscan::write_file $path $text
+}
+
+proc copadscan::steps::Read_sweeps {path first last} {
+    set rows [copadscan::read_table $path]
+    if {[llength $rows] != $last - $first + 1} {
+        copadscan::fail iv "$path: [llength $rows] points, the sweep has [expr {$last - $first + 1}]"
+    }
+    set sweeps [dict create onhigh {} onlow {} disabled {}]
+    set k $first
+    foreach row $rows {
+        if {abs([dict get $row voltage] - $k * 0.01) > 1e-6} {
+            copadscan::fail iv "$path: point [dict get $row voltage] V, expected [copadscan::iv::volts $k] V"
+        }
+        foreach state {onhigh onlow disabled} {
+            dict lappend sweeps $state [copadscan::iv::Number [dict get $row $state] $path]
+        }
+        incr k
+    }
+    return $sweeps
+}
+
+proc copadscan::steps::Write_checks {path checks} {
+    set text "voltage\tonhigh\tonlow\tdisabled\n"
+    dict for {v current} [dict get $checks onhigh] {
+        append text [format "%s\t%.8e\t%.8e\t%.8e\n" $v $current \
+            [dict get $checks onlow $v] [dict get $checks disabled $v]]
+    }
+    copadscan::write_file $path $text
+}
+
+proc copadscan::steps::Read_checks {path} {
+    set checks [dict create]
+    foreach row [copadscan::read_table $path] {
+        foreach state {onhigh onlow disabled} {
+            dict set checks $state [dict get $row voltage] [copadscan::iv::Number [dict get $row $state] $path]
+        }
+    }
+    return $checks
+}
+
+proc copadscan::steps::Write_controls {path tables model_type controls} {
+    set text "# Control levels of the three sweeps; model type $model_type; tables [join [dict keys $tables]]\n"
+    append text "pin\tonhigh\tonlow\tdisabled\n"
+    foreach pin [dict keys [dict get $controls onhigh]] {
+        append text "$pin\t[dict get $controls onhigh $pin]\t[dict get $controls onlow $pin]\t[dict get $controls disabled $pin]\n"
+    }
+    copadscan::write_file $path $text
+}
+
+proc copadscan::steps::Write_compared {path compared} {
+    set rows {}
+    foreach point $compared {
+        set difference [expr {[dict get $point model] - [dict get $point truth]}]
+        lappend rows [dict create table [dict get $point table] voltage [format %.4f [dict get $point voltage]] \
+            model_a [format %.6e [dict get $point model]] truth_a [format %.6e [dict get $point truth]] \
+            error_pct [format %.4g [expr {100.0 * abs($difference) / [dict get $point peak]}]] \
+            window_error_pct [expr {[dict get $point window] ? [format %.4g [expr {100.0 * abs($difference) / [dict get $point weak]}]] : "-"}]]
+    }
+    copadscan::write_table $path {table voltage model_a truth_a error_pct window_error_pct} $rows
+}
+
+proc copadscan::steps::Write_statuses {path statuses} {
+    set known [dict create]
+    if {[file exists $path]} {
+        foreach row [copadscan::read_table $path] {
+            dict set known [dict get $row mode] $row
+        }
+    }
+    foreach row $statuses {
+        dict set known [dict get $row mode] $row
+    }
+    copadscan::write_table $path {mode model_type left_out status} [dict values $known]
 }

@@ -61,15 +61,20 @@ proc copadscan::cores {} {
     return $count
 }
 
-# Tab-separated table with a header line, as a list of dicts
+# Tab-separated table with a header line, as a list of dicts. Comment lines
+# that start with '# ' may stand before the header.
 proc copadscan::read_table {path} {
     set lines [split [string trimright [read_file $path] \n] \n]
+    set number 1
+    while {[string match "# *" [lindex $lines 0]]} {
+        set lines [lrange $lines 1 end]
+        incr number
+    }
     set header [split [lindex $lines 0] \t]
     if {[lindex $header 0] eq ""} {
-        fail table "$path:1: no header line"
+        fail table "$path:$number: no header line"
     }
     set rows {}
-    set number 1
     foreach line [lrange $lines 1 end] {
         incr number
         set fields [split $line \t]
@@ -95,4 +100,33 @@ proc copadscan::write_table {path header rows} {
         append text [join $fields \t]\n
     }
     write_file $path $text
+}
+
+# Largest value a spec row of the locked limits file allows. python3's tomllib
+# reads the file, since tcllib has no TOML reader.
+proc copadscan::spec_limit {name {path ""}} {
+    if {$path eq ""} {
+        set path [file join $copadscan::root signoff copadscan.limits.toml]
+    }
+    if {![file isfile $path]} {
+        fail limits "$path: no such file"
+    }
+    set script {
+import sys, tomllib
+with open(sys.argv[1], "rb") as handle:
+    data = tomllib.load(handle)
+rows = [row for row in data.get("spec", []) if row.get("name") == sys.argv[2]]
+if len(rows) != 1 or "max" not in rows[0]:
+    sys.exit("%s: expected one spec row %s with a max, found %d rows" % (sys.argv[1], sys.argv[2], len(rows)))
+print(rows[0]["max"])
+}
+    if {[catch {exec python3 -c $script $path $name 2>@1} output]} {
+        regsub {\n?child process exited abnormally$} $output "" output
+        fail limits "cannot read spec row $name: $output"
+    }
+    set value [string trim $output]
+    if {![string is double -strict $value]} {
+        fail limits "$path: spec row $name has max '$value', not a number"
+    }
+    return $value
 }

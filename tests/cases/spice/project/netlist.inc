@@ -1,0 +1,3 @@
+* divider of the copied project
+R1 a b 1k
+R2 b 0 3k

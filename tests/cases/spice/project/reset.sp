@@ -1,0 +1,2 @@
+*ng_script
+* compatibility reset of the copied project

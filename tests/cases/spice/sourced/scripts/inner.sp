@@ -1,0 +1,3 @@
+*ng_script
+* inner script for the key tests
+echo "inner script 1"

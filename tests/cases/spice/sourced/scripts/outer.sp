@@ -1,0 +1,3 @@
+*ng_script
+* outer script for the key tests
+source inner.sp

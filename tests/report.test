@@ -1,0 +1,185 @@
+package require tcltest 2.5
+namespace import -force tcltest::*
+package require copadscan
+
+set cases [file join [file dirname [file normalize [info script]]] cases report]
+set spec [dict create cell sky130_test__pad columns {
+    typ {process tt condition tt_case}
+    min {process ss condition ss_case}}]
+set vddios {typ 0.2 min 0.16}
+
+# A fresh copy of the case project, with one file taken out when asked
+proc case_root {{remove ""}} {
+    set root [makeDirectory report_root]
+    file delete -force $root
+    file copy [file join $::cases root] $root
+    if {$remove ne ""} {
+        file delete [file join $root build sky130_test__pad $remove]
+    }
+    return $root
+}
+
+proc case_build {root args} {
+    return [file join $root build sky130_test__pad {*}$args]
+}
+
+proc section {root} {
+    set saved $copadscan::root
+    set copadscan::root $root
+    try {
+        return [copadscan::report::iv_section $::spec $::vddios]
+    } finally {
+        set copadscan::root $saved
+    }
+}
+
+# Histogram
+
+test report-1.1 {a value on each bin edge counts in that bin} -body {
+    copadscan::report::histogram {0 0.1 0.5 1 2 5}
+} -result {2 1 1 1 1 0}
+
+test report-1.2 {a value just past each bin edge counts in the next bin} -body {
+    list [copadscan::report::histogram 0.1001] [copadscan::report::histogram 0.5001] \
+        [copadscan::report::histogram 1.0001] [copadscan::report::histogram 2.0001] \
+        [copadscan::report::histogram 5.0001]
+} -result {{0 1 0 0 0 0} {0 0 1 0 0 0} {0 0 0 1 0 0} {0 0 0 0 1 0} {0 0 0 0 0 1}}
+
+# Worst point
+
+test report-2.1 {the worst point is found with the larger error second or first} -body {
+    set small [dict create table pulldown voltage 0.0037 error_pct 0.2]
+    set large [dict create table pulldown voltage 1.0037 error_pct 0.7]
+    list [dict get [copadscan::report::worst [list $small $large]] voltage] \
+        [dict get [copadscan::report::worst [list $large $small]] voltage]
+} -result {1.0037 1.0037}
+
+test report-2.2 {no points fail} -body {
+    copadscan::report::worst {}
+} -returnCodes error -result {no off-grid points to pick the worst from}
+
+# Section
+
+test report-3.1 {the section bins, picks the worst point and plots the written mode only} -body {
+    set root [case_root]
+    set text [section $root]
+    set plots [lsort [glob -tails -directory [case_build $root plots] *]]
+    list [string match "*| up to 0.1 | 3 ### | 0 | 1 # | 1 # |*" $text] \
+        [string match "*| 0.1 to 0.5 | 1 # | 1 # | 0 | 0 |*" $text] \
+        [string match "*| over 5 | 1 # | 0 | 0 |*" $text] \
+        [string match "*| pullup | tt | 0.1037 | -0.001037 | -0.001057 | 0.5001 |*" $text] \
+        [string match "*| dm100_slow0 | I/O_open_drain | left out |*" $text] \
+        [string match "*| tt | 4 | 28.4 |*" $text] \
+        [string match "*ran at tt and took 20.1 s of wall time*" $text] \
+        [llength $plots] [lsearch -all -inline $plots *dm100*]
+} -result {1 1 1 1 1 1 1 12 {}}
+
+test report-3.2 {a missing mode list fails with its path} -body {
+    section [case_root iv/modes.tsv]
+} -returnCodes error -match glob -result {*/build/sky130_test__pad/iv/modes.tsv: no such file}
+
+test report-3.3 {a missing summary fails with its path} -body {
+    section [case_root iv/dm110_slow0/summary.tsv]
+} -returnCodes error -match glob -result {*/iv/dm110_slow0/summary.tsv: no such file}
+
+test report-3.4 {missing off-grid points fail with their path} -body {
+    section [case_root iv/dm110_slow0/offgrid.tt.tsv]
+} -returnCodes error -match glob -result {*/iv/dm110_slow0/offgrid.tt.tsv: no such file}
+
+test report-3.5 {a written mode without its table file fails with the path} -body {
+    section [case_root iv/dm110_slow0/pullup.tsv]
+} -returnCodes error -match glob -result {*/iv/dm110_slow0/pullup.tsv: no such file}
+
+test report-3.6 {a written mode without its sweeps fails with the path} -body {
+    section [case_root tt/iv/dm110_slow0.sweeps.tsv]
+} -returnCodes error -match glob -result {*/tt/iv/dm110_slow0.sweeps.tsv: no such file}
+
+test report-3.7 {a garbled error fails with the file and row} -body {
+    set root [case_root]
+    set path [case_build $root iv dm110_slow0 offgrid.tt.tsv]
+    copadscan::write_file $path [string map [list "\t0.5001\t" "\tlow\t"] [copadscan::read_file $path]]
+    section $root
+} -returnCodes error -match glob -result {*/offgrid.tt.tsv: error_pct of row 6: 'low' is not a number}
+
+test report-3.8 {a row with a field too few fails with the file and line} -body {
+    set root [case_root]
+    set path [case_build $root iv dm110_slow0 figures.tsv]
+    copadscan::write_file $path "column\tcorner\terror_pct\twindow_error_pct\ntyp\ttt\t0.6\n"
+    section $root
+} -returnCodes error -match glob -result {*/figures.tsv:2: 3 fields, the header has 4}
+
+test report-3.9 {a deck without a time fails with the file and label} -body {
+    set root [case_root]
+    set path [case_build $root deck_times.tsv]
+    copadscan::write_file $path [string map [list "iv checks dm110_slow0 tt\t2.4\n" ""] [copadscan::read_file $path]]
+    section $root
+} -returnCodes error -match glob -result {*/deck_times.tsv: no time for the deck 'iv checks dm110_slow0 tt'}
+
+test report-3.10 {a run without an iv step time fails} -body {
+    set root [case_root]
+    copadscan::write_file [case_build $root times.tsv] "netlist\t-\t3.1\t1970-01-01T00:00:00Z\n"
+    section $root
+} -returnCodes error -match glob -result {*/times.tsv: no time of the iv step}
+
+test report-3.11 {a mode status other than written or left out fails} -body {
+    set root [case_root]
+    set path [case_build $root iv modes.tsv]
+    copadscan::write_file $path [string map {"left out: error_pct 6.2% at tt" "left out"} [copadscan::read_file $path]]
+    section $root
+} -returnCodes error -match glob -result {*/iv/modes.tsv: mode dm100_slow0 has the status 'left out'}
+
+test report-3.12 {a sweep point off the 10 mV grid fails with the path} -body {
+    set root [case_root]
+    set path [case_build $root tt iv dm110_slow0.sweeps.tsv]
+    copadscan::write_file $path [string map [list "\n0.05\t" "\n0.055\t"] [copadscan::read_file $path]]
+    section $root
+} -returnCodes error -match glob -result {*/dm110_slow0.sweeps.tsv: point at 0.055 V, expected 0.05 V}
+
+test report-3.13 {a mode written without a column is plotted with the columns it has} -body {
+    set root [case_root]
+    set path [case_build $root iv modes.tsv]
+    copadscan::write_file $path [string map [list "\t-\twritten" "\tmin\twritten without min: fit 5.7%"] \
+        [copadscan::read_file $path]]
+    set text [section $root]
+    list [string match "*| dm110_slow0 | I/O | written without min |*" $text] \
+        [string match "*This mode is written without min: fit 5.7%.*" $text] \
+        [llength [glob -directory [case_build $root plots] dm110_slow0.*.png]]
+} -result {1 1 4}
+
+# Plots
+
+test report-4.1 {a plot writes its data, script and PNG} -body {
+    set folder [makeDirectory report_plot]
+    set png [copadscan::report::plot $folder case.pulldown "case \[Pulldown\]" [list \
+        [dict create title sweep style "with lines" points {-0.01 -1e-4 0.00 0 0.01 1e-4}] \
+        [dict create title rows style "with points" points {-0.0100 -1e-4 0.0100 1e-4}]]]
+    list [file tail $png] [expr {[file size $png] > 0}] \
+        [file exists [file join $folder case.pulldown.dat]] [file exists [file join $folder case.pulldown.gp]]
+} -result {case.pulldown.png 1 1 1}
+
+test report-4.2 {a missing gnuplot fails the plot and names the command} -body {
+    set folder [makeDirectory report_plot_missing]
+    set saved $copadscan::report::gnuplot
+    set copadscan::report::gnuplot gnuplot-not-installed
+    try {
+        copadscan::report::plot $folder case.pullup case [list \
+            [dict create title sweep style "with lines" points {0 0 0.01 1e-4}]]
+    } finally {
+        set copadscan::report::gnuplot $saved
+    }
+} -returnCodes error -match glob -result {cannot plot with 'gnuplot-not-installed */case.pullup.gp': couldn't execute "gnuplot-not-installed"*}
+
+test report-4.3 {a failing gnuplot script fails the section and leaves no PNG} -body {
+    set root [case_root]
+    set saved $copadscan::report::gnuplot
+    set copadscan::report::gnuplot false
+    try {
+        catch {section $root} message
+    } finally {
+        set copadscan::report::gnuplot $saved
+    }
+    list [string match "cannot plot with 'false */plots/dm110_slow0.pulldown.gp'*" $message] \
+        [glob -nocomplain -directory [case_build $root plots] *.png]
+} -result {1 {}}
+
+cleanupTests
