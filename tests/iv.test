@@ -708,7 +708,7 @@ test iv-11.3 {modes read with their enable level and resistances by corner} -bod
 
 test iv-11.4 {a modes file without out_1 fails} -body {
     copadscan::iv::read_modes [file join $cases modes_no_out_1.tsv]
-} -returnCodes error -match glob -result {*/modes_no_out_1.tsv:2: no column out_1; run the sensitiser again}
+} -returnCodes error -match glob -result {*/modes_no_out_1.tsv: no column out_1; run the sensitiser again}
 
 proc case_modes {} {
     copadscan::iv::read_modes [file join $::cases modes.tsv]
@@ -742,7 +742,7 @@ proc control_mode {dm1 dm0} {
 test iv-11.9 {the sensitisation table gives pins, corners and rows} -body {
     list [dict get $sensitisation pins] [dict get $sensitisation corners] [llength [dict get $sensitisation rows]] \
         [lindex [dict get $sensitisation rows] 3]
-} -result {{OUT OE_N {DM[1]} {DM[0]} HLD_OVR} {tt ss ff} 7 {line 5 pins {OUT 1 OE_N 0 {DM[1]} 0 {DM[0]} 1 HLD_OVR 0} states {pull-up pull-up high-Z}}}
+} -result {{OUT OE_N {DM[1]} {DM[0]} HLD_OVR} {tt ss ff} 7 {line {row 4} pins {OUT 1 OE_N 0 {DM[1]} 0 {DM[0]} 1 HLD_OVR 0} states {pull-up pull-up high-Z}}}
 
 test iv-11.10 {controls of a mode whose rows hold at every corner} -body {
     copadscan::iv::controls $sensitisation $start OUT [control_mode 1 1]
@@ -758,7 +758,7 @@ test iv-11.12 {two rows covering the vector fail} -body {
 
 test iv-11.13 {a covering row with another state at one corner fails} -body {
     copadscan::iv::controls $sensitisation $start OUT [control_mode 0 1]
-} -returnCodes error -match glob -result {*/sensitisation.tsv: mode dm01, onhigh: line 5 is high-Z at ff, expected pull-up}
+} -returnCodes error -match glob -result {*/sensitisation.tsv: mode dm01, onhigh: row 4 is high-Z at ff, expected pull-up}
 
 # Half-rail check
 

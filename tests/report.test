@@ -133,7 +133,7 @@ test report-3.12 {a sweep point off the 10 mV grid fails with the path} -body {
     set path [case_build $root tt iv dm110_slow0.sweeps.tsv]
     copadscan::write_file $path [string map [list "\n0.05\t" "\n0.055\t"] [copadscan::read_file $path]]
     section $root
-} -returnCodes error -match glob -result {*/dm110_slow0.sweeps.tsv: point at 0.055 V, expected 0.05 V}
+} -returnCodes error -match glob -result {*/dm110_slow0.sweeps.tsv:31: point at 0.055 V, expected 0.05 V}
 
 test report-3.13 {a mode written without a column is plotted with the columns it has} -body {
     set root [case_root]

@@ -554,29 +554,17 @@ proc copadscan::iv::mode_name {setting} {
 # r_down by corner
 proc copadscan::iv::read_modes {path} {
     set rows {}
-    set header {}
-    set number 0
-    foreach line [split [copadscan::read_file $path] \n] {
+    set number 1
+    foreach row [copadscan::read_table $path] {
         incr number
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set fields [split $line \t]
-        if {$header eq ""} {
-            set header $fields
-            foreach name {model_type enable enable_pin out_1 out_0} {
-                if {$name ni $header} {
-                    copadscan::fail iv "$path:$number: no column $name; run the sensitiser again"
-                }
+        foreach name {model_type enable enable_pin out_1 out_0} {
+            if {![dict exists $row $name]} {
+                copadscan::fail iv "$path: no column $name; run the sensitiser again"
             }
-            continue
-        }
-        if {[llength $fields] != [llength $header]} {
-            copadscan::fail iv "$path:$number: [llength $fields] fields, the header has [llength $header]"
         }
         set setting [dict create]
         set mode [dict create r_up {} r_down {}]
-        foreach name $header value $fields {
+        dict for {name value} $row {
             if {[regexp {^(.+)\.r_(up|down)_ohm$} $name -> corner side]} {
                 dict set mode r_$side $corner $value
             } elseif {$name in {model_type polarity enable enable_pin out_1 out_0}} {
@@ -588,7 +576,7 @@ proc copadscan::iv::read_modes {path} {
         switch -- [dict get $mode enable] {
             Active-Low { dict set mode on 0 }
             Active-High { dict set mode on 1 }
-            default { copadscan::fail iv "$path:$number: enable '[dict get $mode enable]' is neither Active-Low nor Active-High" }
+            default { copadscan::fail iv "$path: row [expr {$number - 1}]: enable '[dict get $mode enable]' is neither Active-Low nor Active-High" }
         }
         dict set mode setting $setting
         dict set mode name [mode_name $setting]
@@ -634,32 +622,19 @@ proc copadscan::iv::read_sensitisation {path} {
     set corners {}
     set rows {}
     set number 0
-    foreach line [split [copadscan::read_file $path] \n] {
+    foreach row [copadscan::read_table $path] {
         incr number
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set fields [split $line \t]
-        if {$pins eq ""} {
-            foreach name $fields {
+        if {$number == 1} {
+            foreach name [dict keys $row] {
                 if {[regexp {^(.+)\.state$} $name -> corner]} {
                     lappend corners $corner
                 } elseif {[llength $corners] == 0} {
                     lappend pins $name
                 }
             }
-            set header $fields
             if {[llength $pins] == 0 || [llength $corners] == 0} {
-                copadscan::fail iv "$path:$number: the header names no pins or no corner states"
+                copadscan::fail iv "$path: the header names no pins or no corner states"
             }
-            continue
-        }
-        if {[llength $fields] != [llength $header]} {
-            copadscan::fail iv "$path:$number: [llength $fields] fields, the header has [llength $header]"
-        }
-        set row [dict create]
-        foreach name $header value $fields {
-            dict set row $name $value
         }
         set levels [dict create]
         foreach pin $pins {
@@ -669,7 +644,7 @@ proc copadscan::iv::read_sensitisation {path} {
         foreach corner $corners {
             lappend states [dict get $row $corner.state]
         }
-        lappend rows [dict create line $number pins $levels states $states]
+        lappend rows [dict create line "row $number" pins $levels states $states]
     }
     return [dict create pins $pins corners $corners rows $rows path $path]
 }
@@ -707,7 +682,7 @@ proc copadscan::iv::controls {table start input mode} {
         set row [lindex $covering 0]
         foreach corner [dict get $table corners] found [dict get $row states] {
             if {$found ne $expected} {
-                copadscan::fail iv "$where: line [dict get $row line] is $found at $corner, expected $expected"
+                copadscan::fail iv "$where: [dict get $row line] is $found at $corner, expected $expected"
             }
         }
         dict for {pin value} [dict get $row pins] {
@@ -734,26 +709,32 @@ proc copadscan::iv::Alter {context vector} {
     return $lines
 }
 
-# The three 10 mV sweeps of one corner and mode
-proc copadscan::iv::sweep_deck {context mode controls sweep} {
+# One session of a corner and mode: the three control settings, each with
+# the analysis given and its currents written to STATE.txt
+proc copadscan::iv::Deck {template context mode controls analysis pad_source extra} {
     variable states
-    lassign $sweep first last
     set lines [list [copadscan::spice::compatibility_reset]]
     foreach state $states {
         lappend lines {*}[Alter $context [dict get $controls $state]]
-        lappend lines "dc vpad [volts $first] [volts $last] 0.01" \
+        lappend lines $analysis \
             "wrdata $state.txt i(vpad)" \
             "let points = length(vpad#branch)" \
             "echo \"@@ $state points=\$&points\"" \
             "destroy all"
     }
-    set text [copadscan::spice::render decks/iv.sp [dict create \
+    set text [copadscan::spice::render $template [dict merge $extra [dict create \
         cell [dict get $context cell] mode [dict get $mode name] corner [dict get $context corner] \
         models [join [dict get $context models] \n] temperature [dict get $context temperature] \
         netlist [dict get $context netlist] \
-        circuit [copadscan::sensitise::circuit $context op "0 0"] \
-        control [join $lines \n]]]
+        circuit [copadscan::sensitise::circuit $context op $pad_source] \
+        control [join $lines \n]]]]
     return [dict create text $text tags $states outputs [lmap state $states {string cat $state .txt}]]
+}
+
+# The three 10 mV sweeps of one corner and mode
+proc copadscan::iv::sweep_deck {context mode controls sweep} {
+    lassign $sweep first last
+    return [Deck decks/iv.sp $context $mode $controls "dc vpad [volts $first] [volts $last] 0.01" "0 0" {}]
 }
 
 # Off-grid points of one column: the points of every table that ranges
@@ -807,29 +788,13 @@ proc copadscan::iv::check_voltages {points vddio {fill 0.1}} {
 }
 
 proc copadscan::iv::check_deck {context mode controls voltages} {
-    variable states
     set rows {}
     set index 0
     foreach v $voltages {
         lappend rows "+ [incr index], $v"
     }
-    set table [join $rows ",\n"]
-    set lines [list [copadscan::spice::compatibility_reset]]
-    foreach state $states {
-        lappend lines {*}[Alter $context [dict get $controls $state]]
-        lappend lines "dc vindex 1 [llength $voltages] 1" \
-            "wrdata $state.txt i(vpad)" \
-            "let points = length(vpad#branch)" \
-            "echo \"@@ $state points=\$&points\"" \
-            "destroy all"
-    }
-    set text [copadscan::spice::render decks/iv_points.sp [dict create \
-        cell [dict get $context cell] mode [dict get $mode name] corner [dict get $context corner] \
-        models [join [dict get $context models] \n] temperature [dict get $context temperature] \
-        netlist [dict get $context netlist] \
-        circuit [copadscan::sensitise::circuit $context op "pad_source 0"] \
-        table "$table)" control [join $lines \n]]]
-    return [dict create text $text tags $states outputs [lmap state $states {string cat $state .txt}]]
+    return [Deck decks/iv_points.sp $context $mode $controls "dc vindex 1 [llength $voltages] 1" \
+        "pad_source 0" [dict create table "[join $rows ",\n"])"]]
 }
 
 # Three sweeps of a finished run, each a list of currents into the pad
@@ -838,6 +803,35 @@ proc copadscan::iv::read_sweeps {folder first last} {
     set sweeps [dict create]
     foreach state $states {
         dict set sweeps $state [read_sweep [file join $folder $state.txt] $first $last]
+    }
+    return $sweeps
+}
+
+# Sweeps of one corner and mode as the step writes them: voltage, onhigh,
+# onlow and disabled over the points first..last
+proc copadscan::iv::read_sweep_table {path first last} {
+    set rows [copadscan::read_table $path]
+    if {[llength $rows] != $last - $first + 1} {
+        copadscan::fail iv "$path: [llength $rows] points, the sweep has [expr {$last - $first + 1}]"
+    }
+    set sweeps [dict create onhigh {} onlow {} disabled {}]
+    set k $first
+    set number 1
+    foreach row $rows {
+        incr number
+        foreach name {voltage onhigh onlow disabled} {
+            if {![dict exists $row $name]} {
+                copadscan::fail iv "$path: no column $name"
+            }
+        }
+        set voltage [Number [dict get $row voltage] "$path:$number"]
+        if {abs($voltage - $k * 0.01) > 1e-6} {
+            copadscan::fail iv "$path:$number: point at $voltage V, expected [volts $k] V"
+        }
+        foreach state {onhigh onlow disabled} {
+            dict lappend sweeps $state [Number [dict get $row $state] "$path:$number"]
+        }
+        incr k
     }
     return $sweeps
 }

@@ -217,26 +217,6 @@ proc copadscan::report::worst {rows} {
     return $found
 }
 
-# Three 10 mV sweeps of one corner and mode over the points first..last
-proc copadscan::report::Sweeps {path first last} {
-    set rows [Numbers $path [Rows $path {voltage onhigh onlow disabled}] {voltage onhigh onlow disabled}]
-    if {[llength $rows] != $last - $first + 1} {
-        copadscan::fail report "$path: [llength $rows] points, the sweep has [expr {$last - $first + 1}]"
-    }
-    set sweeps [dict create onhigh {} onlow {} disabled {}]
-    set k $first
-    foreach row $rows {
-        if {abs([dict get $row voltage] - $k * 0.01) > 1e-6} {
-            copadscan::fail report "$path: point at [dict get $row voltage] V, expected [copadscan::iv::volts $k] V"
-        }
-        foreach state {onhigh onlow disabled} {
-            dict lappend sweeps $state [dict get $row $state]
-        }
-        incr k
-    }
-    return $sweeps
-}
-
 # ngspice seconds of each deck label
 proc copadscan::report::Deck_seconds {path} {
     set seconds [dict create]
@@ -313,7 +293,7 @@ proc copadscan::report::Mode_plots {spec mode tables vddios ranges} {
             }
             if {![dict exists $curves $column]} {
                 set process [dict get $spec columns $column process]
-                set sweeps [Sweeps [file join $build $process iv $mode.sweeps.tsv] $first $last]
+                set sweeps [copadscan::iv::read_sweep_table [file join $build $process iv $mode.sweeps.tsv] $first $last]
                 dict set curves $column [copadscan::iv::column_tables $sweeps $first [dict get $vddios $column] $ranges]
             }
             set label "$column ([dict get $spec columns $column process])"

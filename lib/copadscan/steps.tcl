@@ -489,7 +489,7 @@ proc copadscan::steps::iv {spec only choice emit} {
         foreach column $all_columns {
             set path [file join $build [dict get $contexts $column corner] iv $name.sweeps.tsv]
             if {[file exists $path]} {
-                dict set column_sweeps $column [Read_sweeps $path $first $last]
+                dict set column_sweeps $column [copadscan::iv::read_sweep_table $path $first $last]
             }
         }
         set result [copadscan::iv::mode_tables $mode $column_sweeps $vddios $ranges $limits]
@@ -585,25 +585,6 @@ proc copadscan::steps::Write_sweeps {path first sweeps} {
         incr k
     }
     copadscan::write_file $path $text
-}
-
-proc copadscan::steps::Read_sweeps {path first last} {
-    set rows [copadscan::read_table $path]
-    if {[llength $rows] != $last - $first + 1} {
-        copadscan::fail iv "$path: [llength $rows] points, the sweep has [expr {$last - $first + 1}]"
-    }
-    set sweeps [dict create onhigh {} onlow {} disabled {}]
-    set k $first
-    foreach row $rows {
-        if {abs([dict get $row voltage] - $k * 0.01) > 1e-6} {
-            copadscan::fail iv "$path: point [dict get $row voltage] V, expected [copadscan::iv::volts $k] V"
-        }
-        foreach state {onhigh onlow disabled} {
-            dict lappend sweeps $state [copadscan::iv::Number [dict get $row $state] $path]
-        }
-        incr k
-    }
-    return $sweeps
 }
 
 proc copadscan::steps::Write_checks {path checks} {

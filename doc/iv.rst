@@ -1,0 +1,273 @@
+I-V and clamp extractor
+=======================
+
+The third step of the flow turns each drive mode of the sensitisation into the
+four I-V tables of an IBIS [Model]. For every corner and mode one ngspice
+session sweeps the pad source three times, with the driver on high, on low
+and released. The tables are differences of those sweeps, the driver tables
+are fitted monotone, and every table is cut to at most 100 rows. The tables
+have three columns, typ, min and max, from the tt, ss and ff corners.
+
+Running the step
+----------------
+
+``bin/copadscan iv PADSPEC`` runs every drive mode in build/PAD/modes.tsv at
+every corner, and ``bin/copadscan run`` runs it after the sensitiser.
+``--modes sample`` runs only the modes that the pad spec's ``sample`` names,
+and ``--corner tt`` one corner. ``make ibis`` runs all modes, and
+``make check`` runs the sample, which for gpiov2 is DM = 110, 111 and 100,
+each with SLOW = 0.
+
+A run of some corners rebuilds the tables from the sweeps of every corner that
+build/PAD/CORNER/iv/ holds, so that the netlist fault can rerun tt alone.
+
+Sweeps
+------
+
+All corners sweep the same pad range in 10 mV steps, from VDDIO_min - 2 V_max
+to 2 V_max. With VDDIO of 3.3, 3.0 and 5.5 V that is -8 V to 11 V, 1901
+points, so that the rail-referenced tables of every column cover -5.5 V to
+11 V with measured points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sweep
+     - Control setting
+     - Expected pad state at VDDIO/2
+   * - onhigh
+     - mode, enable on, OUT = 1
+     - the mode's state for OUT = 1
+   * - onlow
+     - mode, enable on, OUT = 0
+     - the mode's state for OUT = 0
+   * - disabled
+     - mode, enable off, OUT = 0
+     - high-Z
+
+No control level is typed in. The mode pins, OUT and the enable (its pin and
+active level are columns of modes.tsv) give a vector, every other input starts
+at the sensitiser's start level, and the one row of sensitisation.tsv that
+covers the vector sets the levels of its pins. That row must show the expected
+state at every corner, or the step fails naming the line.
+
+Each session loads the prepared netlist with ``ngbehavior=hsa``, which keeps
+the kit's load at a few seconds, and then unsets it and sources
+decks/compatibility_reset.sp. Without that reset ngspice 45 solves every sweep
+point from zero with gmin stepping, and a 991-point sweep of the pad took
+894 s instead of 23 s. In the sample run recorded in
+reports/sky130_fd_io__top_gpiov2.md, on 8 cores with up to 8 sessions at once,
+a session of three sweeps took 140 to 170 s at tt and ss and 290 to 300 s at
+ff, and an off-grid session 43 to 73 s.
+
+Tables
+------
+
+Current into the pad is positive, as IBIS defines it. The pull-up and the power
+clamp are referenced to the rail, so their voltage is VDDIO - V_pad.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - Voltage column
+     - Range
+     - Current
+   * - [Pulldown]
+     - V_pad
+     - -V_max to 2 V_max
+     - I_onlow(V) - I_disabled(V)
+   * - [Pullup]
+     - VDDIO - V_pad
+     - -V_max to 2 V_max
+     - I_onhigh(V) - I_disabled(V)
+   * - [GND Clamp]
+     - V_pad
+     - -V_max to V_max
+     - I_disabled(V), held at I_disabled(VDDIO) above the column's own VDDIO
+   * - [POWER Clamp]
+     - VDDIO - V_pad
+     - -V_max to 0
+     - I_disabled(V) - I_disabled(VDDIO)
+
+The three columns share one voltage column, which for [GND Clamp] reaches the
+largest VDDIO. Holding the typ and min columns flat above their own VDDIO keeps
+the upper clamp current in [POWER Clamp] alone, so the two clamp tables add up
+to the disabled sweep at every pad voltage. An open-drain mode has no
+[Pullup] and an open-source mode no [Pulldown].
+
+Monotone fit
+------------
+
+After the clamp subtraction the driver curves of gpiov2 are not monotonic, and
+this is circuit behaviour, not solver noise. The driver's own current changes
+when the pad's clamps conduct, so the difference of two sweeps that each carry
+amperes of clamp current is not the driver alone. For DM = 110 at tt the
+pull-up difference steps against its sign 153 times, by up to 0.45 mA per
+10 mV step, between 1.22 V below and 5.99 V above the rail in table voltage.
+
+The written driver tables are therefore the least-squares monotone fit of each
+column's 10 mV curve (pool adjacent violators), which moves only the stretches
+that violate. The step writes, per table and column, the raw steps against the
+sign larger than 1 pA (count, largest step and voltage range) and the fit's
+largest change to build/PAD/iv/MODE/summary.tsv. The clamp tables are counted
+too but not fitted.
+
+Reduction
+---------
+
+IBIS 4.2 allows 100 rows in an I-V table. The rows are picked by greedy
+insertion over all three columns. The end points, their neighbours one step
+in, 0 V and each column's VDDIO come first. A simulator extends the end
+segments, so a one-step end segment keeps that extension on the local slope.
+A long end chord of [POWER Clamp] would otherwise add current inside the rails
+in proportion to its slope. Then the 10 mV point with the largest scaled error
+is added until every error is at most a tenth of both limits below and at most
+1% of the point's own current plus that tenth of the window limit, or until
+100 rows are used. The last rule keeps the clamp turn-on just outside the
+rails, where a tenth of 5% of the 6.45 A peak of the ff [GND Clamp] alone
+would allow 32 mA.
+
+Checks in the step
+------------------
+
+Half-rail check. At each corner the clamp-subtracted currents of the onlow and
+onhigh sweeps at VDDIO/2, a grid point at every corner, must equal the drive
+currents of the same corner's sensitiser vectors (VDDIO/2 over R) within 0.5%,
+or the step fails. The sensitiser's run at that corner must be of the current
+netlist. This compares two simulations at one point, so a factor of 2, a sign
+or a pull-up referenced to the wrong rail fails.
+
+Off-grid check. A second session per corner and mode solves the three control
+settings at fresh pad voltages off the grid, 3.7 mV above a grid point: 20
+points over each table's range and 20 more between 0 and VDDIO. The pad
+voltage is a ``pwl()`` table of a swept index, so one DC sweep visits all
+points, with filler points that keep every step within 0.1 V. The written
+tables are compared with the unfitted transistor difference at each point.
+This is the measurement that the iv bench makes on signoff's netlist.
+
+Left-out modes and columns. A column whose monotone fit moves a point by more
+than either limit, or whose off-grid error passes either limit, is written as
+NA in all four tables of its mode. A mode whose typ column misses is left out
+whole. build/PAD/iv/modes.tsv gives the status of each mode with the measured
+figures, and ``bin/copadscan check-pending`` fails unless signoff/pending names
+each left-out mode as design:iv_left_out:MODE and each left-out column as
+design:iv_left_out:MODE.COLUMN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measured against
+     - Limit
+   * - error_pct
+     - the curve's peak, the largest transistor current among its points
+     - 5%
+   * - window_error_pct, between 0 and VDDIO
+     - the mode's weakest drive current at VDDIO/2
+     - 5%
+
+Both limits are read from the spec rows iv_error and iv_window of
+signoff/copadscan.limits.toml.
+
+iv bench
+--------
+
+The signoff bench ``iv`` runs at each corner. It reads the written tables
+back, prepares the netlist that signoff hands it with the reader's
+substitutions, includes signoff's header after checking its temperature, VDDIO
+and VCCD against the corner, and solves the off-grid points of every written
+mode. It reruns no flow step and checks no hash, so tables built from another
+netlist are caught by value. It prints ``monotonic_violations`` (steps against
+the sign in the driver tables as read back), ``error_pct`` and
+``window_error_pct`` (the worst over modes, tables and points), and a note line
+for each worst point. A column that the step left out is skipped at its corner
+with a note, since signoff/pending names it.
+
+Netlist fault
+-------------
+
+The fault pulldown_length_doubled points the pad spec at a copy of the kit
+netlist in which the one transistor statement of
+sky130_fd_io__com_pddrvr_unit_2_5 has L = 1.2 um instead of 0.6 um. All 28
+strong pull-down legs instantiate that cell. The build
+(tests/faults/length_doubled.tcl) writes the copy, runs the netlist step, the
+sensitiser at tt and the I-V sample at tt on it, and prints the shift of
+[Pulldown] against the unpatched table. In the fault build of our signoff run
+of the sample, the typ column of DM = 110 and DM = 100 moved by 55.3% of its
+0.671 A peak at 11 V and by 4.1% of that peak at VDDIO/2, so the shift is found
+by the gate's own measure, the largest error over the curve.
+The build fails if that shift does not pass the specification's 5%.
+
+Results of the sample
+---------------------
+
+The figures below are from the sample run at tt, ss and ff recorded in
+reports/sky130_fd_io__top_gpiov2.md, and the bench figures from the signoff
+run on the same tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Status
+     - error_pct tt, ss, ff
+     - window_error_pct tt, ss, ff
+   * - DM = 110, SLOW = 0
+     - written without min
+     - 1.28, 1.78, 0.53
+     - 0.46, 0.47, 0.40
+   * - DM = 111, SLOW = 0
+     - left out
+     - 40.5, 40.1, 40.6
+     - 77.2, 72.3, 74.8
+   * - DM = 100, SLOW = 0
+     - written
+     - 0.43, 0.44, 0.45
+     - 0.23, 0.35, 0.28
+
+DM = 111 drives about 0.8 mA through its weak pulls. Above VDDIO its
+clamp-subtracted pull-down falls from 0.79 mA to 0.37 mA at tt, and below
+ground its pull-up falls by about half, so the monotone fit moves both tables
+by more than 40% of their peaks and the mode is left out at every corner. The
+ss column of DM = 110 is left out because the fit moves its pull-up by 5.73%
+of the peak, all of it outside 0 to VDDIO, although the off-grid error of the
+fitted column is 1.78%.
+
+Known weaknesses
+----------------
+
+- The subtraction assumes that the driver and the clamps add. On gpiov2 they
+  do not where the clamps conduct, and the weak modes cannot be written under
+  the fit rule. A table per region, or a driver current measured at an internal
+  node, would be needed to model them.
+- The off-grid points are 20 per curve and 20 in the window, so a fitted
+  stretch between points is bounded by the fit-change rule, not by the
+  off-grid figure.
+- In the off-grid session ngspice's dynamic gmin stepping fails at some points
+  near 0 V of the disabled pad and true gmin stepping then solves them. The
+  runner accepts that sequence of messages and no other, because such a point
+  is solved from zero as every sensitiser .op is.
+- The clamp tables' raw steps against the sign, up to about 80 pA at ff, lie
+  at the level of ngspice's current tolerance and are reported, not fitted.
+
+Files
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Contents
+   * - build/PAD/CORNER/iv/MODE.sweeps.tsv
+     - the three 10 mV sweeps of a corner, current into the pad
+   * - build/PAD/CORNER/iv/MODE.checks.tsv
+     - the off-grid session's currents at each pad voltage
+   * - build/PAD/iv/MODE/TABLE.tsv
+     - the reduced three-column tables
+   * - build/PAD/iv/MODE/controls.tsv
+     - the control levels of the three sweeps
+   * - build/PAD/iv/MODE/summary.tsv, figures.tsv, offgrid.CORNER.tsv
+     - raw steps and fit change, off-grid figures, each compared point
+   * - build/PAD/iv/modes.tsv
+     - status of every mode run

@@ -6,8 +6,8 @@ This report was written by `bin/copadscan report` from the files of the last run
 
 | Item | Value |
 |---|---|
-| Commit | d76e9ec2d162 with uncommitted changes |
-| Date | 2026-12-20 05:12 UTC |
+| Commit | b776e05a7b88 with uncommitted changes |
+| Date | 2026-12-20 05:22 UTC |
 | Corners | tt, ss, ff |
 | Cores | 8 |
 | ngspice | ngspice-45 : Circuit level simulation program |
@@ -29,7 +29,7 @@ Each line is the last run of that step. A run that found every deck in the cache
 | netlist | - | 3.1 | 2026-12-20T04:41:46Z |
 | sensitise | tt,ss,ff | 5.5 | 2026-12-20T04:52:18Z |
 | iv | tt | 5.9 | 2026-12-20T05:01:13Z |
-| iv | tt,ss,ff | 14.6 | 2026-12-20T05:09:59Z |
+| iv | tt,ss,ff | 15.9 | 2026-12-20T05:22:55Z |
 
 ngspice time of each deck, as measured when it ran:
 
@@ -212,25 +212,25 @@ This mode is written without min: [Pullup] min: the monotone fit moves a point b
 
 | Table | Column | Rows | Raw steps | Largest step (A) | From (V) | To (V) | Fit change (A) | Fit change (% of peak) | Fit change 0 to VDDIO (% of weakest drive) | Peak (A) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| pulldown | typ | 41 | 56 | 0.0003687 | -0.87 | 4.77 | 0.001902 | 0.2834 | 0 | 0.6711 |
-| pulldown | min | 41 | 99 | 0.0003337 | -1.03 | 4.80 | 0.002541 | 0.5442 | 0 | 0.4669 |
-| pulldown | max | 41 | 8 | 0.0003953 | -0.60 | -0.52 | 0.001138 | 0.09233 | 0 | 1.233 |
-| pullup | typ | 38 | 153 | 0.0004522 | -1.22 | 5.99 | 0.005332 | 3.708 | 0 | 0.1438 |
-| pullup | min | 38 | 284 | 0.0003766 | -1.56 | 6.34 | 0.006026 | 5.729 | 0 | 0.1052 |
-| pullup | max | 38 | 34 | 0.0006815 | -0.93 | 6.23 | 0.006196 | 2.239 | 0 | 0.2768 |
-| gnd_clamp | typ | 10 | 12 | 3.318e-12 | 2.05 | 3.20 | 0 | 0 | 0 | 6.19 |
-| gnd_clamp | min | 10 | 0 | 0 | - | - | 0 | 0 | 0 | 5.892 |
-| gnd_clamp | max | 10 | 39 | 8.331e-11 | 4.01 | 5.49 | 0 | 0 | 0 | 6.451 |
-| power_clamp | typ | 8 | 0 | 0 | - | - | 0 | 0 | 0 | 3.571 |
-| power_clamp | min | 8 | 0 | 0 | - | - | 0 | 0 | 0 | 3.354 |
-| power_clamp | max | 8 | 4 | 8.11e-11 | -0.15 | 0.00 | 0 | 0 | 0 | 3.761 |
+| pulldown | typ | 53 | 56 | 0.0003687 | -0.87 | 4.77 | 0.001902 | 0.2834 | 0 | 0.6711 |
+| pulldown | min | 53 | 99 | 0.0003337 | -1.03 | 4.80 | 0.002541 | 0.5442 | 0 | 0.4669 |
+| pulldown | max | 53 | 8 | 0.0003953 | -0.60 | -0.52 | 0.001138 | 0.09233 | 0 | 1.233 |
+| pullup | typ | 41 | 153 | 0.0004522 | -1.22 | 5.99 | 0.005332 | 3.708 | 0 | 0.1438 |
+| pullup | min | 41 | 284 | 0.0003766 | -1.56 | 6.34 | 0.006026 | 5.729 | 0 | 0.1052 |
+| pullup | max | 41 | 34 | 0.0006815 | -0.93 | 6.23 | 0.006196 | 2.239 | 0 | 0.2768 |
+| gnd_clamp | typ | 45 | 12 | 3.318e-12 | 2.05 | 3.20 | 0 | 0 | 0 | 6.19 |
+| gnd_clamp | min | 45 | 0 | 0 | - | - | 0 | 0 | 0 | 5.892 |
+| gnd_clamp | max | 45 | 39 | 8.331e-11 | 4.01 | 5.49 | 0 | 0 | 0 | 6.451 |
+| power_clamp | typ | 36 | 0 | 0 | - | - | 0 | 0 | 0 | 3.571 |
+| power_clamp | min | 36 | 0 | 0 | - | - | 0 | 0 | 0 | 3.354 |
+| power_clamp | max | 36 | 4 | 8.11e-11 | -0.15 | 0.00 | 0 | 0 | 0 | 3.761 |
 
 At tt (typ) the worst off-grid error is 1.276% of the curve's peak over the whole range and 0.4612% of the weakest drive between 0 and VDDIO.
 
 | Error at tt (% of peak) | pulldown | pullup | gnd_clamp | power_clamp |
 |---|---|---|---|---|
-| up to 0.1 | 34 ################################## | 30 ############################## | 35 ################################### | 13 ############# |
-| 0.1 to 0.5 | 6 ###### | 9 ######### | 4 #### | 7 ####### |
+| up to 0.1 | 36 #################################### | 35 ################################### | 35 ################################### | 13 ############# |
+| 0.1 to 0.5 | 4 #### | 4 #### | 4 #### | 7 ####### |
 | 0.5 to 1 | 0 | 0 | 0 | 0 |
 | 1 to 2 | 0 | 1 # | 0 | 0 |
 | 2 to 5 | 0 | 0 | 0 | 0 |
@@ -240,9 +240,9 @@ At ss (min) the worst off-grid error is 1.778% of the curve's peak over the whol
 
 | Error at ss (% of peak) | pulldown | pullup | gnd_clamp | power_clamp |
 |---|---|---|---|---|
-| up to 0.1 | 33 ################################# | 28 ############################ | 34 ################################## | 9 ######### |
-| 0.1 to 0.5 | 6 ###### | 9 ######### | 6 ###### | 11 ########### |
-| 0.5 to 1 | 1 # | 1 # | 0 | 0 |
+| up to 0.1 | 36 #################################### | 32 ################################ | 34 ################################## | 12 ############ |
+| 0.1 to 0.5 | 4 #### | 5 ##### | 6 ###### | 8 ######## |
+| 0.5 to 1 | 0 | 1 # | 0 | 0 |
 | 1 to 2 | 0 | 2 ## | 0 | 0 |
 | 2 to 5 | 0 | 0 | 0 | 0 |
 | over 5 | 0 | 0 | 0 | 0 |
@@ -251,8 +251,8 @@ At ff (max) the worst off-grid error is 0.5255% of the curve's peak over the who
 
 | Error at ff (% of peak) | pulldown | pullup | gnd_clamp | power_clamp |
 |---|---|---|---|---|
-| up to 0.1 | 24 ######################## | 28 ############################ | 31 ############################### | 16 ################ |
-| 0.1 to 0.5 | 10 ########## | 5 ##### | 2 ## | 4 #### |
+| up to 0.1 | 31 ############################### | 31 ############################### | 29 ############################# | 17 ################# |
+| 0.1 to 0.5 | 3 ### | 2 ## | 4 #### | 3 ### |
 | 0.5 to 1 | 0 | 1 # | 0 | 0 |
 | 1 to 2 | 0 | 0 | 0 | 0 |
 | 2 to 5 | 0 | 0 | 0 | 0 |
@@ -262,18 +262,18 @@ Worst off-grid point of each table:
 
 | Table | Corner | Voltage (V) | Written (A) | Transistor (A) | Error (% of peak) |
 |---|---|---|---|---|---|
-| pulldown | tt | 7.5237 | 0.1323 | 0.1297 | 0.3893 |
+| pulldown | tt | 9.2537 | 0.3024 | 0.3015 | 0.1315 |
 | pullup | tt | -1.1563 | 0.02103 | 0.0192 | 1.276 |
-| gnd_clamp | tt | -1.4463 | -0.896 | -0.8848 | 0.1807 |
-| power_clamp | tt | -0.8763 | 0.0312 | 0.02283 | 0.2345 |
-| pulldown | ss | -1.1563 | -0.04802 | -0.04563 | 0.5137 |
+| gnd_clamp | tt | -3.1863 | -3.155 | -3.142 | 0.215 |
+| power_clamp | tt | -3.7663 | 2.204 | 2.198 | 0.1585 |
+| pulldown | ss | -1.1563 | -0.04643 | -0.04563 | 0.1722 |
 | pullup | ss | -1.1563 | 0.02025 | 0.02211 | 1.778 |
-| gnd_clamp | ss | -1.4463 | -0.6672 | -0.6435 | 0.4037 |
-| power_clamp | ss | -3.7663 | 1.999 | 1.992 | 0.219 |
-| pulldown | ff | 8.3937 | 0.3775 | 0.3726 | 0.3968 |
+| gnd_clamp | ss | -3.1863 | -2.885 | -2.867 | 0.3192 |
+| power_clamp | ss | -3.7663 | 2 | 1.992 | 0.2382 |
+| pulldown | ff | 9.2537 | 0.5598 | 0.5581 | 0.1391 |
 | pullup | ff | -1.1563 | 0.02571 | 0.02426 | 0.5255 |
-| gnd_clamp | ff | -0.2863 | -0.0111 | -6.418e-07 | 0.1722 |
-| power_clamp | ff | -0.5863 | 0.01294 | 0.001439 | 0.306 |
+| gnd_clamp | ff | -3.1863 | -3.393 | -3.384 | 0.1411 |
+| power_clamp | ff | -3.7663 | 2.384 | 2.38 | 0.112 |
 
 Plots of each table's rows against the raw 10 mV curves:
 
@@ -290,18 +290,18 @@ This mode is left out: [Pulldown] typ: the monotone fit moves a point by 45.1% o
 
 | Table | Column | Rows | Raw steps | Largest step (A) | From (V) | To (V) | Fit change (A) | Fit change (% of peak) | Fit change 0 to VDDIO (% of weakest drive) | Peak (A) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| pulldown | typ | 12 | 728 | 0.000142 | -5.50 | 10.98 | 0.0003667 | 45.12 | 72.9 | 0.0008126 |
-| pulldown | min | 12 | 778 | 8.578e-06 | -5.48 | 11.00 | 0.0002805 | 42.08 | 65.6 | 0.0006668 |
-| pulldown | max | 12 | 601 | 5.989e-05 | -5.49 | 11.00 | 0.0005636 | 40.9 | 72.42 | 0.001378 |
-| pullup | typ | 12 | 773 | 9.651e-05 | -5.50 | 11.00 | 0.0003651 | 46.4 | 77.61 | 0.0007868 |
-| pullup | min | 12 | 909 | 6.898e-06 | -5.49 | 11.00 | 0.0002944 | 45.08 | 72.76 | 0.0006531 |
-| pullup | max | 12 | 618 | 0.0001199 | -5.50 | 10.99 | 0.0005586 | 41.43 | 74.99 | 0.001348 |
-| gnd_clamp | typ | 10 | 12 | 3.318e-12 | 2.05 | 3.20 | 0 | 0 | 0 | 6.19 |
-| gnd_clamp | min | 10 | 0 | 0 | - | - | 0 | 0 | 0 | 5.892 |
-| gnd_clamp | max | 10 | 39 | 8.331e-11 | 4.01 | 5.49 | 0 | 0 | 0 | 6.451 |
-| power_clamp | typ | 8 | 0 | 0 | - | - | 0 | 0 | 0 | 3.571 |
-| power_clamp | min | 8 | 0 | 0 | - | - | 0 | 0 | 0 | 3.354 |
-| power_clamp | max | 8 | 4 | 8.1e-11 | -0.15 | 0.00 | 0 | 0 | 0 | 3.761 |
+| pulldown | typ | 14 | 728 | 0.000142 | -5.50 | 10.98 | 0.0003667 | 45.12 | 72.9 | 0.0008126 |
+| pulldown | min | 14 | 778 | 8.578e-06 | -5.48 | 11.00 | 0.0002805 | 42.08 | 65.6 | 0.0006668 |
+| pulldown | max | 14 | 601 | 5.989e-05 | -5.49 | 11.00 | 0.0005636 | 40.9 | 72.42 | 0.001378 |
+| pullup | typ | 14 | 773 | 9.651e-05 | -5.50 | 11.00 | 0.0003651 | 46.4 | 77.61 | 0.0007868 |
+| pullup | min | 14 | 909 | 6.898e-06 | -5.49 | 11.00 | 0.0002944 | 45.08 | 72.76 | 0.0006531 |
+| pullup | max | 14 | 618 | 0.0001199 | -5.50 | 10.99 | 0.0005586 | 41.43 | 74.99 | 0.001348 |
+| gnd_clamp | typ | 68 | 12 | 3.318e-12 | 2.05 | 3.20 | 0 | 0 | 0 | 6.19 |
+| gnd_clamp | min | 68 | 0 | 0 | - | - | 0 | 0 | 0 | 5.892 |
+| gnd_clamp | max | 68 | 39 | 8.331e-11 | 4.01 | 5.49 | 0 | 0 | 0 | 6.451 |
+| power_clamp | typ | 73 | 0 | 0 | - | - | 0 | 0 | 0 | 3.571 |
+| power_clamp | min | 73 | 0 | 0 | - | - | 0 | 0 | 0 | 3.354 |
+| power_clamp | max | 73 | 4 | 8.1e-11 | -0.15 | 0.00 | 0 | 0 | 0 | 3.761 |
 
 At tt (typ) the worst off-grid error is 40.53% of the curve's peak over the whole range and 77.23% of the weakest drive between 0 and VDDIO.
 
@@ -318,8 +318,8 @@ At ss (min) the worst off-grid error is 40.07% of the curve's peak over the whol
 
 | Error at ss (% of peak) | pulldown | pullup | gnd_clamp | power_clamp |
 |---|---|---|---|---|
-| up to 0.1 | 16 ################ | 16 ################ | 34 ################################## | 9 ######### |
-| 0.1 to 0.5 | 4 #### | 0 | 6 ###### | 11 ########### |
+| up to 0.1 | 16 ################ | 16 ################ | 34 ################################## | 11 ########### |
+| 0.1 to 0.5 | 4 #### | 0 | 6 ###### | 9 ######### |
 | 0.5 to 1 | 3 ### | 6 ###### | 0 | 0 |
 | 1 to 2 | 0 | 0 | 0 | 0 |
 | 2 to 5 | 0 | 1 # | 0 | 0 |
@@ -329,8 +329,8 @@ At ff (max) the worst off-grid error is 40.56% of the curve's peak over the whol
 
 | Error at ff (% of peak) | pulldown | pullup | gnd_clamp | power_clamp |
 |---|---|---|---|---|
-| up to 0.1 | 13 ############# | 12 ############ | 31 ############################### | 16 ################ |
-| 0.1 to 0.5 | 6 ###### | 7 ####### | 2 ## | 4 #### |
+| up to 0.1 | 13 ############# | 12 ############ | 29 ############################# | 15 ############### |
+| 0.1 to 0.5 | 6 ###### | 7 ####### | 4 #### | 5 ##### |
 | 0.5 to 1 | 0 | 1 # | 0 | 0 |
 | 1 to 2 | 1 # | 0 | 0 | 0 |
 | 2 to 5 | 1 # | 0 | 0 | 0 |
@@ -342,16 +342,16 @@ Worst off-grid point of each table:
 |---|---|---|---|---|---|
 | pulldown | tt | 4.0537 | 0.0004459 | 0.0007499 | 40.53 |
 | pullup | tt | 3.2937 | -0.0004217 | -0.000688 | 38.7 |
-| gnd_clamp | tt | -1.4463 | -0.896 | -0.8848 | 0.1807 |
-| power_clamp | tt | -0.8763 | 0.0312 | 0.02283 | 0.2345 |
+| gnd_clamp | tt | -3.1863 | -3.156 | -3.142 | 0.2333 |
+| power_clamp | tt | -3.7663 | 2.204 | 2.198 | 0.1718 |
 | pulldown | ss | 3.1837 | 0.0003862 | 0.0006063 | 36.3 |
 | pullup | ss | 3.1837 | -0.0003587 | -0.0005985 | 40.07 |
-| gnd_clamp | ss | -1.4463 | -0.6672 | -0.6435 | 0.4037 |
-| power_clamp | ss | -3.7663 | 1.999 | 1.992 | 0.219 |
+| gnd_clamp | ss | -3.1863 | -2.887 | -2.867 | 0.3473 |
+| power_clamp | ss | -3.7663 | 2.001 | 1.992 | 0.2598 |
 | pulldown | ff | 5.7837 | 0.0008142 | 0.001337 | 39.12 |
 | pullup | ff | 5.7837 | -0.0007897 | -0.001329 | 40.56 |
-| gnd_clamp | ff | -0.2863 | -0.0111 | -6.418e-07 | 0.1721 |
-| power_clamp | ff | -0.5863 | 0.01294 | 0.001439 | 0.306 |
+| gnd_clamp | ff | -3.1863 | -3.394 | -3.384 | 0.1528 |
+| power_clamp | ff | -3.7663 | 2.384 | 2.38 | 0.1208 |
 
 ### Mode dm100_slow0
 
@@ -359,44 +359,44 @@ The tables of this mode are written.
 
 | Table | Column | Rows | Raw steps | Largest step (A) | From (V) | To (V) | Fit change (A) | Fit change (% of peak) | Fit change 0 to VDDIO (% of weakest drive) | Peak (A) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| pulldown | typ | 35 | 56 | 0.0003681 | -0.80 | 4.80 | 0.001903 | 0.2836 | 0 | 0.6711 |
-| pulldown | min | 35 | 99 | 0.0003337 | -1.03 | 4.80 | 0.002541 | 0.5442 | 0 | 0.4669 |
-| pulldown | max | 35 | 8 | 0.0003965 | -0.60 | -0.52 | 0.001138 | 0.09228 | 0 | 1.233 |
-| gnd_clamp | typ | 10 | 12 | 3.318e-12 | 2.05 | 3.20 | 0 | 0 | 0 | 6.19 |
-| gnd_clamp | min | 10 | 0 | 0 | - | - | 0 | 0 | 0 | 5.892 |
-| gnd_clamp | max | 10 | 39 | 8.331e-11 | 4.01 | 5.49 | 0 | 0 | 0 | 6.451 |
-| power_clamp | typ | 8 | 0 | 0 | - | - | 0 | 0 | 0 | 3.571 |
-| power_clamp | min | 8 | 0 | 0 | - | - | 0 | 0 | 0 | 3.354 |
-| power_clamp | max | 8 | 4 | 8.096e-11 | -0.15 | 0.00 | 0 | 0 | 0 | 3.761 |
+| pulldown | typ | 43 | 56 | 0.0003681 | -0.80 | 4.80 | 0.001903 | 0.2836 | 0 | 0.6711 |
+| pulldown | min | 43 | 99 | 0.0003337 | -1.03 | 4.80 | 0.002541 | 0.5442 | 0 | 0.4669 |
+| pulldown | max | 43 | 8 | 0.0003965 | -0.60 | -0.52 | 0.001138 | 0.09228 | 0 | 1.233 |
+| gnd_clamp | typ | 33 | 12 | 3.318e-12 | 2.05 | 3.20 | 0 | 0 | 0 | 6.19 |
+| gnd_clamp | min | 33 | 0 | 0 | - | - | 0 | 0 | 0 | 5.892 |
+| gnd_clamp | max | 33 | 39 | 8.331e-11 | 4.01 | 5.49 | 0 | 0 | 0 | 6.451 |
+| power_clamp | typ | 31 | 0 | 0 | - | - | 0 | 0 | 0 | 3.571 |
+| power_clamp | min | 31 | 0 | 0 | - | - | 0 | 0 | 0 | 3.354 |
+| power_clamp | max | 31 | 4 | 8.096e-11 | -0.15 | 0.00 | 0 | 0 | 0 | 3.761 |
 
-At tt (typ) the worst off-grid error is 0.3822% of the curve's peak over the whole range and 0.231% of the weakest drive between 0 and VDDIO.
+At tt (typ) the worst off-grid error is 0.429% of the curve's peak over the whole range and 0.231% of the weakest drive between 0 and VDDIO.
 
 | Error at tt (% of peak) | pulldown | gnd_clamp | power_clamp |
 |---|---|---|---|
-| up to 0.1 | 34 ################################## | 35 ################################### | 13 ############# |
-| 0.1 to 0.5 | 6 ###### | 4 #### | 7 ####### |
+| up to 0.1 | 36 #################################### | 34 ################################## | 13 ############# |
+| 0.1 to 0.5 | 4 #### | 5 ##### | 7 ####### |
 | 0.5 to 1 | 0 | 0 | 0 |
 | 1 to 2 | 0 | 0 | 0 |
 | 2 to 5 | 0 | 0 | 0 |
 | over 5 | 0 | 0 | 0 |
 
-At ss (min) the worst off-grid error is 0.5082% of the curve's peak over the whole range and 0.3545% of the weakest drive between 0 and VDDIO.
+At ss (min) the worst off-grid error is 0.4449% of the curve's peak over the whole range and 0.3545% of the weakest drive between 0 and VDDIO.
 
 | Error at ss (% of peak) | pulldown | gnd_clamp | power_clamp |
 |---|---|---|---|
-| up to 0.1 | 33 ################################# | 34 ################################## | 9 ######### |
-| 0.1 to 0.5 | 6 ###### | 6 ###### | 11 ########### |
-| 0.5 to 1 | 1 # | 0 | 0 |
+| up to 0.1 | 36 #################################### | 34 ################################## | 11 ########### |
+| 0.1 to 0.5 | 4 #### | 6 ###### | 9 ######### |
+| 0.5 to 1 | 0 | 0 | 0 |
 | 1 to 2 | 0 | 0 | 0 |
 | 2 to 5 | 0 | 0 | 0 |
 | over 5 | 0 | 0 | 0 |
 
-At ff (max) the worst off-grid error is 0.3938% of the curve's peak over the whole range and 0.2843% of the weakest drive between 0 and VDDIO.
+At ff (max) the worst off-grid error is 0.4464% of the curve's peak over the whole range and 0.2843% of the weakest drive between 0 and VDDIO.
 
 | Error at ff (% of peak) | pulldown | gnd_clamp | power_clamp |
 |---|---|---|---|
-| up to 0.1 | 24 ######################## | 31 ############################### | 16 ################ |
-| 0.1 to 0.5 | 10 ########## | 2 ## | 4 #### |
+| up to 0.1 | 31 ############################### | 29 ############################# | 15 ############### |
+| 0.1 to 0.5 | 3 ### | 4 #### | 5 ##### |
 | 0.5 to 1 | 0 | 0 | 0 |
 | 1 to 2 | 0 | 0 | 0 |
 | 2 to 5 | 0 | 0 | 0 |
@@ -406,15 +406,15 @@ Worst off-grid point of each table:
 
 | Table | Corner | Voltage (V) | Written (A) | Transistor (A) | Error (% of peak) |
 |---|---|---|---|---|---|
-| pulldown | tt | 7.5237 | 0.1323 | 0.1297 | 0.3822 |
-| gnd_clamp | tt | -1.4463 | -0.896 | -0.8848 | 0.1807 |
-| power_clamp | tt | -0.8763 | 0.0312 | 0.02283 | 0.2345 |
-| pulldown | ss | -1.1563 | -0.048 | -0.04563 | 0.5082 |
-| gnd_clamp | ss | -1.4463 | -0.6672 | -0.6435 | 0.4037 |
-| power_clamp | ss | -3.7663 | 1.999 | 1.992 | 0.219 |
-| pulldown | ff | 8.3937 | 0.3775 | 0.3726 | 0.3938 |
-| gnd_clamp | ff | -0.2863 | -0.0111 | -6.418e-07 | 0.1721 |
-| power_clamp | ff | -0.5863 | 0.01294 | 0.001439 | 0.306 |
+| pulldown | tt | 10.1237 | 0.4602 | 0.4573 | 0.429 |
+| gnd_clamp | tt | -3.1863 | -3.157 | -3.142 | 0.2471 |
+| power_clamp | tt | -3.7663 | 2.204 | 2.198 | 0.177 |
+| pulldown | ss | 10.1237 | 0.3185 | 0.3165 | 0.4449 |
+| gnd_clamp | ss | -3.1863 | -2.888 | -2.867 | 0.3689 |
+| power_clamp | ss | -3.4763 | 1.774 | 1.765 | 0.2688 |
+| pulldown | ff | 10.1237 | 0.8456 | 0.8401 | 0.4464 |
+| gnd_clamp | ff | -3.1863 | -3.395 | -3.384 | 0.1616 |
+| power_clamp | ff | -3.7663 | 2.384 | 2.38 | 0.1242 |
 
 Plots of each table's rows against the raw 10 mV curves:
 
@@ -434,4 +434,4 @@ The ngspice seconds of each corner's I-V decks, as measured when they ran:
 | ss | 6 | 566.0 |
 | ff | 6 | 1089.3 |
 
-The last I-V step ran at tt, ss, ff and took 14.6 s of wall time, ending at 2026-12-20T05:09:59Z. A step that finds every deck in the cache takes seconds.
+The last I-V step ran at tt, ss, ff and took 15.9 s of wall time, ending at 2026-12-20T05:22:55Z. A step that finds every deck in the cache takes seconds.
