@@ -2,9 +2,9 @@
 #
 # Three DC sweeps of the pad source per corner and drive mode, with the driver
 # on high, on low and released, give curves on a 10 mV grid. The IBIS tables
-# are differences of those curves; the driver tables are fitted monotone by
-# pool adjacent violators and every table is cut to at most 100 rows by greedy
-# insertion. Voltages are kept as whole counts of the 10 mV step, so that grid
+# are differences of those curves. The driver tables are fitted monotone by
+# pool adjacent violators, and every table is cut to at most 100 rows by
+# greedy insertion. Voltages are kept as whole counts of the 10 mV step, so that grid
 # points compare exactly. Current into the pad is positive.
 namespace eval copadscan::iv {
     variable step 0.01
@@ -54,8 +54,9 @@ proc copadscan::iv::volts {count} {
 
 # Ranges
 
-# The sweep runs from VDDIO_min - 2 V_max to 2 V_max; every table starts at
-# -V_max. VDDIO/2 must be a grid point at every corner for the half-rail check.
+# The sweep runs from VDDIO_min - 2 V_max to 2 V_max, and every table starts
+# at -V_max. VDDIO/2 must be a grid point at every corner for the half-rail
+# check.
 proc copadscan::iv::ranges {vddios} {
     if {[llength $vddios] == 0} {
         copadscan::fail iv "no VDDIO given"
@@ -288,7 +289,7 @@ proc copadscan::iv::interpolate {voltages currents v} {
 # Reduction
 
 # Pick at most max_rows grid points of a table by greedy insertion. The end
-# points, their neighbours and the forced points come first; then the point
+# points, their neighbours and the forced points come first. Then the point
 # with the largest error, scaled by its share of either limit, is added until
 # every scaled error is at most one. A column is a dict of values, scale
 # (amperes allowed over the range) and window_scale with window {lo hi}
@@ -650,7 +651,7 @@ proc copadscan::iv::read_sensitisation {path} {
 }
 
 # Control vectors of the three sweeps of a mode. The mode pins, OUT and the
-# enable are set from the mode; every other pin starts at the sensitiser's
+# enable are set from the mode, and every other pin starts at the sensitiser's
 # start level. The one table row that covers the vector gives the levels of
 # its pins and must show the expected state at every corner.
 proc copadscan::iv::controls {table start input mode} {

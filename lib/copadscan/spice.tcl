@@ -461,7 +461,7 @@ proc copadscan::spice::check_log {text tags where} {
             continue
         }
 
-        # ngspice falls back from dynamic to true gmin stepping by itself; a
+        # ngspice falls back from dynamic to true gmin stepping by itself. A
         # point that the fallback solves is as good as any .op from zero.
         if {[regexp -nocase {^\s*Warning: Dynamic gmin stepping failed\s*$} $line]
             && [regexp -nocase {^\s*Note: Starting true gmin stepping\s*$} [lindex $messages [expr {$index + 3}]]]

@@ -529,7 +529,7 @@ proc copadscan::steps::iv {spec only choice emit} {
         }
         copadscan::write_table [file join $folder figures.tsv] {column corner error_pct window_error_pct} $figures
 
-        # A column that misses is left out; the mode is left out with its
+        # A column that misses is left out. The mode is left out with its
         # typical column, which IBIS requires.
         set dropped [dict keys $column_reasons]
         set reason [join [concat {*}[dict values $column_reasons]] "; "]
