@@ -337,7 +337,7 @@ proc copadscan::report::iv_section {spec vddios} {
 
     set text "\n## I-V tables\n\n"
     append text "The I-V step sweeps the pad at 10 mV in each drive mode and writes the tables of the modes that pass to build/$cell/iv/MODE/. "
-    append text "A mode is left out when the monotone fit or the off-grid error of one of its tables exceeds a limit.\n\n"
+    append text "A column whose monotone fit or off-grid error passes a limit is written as NA, and a mode whose typ column does so is left out.\n\n"
     append text [Table {Mode {Model type} Status} [lmap row $modes {
         list [dict get $row mode] [dict get $row model_type] [lindex [split [dict get $row status] :] 0]
     }]]
