@@ -55,10 +55,11 @@ Each session loads the prepared netlist with ``ngbehavior=hsa``, which keeps
 the kit's load at a few seconds, and then unsets it and sources
 decks/compatibility_reset.sp. Without that reset ngspice 45 solves every sweep
 point from zero with gmin stepping, and a 991-point sweep of the pad took
-894 s instead of 23 s. In the sample run recorded in
-reports/sky130_fd_io__top_gpiov2.md, on 8 cores with up to 8 sessions at once,
-a session of three sweeps took 140 to 170 s at tt and ss and 290 to 300 s at
-ff, and an off-grid session 43 to 73 s.
+894 s instead of 23 s. In the run of all modes recorded in
+reports/sky130_fd_io__top_gpiov2.md, with five sessions at once on six cores,
+a session of three sweeps took 140 to 172 s at tt and ss and 291 to 366 s at
+ff, and an off-grid session 36 to 73 s. The step's ngspice time was 2486 s at
+tt, 2276 s at ss and 4732 s at ff for the twelve modes.
 
 Tables
 ------
@@ -199,40 +200,62 @@ of the sample, the typ column of DM = 110 and DM = 100 moved by 55.3% of its
 by the gate's own measure, the largest error over the curve.
 The build fails if that shift does not pass the specification's 5%.
 
-Results of the sample
----------------------
+Results
+-------
 
-The figures below are from the sample run at tt, ss and ff recorded in
-reports/sky130_fd_io__top_gpiov2.md, and the bench figures from the signoff
-run on the same tables.
+The figures below are the step's own off-grid figures from the run of all
+twelve modes at tt, ss and ff recorded in reports/sky130_fd_io__top_gpiov2.md.
+SLOW = 1 gives the same figures as SLOW = 0 within 0.03 points of percent, so
+each row stands for both.
 
 .. list-table::
    :header-rows: 1
 
-   * - Mode
+   * - DM
+     - Model type
      - Status
      - error_pct tt, ss, ff
      - window_error_pct tt, ss, ff
-   * - DM = 110, SLOW = 0
-     - written without min
-     - 1.28, 1.78, 0.53
-     - 0.46, 0.47, 0.40
-   * - DM = 111, SLOW = 0
-     - left out
-     - 40.5, 40.1, 40.6
-     - 77.2, 72.3, 74.8
-   * - DM = 100, SLOW = 0
+   * - 100
+     - I/O_open_drain
      - written
      - 0.43, 0.44, 0.45
-     - 0.23, 0.35, 0.28
+     - 0.23, 0.35 to 0.38, 0.28
+   * - 101
+     - I/O_open_source
+     - written without min
+     - 1.28, 1.78, 0.52 to 0.53
+     - 0.21 to 0.22, 0.20 to 0.21, 0.38 to 0.41
+   * - 110
+     - I/O
+     - written without min
+     - 1.28, 1.78, 0.52 to 0.53
+     - 0.46, 0.47, 0.38 to 0.40
+   * - 010
+     - I/O
+     - left out
+     - 38.7, 40.1, 40.6
+     - 77.2 to 77.3, 72.3, 74.8
+   * - 011
+     - I/O
+     - left out
+     - 40.5, 36.3, 39.1
+     - 71.7, 64.4, 71.7
+   * - 111
+     - I/O
+     - left out
+     - 40.5, 40.1, 40.6
+     - 77.2 to 77.3, 72.3, 74.7 to 74.8
 
-DM = 111 drives about 0.8 mA through its weak pulls. Above VDDIO its
-clamp-subtracted pull-down falls from 0.79 mA to 0.37 mA at tt, and below
-ground its pull-up falls by about half, so the monotone fit moves both tables
-by more than 40% of their peaks and the mode is left out at every corner. The
-ss column of DM = 110 is left out because the fit moves its pull-up by 5.73%
-of the peak, all of it outside 0 to VDDIO, although the off-grid error of the
-fitted column is 1.78%.
+Every mode with a weak side (about 5 kOhm, 0.8 mA at most) is left out at
+every corner. Above VDDIO the clamp-subtracted weak pull-down of DM = 111
+falls from 0.79 mA to 0.37 mA at tt, and below ground the weak pull-up falls
+by about half, so the monotone fit moves those tables by 41 to 46% of their
+peaks. The ss column of the strong pull-up (DM = 101 and 110) is left out
+because the fit moves it by 5.73% of its 0.105 A peak, all of it outside 0 to
+VDDIO, although the off-grid error of the fitted column is 1.78%. The
+written set is therefore the two open-drain modes with all three columns and
+the four modes with a strong pull-up with typ and max.
 
 Known weaknesses
 ----------------

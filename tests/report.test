@@ -27,7 +27,7 @@ proc section {root} {
     set saved $copadscan::root
     set copadscan::root $root
     try {
-        return [copadscan::report::iv_section $::spec $::vddios]
+        return [dict get [copadscan::report::iv_section $::spec $::vddios] full]
     } finally {
         set copadscan::root $saved
     }
@@ -181,5 +181,18 @@ test report-4.3 {a failing gnuplot script fails the section and leaves no PNG} -
     list [string match "cannot plot with 'false */plots/dm110_slow0.pulldown.gp'*" $message] \
         [glob -nocomplain -directory [case_build $root plots] *.png]
 } -result {1 {}}
+
+test report-5.1 {the short copy keeps the statuses, the figures of every mode and corner and the step time} -body {
+    set saved $copadscan::root
+    set copadscan::root [case_root]
+    try {
+        set short [dict get [copadscan::report::iv_section $::spec $::vddios] short]
+    } finally {
+        set copadscan::root $saved
+    }
+    list [regexp {\| dm110_slow0 \| tt \| typ \| [0-9.]+ \| [0-9.]+ \|} $short] \
+        [regexp {dm100_slow0 is left out} $short] [regexp {### I-V step time} $short] \
+        [regexp {### Mode} $short] [regexp {#####} $short]
+} -result {1 1 1 0 0}
 
 cleanupTests

@@ -64,7 +64,8 @@ proc copadscan::report::write {spec} {
     set cores [copadscan::cores]
 
     set text "# $cell\n\n"
-    append text "This report was written by `bin/copadscan report` from the files of the last run in build/$cell.\n\n"
+    append text "This report was written by `bin/copadscan report` from the files of the last run in build/$cell. "
+    append text "The copy in reports/ leaves out the time of each deck and the detail of each I-V table, which build/$cell/report.md holds.\n\n"
     append text "## Run\n\n"
     append text [Table {Item Value} [list \
         [list Commit $commit] \
@@ -79,27 +80,31 @@ proc copadscan::report::write {spec} {
     append text "## Step times\n\n"
     append text "Each line is the last run of that step. A run that found every deck in the cache takes seconds.\n\n"
     append text [Table {Step Corners Seconds {Ended (UTC)}} [Times $spec]]
+
+    # The short copy leaves out the time of each deck and the I-V detail.
+    set short $text
     set decks [file join $build deck_times.tsv]
     if {[file exists $decks]} {
         append text "\nngspice time of each deck, as measured when it ran:\n\n"
         append text [Table {Deck Seconds} [Tsv $decks]]
     }
+    set middle ""
 
-    append text "\n## Netlist\n\n"
+    append middle "\n## Netlist\n\n"
     set substitutions [lrange [Tsv [file join $build netlist substitutions.tsv]] 1 end]
-    append text "The pad's hierarchy is read from [dict get $spec netlist] and flattened. "
-    append text "These devices fit no model bin and are replaced by the pad spec:\n\n"
-    append text [Table {Device From To W L} $substitutions]
-    append text "\nThe pins [join [dict get $spec tie] {, }] are tied to VSSA through 1 GOhm, so that every node has a DC path.\n\n"
-    append text "Control cone, with the domain of each pin's first stage and the Liberty's related_power_pin:\n\n"
-    append text [Table {Pin Domain {First stage rail} related_power_pin} [lrange [Tsv [file join $build netlist cone.tsv]] 1 end]]
+    append middle "The pad's hierarchy is read from [dict get $spec netlist] and flattened. "
+    append middle "These devices fit no model bin and are replaced by the pad spec:\n\n"
+    append middle [Table {Device From To W L} $substitutions]
+    append middle "\nThe pins [join [dict get $spec tie] {, }] are tied to VSSA through 1 GOhm, so that every node has a DC path.\n\n"
+    append middle "Control cone, with the domain of each pin's first stage and the Liberty's related_power_pin:\n\n"
+    append middle [Table {Pin Domain {First stage rail} related_power_pin} [lrange [Tsv [file join $build netlist cone.tsv]] 1 end]]
 
     foreach corner $corners {
         set process [lindex $corner 1]
-        append text "\n## Corner $process\n\n"
-        append text "Holds and enables, from the write, flip and change transients (pad state at the end of runs a and b):\n\n"
-        append text [Table {Pin {Run a} {Run b} Hold Enable} [lrange [Tsv [file join $build $process holds.tsv]] 1 end]]
-        append text "\n"
+        append middle "\n## Corner $process\n\n"
+        append middle "Holds and enables, from the write, flip and change transients (pad state at the end of runs a and b):\n\n"
+        append middle [Table {Pin {Run a} {Run b} Hold Enable} [lrange [Tsv [file join $build $process holds.tsv]] 1 end]]
+        append middle "\n"
         set figures {}
         set notes {}
         foreach row [Tsv [file join $build $process figures.tsv]] {
@@ -110,26 +115,28 @@ proc copadscan::report::write {spec} {
                 lappend figures [list $name $value]
             }
         }
-        append text [Table {Figure Value} $figures]
+        append middle [Table {Figure Value} $figures]
         if {[llength $notes]} {
-            append text "\n[join $notes \n]\n"
+            append middle "\n[join $notes \n]\n"
         }
     }
 
-    append text "\n## Drive modes\n\n"
+    append middle "\n## Drive modes\n\n"
     set modes [Tsv [file join $build modes.tsv]]
-    append text [Table [lindex $modes 0] [lrange $modes 1 end]]
-    append text "\nThe whole sensitisation table is build/$cell/sensitisation.tsv, with a copy in reports/.\n"
+    append middle [Table [lindex $modes 0] [lrange $modes 1 end]]
+    append middle "\nThe whole sensitisation table is build/$cell/sensitisation.tsv, with a copy in reports/.\n"
 
     set vddios [dict create]
     dict for {column entry} [dict get $spec columns] {
         dict set vddios $column [dict get [copadscan::corners::column $cell $column $entry] vddio]
     }
-    append text [iv_section $spec $vddios]
+    set iv [iv_section $spec $vddios]
+    append text $middle [dict get $iv full]
+    append short $middle [dict get $iv short]
 
     copadscan::write_file [file join $build report.md] $text
     set reports [file join $copadscan::root reports]
-    copadscan::write_file [file join $reports $cell.md] $text
+    copadscan::write_file [file join $reports $cell.md] $short
     file copy -force [file join $build sensitisation.tsv] [file join $reports $cell.sensitisation.tsv]
     puts "report: [file join $build report.md]"
 }
@@ -348,6 +355,7 @@ proc copadscan::report::iv_section {spec vddios} {
     append text "In the histograms each # is one point, and a point on a bin's upper edge counts in that bin.\n"
 
     set used {}
+    set figure_rows {}
     foreach entry $modes {
         set mode [dict get $entry mode]
         set folder [file join $build iv $mode]
@@ -393,6 +401,7 @@ proc copadscan::report::iv_section {spec vddios} {
             if {$corner ni $used} {
                 lappend used $corner
             }
+            lappend figure_rows [list $mode $corner [dict get $figure column] [dict get $figure error_pct] [dict get $figure window_error_pct]]
             append text "\nAt $corner ([dict get $figure column]) the worst off-grid error is [dict get $figure error_pct]% of the curve's peak "
             append text "over the whole range and [dict get $figure window_error_pct]% of the weakest drive between 0 and VDDIO.\n\n"
             set path [file join $folder offgrid.$corner.tsv]
@@ -431,8 +440,28 @@ proc copadscan::report::iv_section {spec vddios} {
         }
     }
 
+    # Short copy: statuses and figures
+    set short "\n## I-V tables\n\n"
+    append short "The I-V step writes the tables of the modes that pass to build/$cell/iv/MODE/. "
+    append short "A column whose monotone fit or off-grid error passes a limit is written as NA, and a mode whose typ column does so is left out. "
+    append short "build/$cell/report.md gives each table's fit, histograms of its off-grid errors and its plots.\n\n"
+    append short [Table {Mode {Model type} Status} [lmap row $modes {
+        list [dict get $row mode] [dict get $row model_type] [lindex [split [dict get $row status] :] 0]
+    }]]
+    set reasons {}
+    foreach row $modes {
+        if {[dict get $row status] ne "written"} {
+            lappend reasons "- [dict get $row mode] is [dict get $row status]"
+        }
+    }
+    if {[llength $reasons]} {
+        append short "\n[join $reasons \n]\n"
+    }
+    append short "\nOff-grid errors of the written tables, in percent of the curve's peak over the whole range and of the weakest drive between 0 and VDDIO:\n\n"
+    append short [Table {Mode Corner Column error_pct window_error_pct} $figure_rows]
+
     # Step time
-    append text "\n### I-V step time\n\n"
+    set timing "\n### I-V step time\n\n"
     set path [file join $build deck_times.tsv]
     set seconds [Deck_seconds $path]
     set rows {}
@@ -459,8 +488,8 @@ proc copadscan::report::iv_section {spec vddios} {
         }
         lappend rows [list $corner $decks [format %.1f $sum]]
     }
-    append text "The ngspice seconds of each corner's I-V decks, as measured when they ran:\n\n"
-    append text [Table {Corner Decks {ngspice seconds}} $rows]
+    append timing "The ngspice seconds of each corner's I-V decks, as measured when they ran:\n\n"
+    append timing [Table {Corner Decks {ngspice seconds}} $rows]
     set path [file join $build times.tsv]
     set last {}
     set number 0
@@ -479,7 +508,9 @@ proc copadscan::report::iv_section {spec vddios} {
         copadscan::fail report "$path: no time of the iv step"
     }
     lassign $last - corners wall ended
-    append text "\nThe last I-V step ran at [join [split $corners ,] {, }] and took $wall s of wall time, ending at $ended. "
-    append text "A step that finds every deck in the cache takes seconds.\n"
-    return $text
+    append timing "\nThe last I-V step ran at [join [split $corners ,] {, }] and took $wall s of wall time, ending at $ended. "
+    append timing "A step that finds every deck in the cache takes seconds.\n"
+    append text $timing
+    append short $timing
+    return [dict create full $text short $short]
 }
