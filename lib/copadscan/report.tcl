@@ -457,7 +457,7 @@ proc copadscan::report::iv_section {spec vddios} {
     if {[llength $reasons]} {
         append short "\n[join $reasons \n]\n"
     }
-    append short "\nOff-grid errors of the written tables, in percent of the curve's peak over the whole range and of the weakest drive between 0 and VDDIO:\n\n"
+    append short "\nOff-grid errors of each mode's fitted tables, whether written or left out, in percent of the curve's peak over the whole range and of the weakest drive between 0 and VDDIO:\n\n"
     append short [Table {Mode Corner Column error_pct window_error_pct} $figure_rows]
 
     # Step time
