@@ -21,4 +21,25 @@ test steps-1.3 {only a run of every column is complete, in any order} -body {
         [copadscan::steps::complete $spec typ] [copadscan::steps::complete $spec {typ min}]
 } -result {1 1 0 0}
 
+proc Known_times_sorted {spec} {
+    return [lsort -stride 2 [copadscan::steps::Known_times $spec]]
+}
+
+test steps-2.1 {deck times of the build come before the committed copy, which serves a fresh clone} -body {
+    set root [makeDirectory steps_root]
+    set saved $copadscan::root
+    set copadscan::root $root
+    try {
+        set case [dict create cell sky130_test__pad]
+        copadscan::write_file [file join $root reports sky130_test__pad.deck_times.tsv] \
+            "sensitise vectors ff\t374.0\nsensitise vectors tt\t201.0\niv sweeps dm1 ff\t0\n"
+        set fresh [Known_times_sorted $case]
+        copadscan::write_file [file join $root build sky130_test__pad deck_times.tsv] \
+            "sensitise vectors tt\t400.5\ngarbled line\n"
+        list $fresh [Known_times_sorted $case]
+    } finally {
+        set copadscan::root $saved
+    }
+} -result {{{sensitise vectors ff} 374.0 {sensitise vectors tt} 201.0} {{sensitise vectors ff} 374.0 {sensitise vectors tt} 400.5}}
+
 cleanupTests

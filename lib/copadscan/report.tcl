@@ -138,6 +138,9 @@ proc copadscan::report::write {spec} {
     set reports [file join $copadscan::root reports]
     copadscan::write_file [file join $reports $cell.md] $short
     file copy -force [file join $build sensitisation.tsv] [file join $reports $cell.sensitisation.tsv]
+    if {[file exists $decks]} {
+        file copy -force $decks [file join $reports $cell.deck_times.tsv]
+    }
     puts "report: [file join $build report.md]"
 }
 

@@ -237,11 +237,14 @@ proc copadscan::steps::Domains {spec} {
 
 # One ngspice session per corner, run in the pool; returns the cache folders
 proc copadscan::steps::Sessions {spec contexts controls kind name emit} {
+    set times [Known_times $spec]
     set jobs {}
     dict for {column control} $controls {
         set context [dict get $contexts $column]
+        set label "sensitise $name [dict get $context corner]"
+        set cost [expr {[dict exists $times $label] ? [dict get $times $label] : 1.0}]
         lappend jobs [copadscan::spice::job [copadscan::sensitise::deck $context $kind [dict get $control text]] \
-            -tags [dict get $control tags] -label "sensitise $name [dict get $context corner]"]
+            -tags [dict get $control tags] -label $label -cost $cost]
     }
     set folders [copadscan::spice::run $jobs -emit $emit -progress "sensitise $name"]
     Deck_times $spec $folders
@@ -562,14 +565,20 @@ proc copadscan::steps::iv {spec only choice emit} {
     log_time $spec iv [join $corner_names ,] [expr {([clock milliseconds] - $started) / 1000.0}]
 }
 
-# Seconds of earlier runs of each deck, so that the pool starts the longest first
+# Seconds of earlier runs of each deck, so that the pool starts the longest
+# first. The build's own times come before the copy that the report commits
+# in reports/, which serves a fresh clone.
 proc copadscan::steps::Known_times {spec} {
-    set path [copadscan::pad::build $spec deck_times.tsv]
     set times [dict create]
-    if {[file exists $path]} {
+    foreach path [list \
+        [file join $copadscan::root reports [dict get $spec cell].deck_times.tsv] \
+        [copadscan::pad::build $spec deck_times.tsv]] {
+        if {![file exists $path]} {
+            continue
+        }
         foreach line [split [string trim [copadscan::read_file $path]] \n] {
             lassign [split $line \t] label seconds
-            if {[string is double -strict $seconds]} {
+            if {[string is double -strict $seconds] && $seconds > 0} {
                 dict set times $label $seconds
             }
         }
