@@ -6,8 +6,8 @@ This report was written by `bin/copadscan report` from the files of the last run
 
 | Item | Value |
 |---|---|
-| Commit | 2798f453d2f3 |
-| Date | 2026-12-20 06:17 UTC |
+| Commit | fe33aa007b0a |
+| Date | 2026-12-20 06:18 UTC |
 | Corners | tt, ss, ff |
 | Cores | 6 |
 | ngspice | ngspice-45 : Circuit level simulation program |
