@@ -160,13 +160,6 @@ proc copadscan::report::Rows {path names} {
     return $rows
 }
 
-proc copadscan::report::Number {value where} {
-    if {![regexp {^[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?$} $value]} {
-        copadscan::fail report "$where: '$value' is not a number"
-    }
-    return $value
-}
-
 # Check the numeric fields of every row, naming the file and row on a failure
 proc copadscan::report::Numbers {path rows names {blank ""}} {
     set index 0
@@ -177,7 +170,7 @@ proc copadscan::report::Numbers {path rows names {blank ""}} {
             if {$blank ne "" && $value eq $blank} {
                 continue
             }
-            Number $value "$path: $name of row $index"
+            copadscan::iv::Number $value "$path: $name of row $index"
         }
     }
     return $rows
@@ -238,7 +231,7 @@ proc copadscan::report::Deck_seconds {path} {
         if {[llength $fields] != 2} {
             copadscan::fail report "$path:$number: expected a deck label and its seconds"
         }
-        dict set seconds [lindex $fields 0] [Number [lindex $fields 1] "$path:$number"]
+        dict set seconds [lindex $fields 0] [copadscan::iv::Number [lindex $fields 1] "$path:$number"]
     }
     return $seconds
 }
@@ -504,7 +497,7 @@ proc copadscan::report::iv_section {spec vddios} {
             if {[llength $fields] != 4} {
                 copadscan::fail report "$path:$number: expected a step, its corners, seconds and end time"
             }
-            Number [lindex $fields 2] "$path:$number"
+            copadscan::iv::Number [lindex $fields 2] "$path:$number"
             set last $fields
         }
     }
