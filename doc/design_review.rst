@@ -176,8 +176,8 @@ Review of the changed plan
 
 The plan changed after the first landing, and one more review read the
 change with the landed code and the kit files. Its five cases and what
-covers each are below. Cases D1, D2 and D5 concern steps that are not built
-yet and stand on signoff/pending under design:case.
+covers each are below. Case D2 concerns steps that are not built yet and
+stands on signoff/pending under design:case.
 
 .. list-table::
    :header-rows: 1
@@ -195,8 +195,11 @@ yet and stand on signoff/pending under design:case.
        would count eight rows on a correct pad.
      - The pad spec names the settings outside the function, each with a
        reason, and those rows are held to the declared state.
-     - Sensitiser repairs, not built yet. The locked row input stands on
-       signoff/pending until the sensitiser prints the figure.
+     - tests/sensitise.test sensitise-11.2 and 11.3 (a declared and an
+       undeclared off setting, each way round) and 11.5 (declarations without
+       a reason or on an unknown pin fail), and the locked row input, which
+       the sensitise bench holds at 0 at tt, ss and ff with DM = 000 declared
+       in the gpiov2 pad spec.
    * - D2
      - high
      - The swapped-waveform fault touches only the writer, so V-t decks hit
@@ -230,4 +233,6 @@ yet and stand on signoff/pending under design:case.
        state is whatever the previous vector left.
      - The hold transient steps the pad to 0 and to VDDIO to read IN, and held
        rows are left out of input_mismatches.
-     - Sensitiser repairs, not built yet.
+     - tests/sensitise.test sensitise-14.1, on the case netlist holdinput.sp
+       (two latches and a third that keeps the receiver's mode pin): the held
+       rows read IN as latched before the hold, and are listed, not counted.

@@ -49,10 +49,12 @@ the cone and the SHA-256 of the flattened circuit to build/PAD/netlist/.
 Sensitiser
 ----------
 
-``bin/copadscan sensitise PADSPEC`` runs two ngspice sessions per corner. Each
-loads the prepared netlist once, with the corner's model lines and
-temperature, and holds the pad with an ideal source at VDDIO/2. The current
-out of the pad into that source classifies the pad.
+``bin/copadscan sensitise PADSPEC`` runs, at each corner, one transient
+session for the holds and then a few sweep sessions for the vectors. Each
+session loads the prepared netlist once, with the corner's model lines and
+temperature, and holds the pad with an ideal source, at VDDIO/2 unless the
+receiver is read. The current out of the pad into that source classifies the
+pad.
 
 .. list-table::
    :header-rows: 1
@@ -88,7 +90,10 @@ therefore found by transients. Two states are written, OUT high and OUT low
 under the first combinational setting of the Liberty's OUT to PAD arcs. Each
 cone pin that is not written is flipped at 30 ns, and at 80 ns OUT and the mode
 pins change to a third state, the setting that differs most from the first.
-The pad current is averaged over the last 50 ns of a 300 ns run.
+The pad current is averaged over the 50 ns up to 300 ns. The pad is then
+stepped to 0 and to VDDIO for 40 ns each, and IN is averaged over the last
+20 ns of each level, so that the receiver of a held row is read as the hold
+left it.
 
 .. list-table::
    :header-rows: 1
@@ -104,22 +109,53 @@ The written states are taken from the typical column's Liberty for every
 corner, because the ss file names two more combinational settings and would
 otherwise give another stimulus. The IBIS enable is the one enable in the core
 domain that is not also a hold, and the step fails if there is none or more
-than one.
+than one. For gpiov2 the transients find HLD_H_N a hold and OE_N and ENABLE_H
+enables.
 
 Vectors
 ~~~~~~~
 
 The drive pins are OUT and the cone pins named in the ``when`` conditions of
-the OUT to PAD arcs (for gpiov2: OUT, OE_N, DM[2:0] and SLOW). The .op session
-runs:
+the OUT to PAD arcs (for gpiov2: OUT, OE_N, DM[2:0] and SLOW). The vectors
+are:
 
 * every combination of the drive pins, 64 for gpiov2, with the pad at VDDIO/2;
-* the input state of every setting of the mode pins (drive pins other than OUT
-  and the enable) with the driver off, from IN with the pad at 0 and at VDDIO;
-  the input is active when IN is below 10% of VCCHIB at 0 and above 90% at
-  VDDIO;
-* each remaining cone pin, neither a drive pin nor a hold nor an enable,
-  flipped alone from every mode setting with OUT high and the enable on.
+* each flipped pin alone from every setting of the mode pins (the drive pins
+  other than OUT and the enable), with OUT high and the enable on. The flipped
+  pins are the cone pins that do not hold, enables other than the IBIS one
+  among them, and the enables and disables outside the cone, which reach only
+  the receiver. For gpiov2 they are ANALOG_EN, ANALOG_POL, ANALOG_SEL,
+  ENABLE_H, ENABLE_INP_H, ENABLE_VDDA_H, ENABLE_VDDIO, ENABLE_VSWITCH_H,
+  HLD_OVR and INP_DIS;
+* the receiver of every setting above, once for each setting of the pins
+  other than OUT and the enable, with the driver off and the pad at 0 and at
+  VDDIO.
+
+The pad is held by the ideal source in every vector, so OUT and the enable
+reach the receiver only through the pad and are left out of its setting. For
+gpiov2 there are 576 vectors at each corner: 64 drive vectors, 160 flips and
+352 receiver vectors.
+
+The vectors are cut into sessions of 100, a count that does not depend on the
+machine, so that the cache keys are the same everywhere. A session runs its
+vectors as one DC sweep of an index source. Each control source and the pad
+source is a B source whose value is a ``pwl()`` table of that index, so each
+sweep point applies one vector, and the pad current is read through a 0 V
+source. With ``ngbehavior=hsa``, which the kit needs to load in seconds,
+ngspice 45 solves every sweep point from zero with gmin stepping, so the
+control block first unsets ngbehavior and sources decks/compatibility_reset.sp.
+Each point then starts from the previous point's solution.
+
+A continued solution could land on the other side of a bistable node. The
+first and last vector of each session and every drive vector with the enable
+on are therefore also solved from zero by ``.op`` in the same session, and
+the step fails, naming the vector, if a current differs from the sweep's by
+more than 0.1% or 1 nA, whichever is larger.
+
+The input is active when IN is below 10% of VCCHIB with the pad at 0 and above
+90% with the pad at VDDIO, and off when it stays below 10% at both levels. Any
+other reading, such as an inverted or half-way IN, fails the step with both
+levels.
 
 A flip that changes the pad state, or a drive strength by more than 1%, is
 listed in the report as ``flip_changes``. It is not counted as a mode
@@ -129,16 +165,50 @@ Liberty's arcs.
 Results
 -------
 
-Rows with the same pad state, input state and strength within 1% at every
+Each row of the table carries every input pin of the pad, as the netlist names
+it, with the pins that are not varied at their fixed level. At each corner it
+gives the pad state, the receiver state and the drive strength (VDDIO/2 over
+the current, in ohms).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pad state
+     - Meaning
+   * - pull-up, pull-down
+     - the pad drives, by the current rule above
+   * - high-Z
+     - the pad is released and the receiver is off
+   * - input-active
+     - the pad is released and the receiver follows it
+
+Rows with the same pad state, receiver state and strength within 1% at every
 corner are equivalent. Pairs of equivalent rows that differ in one pin are
 merged, with that pin shown as ``x``, until no pair merges. Each merged row
 keeps its least and greatest strength, so that a chain of merges cannot drift
 further than 1%.
 
+Held rows come from the hold transients of each pin that holds. Their pins
+are the levels at the end of the run, and the ``written`` column gives the
+levels written before the hold that differ from them, for example
+``DM[0]=1`` for the run that held a pull-up. Held rows never merge.
+
 A drive mode is a setting of the mode pins under which OUT moves the pad
 between two states at every corner while the enable is on. Its Model_type
-follows from the two states and the input state, its Polarity from the order
-of the states under OUT, and its Enable from the enable's driving level.
+follows from the two states and the receiver state, and its Polarity from the
+order of the states under OUT. Its Enable is taken from simulation: the level
+at which OUT moves the pad while the other level releases it. A mode whose
+enable does not release the pad has no Enable and is written with
+``released`` 0 in modes.tsv.
+
+The receiver state of every row is compared with the function of IN in the
+Liberty, (PAD&!INP_DIS) for gpiov2: active when the function follows PAD, off
+when it stays 0. The function has no DM and no hold term. The pad spec
+therefore names, in ``receiver_off``, the settings whose receiver the circuit
+switches off although the function would not, each with its reason, and rows
+in such a setting are held to that state. gpiov2 declares DM = 000, the analog
+mode. Held rows are left out of the count, since the function cannot say what
+a hold keeps, and the figures file lists both kinds with their measured state.
 
 .. list-table::
    :header-rows: 1
@@ -146,15 +216,37 @@ of the states under OUT, and its Enable from the enable's driving level.
    * - Figure
      - Counts, at each corner
    * - polarity_mismatches
-     - an IBIS enable other than the Liberty's three_state pin, and each mode
-       whose Enable or Polarity differs from three_state and function of PAD
+     - an IBIS enable other than the Liberty's three_state pin, each mode
+       whose enable does not release the pad, and each mode whose Enable or
+       Polarity differs from three_state and function of PAD
    * - mode_mismatches
      - each mode setting found by simulation but named by no arc, each named
        but not found, and each setting that drives at some corners only
+   * - input_mismatches
+     - each row of that corner's table, other than held rows, whose receiver
+       differs from the function or from its declared state
 
 The step writes build/PAD/CORNER/ with the vectors, holds and figures of that
 corner, and build/PAD/sensitisation.tsv and modes.tsv over all columns. A run
 of some corners only, such as ``--corner tt``, writes the corner folders and
 leaves the table and modes as they were.
-``bin/copadscan report PADSPEC`` writes the report with the step times, and
-copies it and the table to reports/.
+``bin/copadscan report PADSPEC`` writes the report with the step times, and a
+short copy of it and of the table to build/PAD/short/. ``make reports`` copies
+that short copy into reports/, for a run made from a clean commit.
+
+Sign-off bench
+--------------
+
+signoff runs the sensitise bench once for each corner. The bench reads the
+header signoff hands over into includes, temperature and parameters, and fails
+on any difference from the flow's corner, naming both values. It flattens
+signoff's netlist and compares its hash with the one the flow recorded at that
+corner. It then runs the sensitiser on that netlist with the current code, at
+every column because a mode that drives at some corners only counts at each,
+and prints polarity_mismatches, mode_mismatches and input_mismatches of its
+own corner. It reads no figure that an earlier run wrote.
+
+The prepared netlist names neither its source file nor the ``*.PININFO``
+directions, which signoff's copy lacks, so both write the same text. When the
+flow has just run, every deck of the bench hits the cache and the bench takes
+seconds.

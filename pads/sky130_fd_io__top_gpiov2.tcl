@@ -25,6 +25,18 @@ receiver IN
 observe {IN IN_H TIE_HI_ESD TIE_LO_ESD}
 tie {AMUXBUS_A AMUXBUS_B PAD_A_ESD_0_H PAD_A_ESD_1_H PAD_A_NOESD_H}
 
+# Settings whose receiver the circuit switches off although the Liberty's
+# function of IN, (PAD&!INP_DIS), has no term for them. Rows in these
+# settings are held to the declared state. With ENABLE_H low the DM latches
+# are forced and the receiver follows ENABLE_INP_H, so DM = 000 is declared
+# with ENABLE_H high only.
+receiver_off {
+    {setting {DM[2] 0 DM[1] 0 DM[0] 0 ENABLE_H 1}
+     reason {DM = 000 is the analog mode, in which the input buffer is off}}
+    {setting {ENABLE_VDDIO 0}
+     reason {ENABLE_VDDIO low holds IN at 0 V at every DM setting, and the function of IN has no ENABLE_VDDIO term}}
+}
+
 # The name rule would start ANALOG_EN at its active level, which switches the
 # pad onto the analog bus. Every leakage state in the Liberty has it low.
 start {ANALOG_EN 0}

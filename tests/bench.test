@@ -5,13 +5,17 @@ package require copadscan
 set cases [file join [file dirname [file normalize [info script]]] cases]
 
 # A project root with the built files of one corner, for the driver case
-proc case_root {hash includes figures} {
+proc case_root {hash figures} {
     set root [makeDirectory bench_root]
     set out [file join $root build sky130_test__driver tt]
     file mkdir $out
     copadscan::write_file [file join $out netlist.sha256] $hash\n
-    copadscan::write_file [file join $out models.spice] [join [lmap path $includes {list .include $path}] \n]\n
     copadscan::write_file [file join $out figures.tsv] $figures
+    set ports {}
+    foreach {port direction} {VSSIO B PAD B DATA I EN_H I IN O VCCD B VDDIO B VSSD B} {
+        lappend ports [dict create port $port direction $direction]
+    }
+    copadscan::write_table [file join $root build sky130_test__driver netlist ports.tsv] {port direction} $ports
     return $root
 }
 
@@ -21,79 +25,76 @@ proc run_bench {root netlist header} {
     set ::env(SIGNOFF_CORNER) tt
     set ::env(SIGNOFF_NETLIST) $netlist
     set ::env(SIGNOFF_HEADER) $header
+    set ::env(SIGNOFF_DIR) [makeDirectory bench_dir]
     try {
         set spec [copadscan::pad::read [file join $::cases pad driver.tcl]]
         dict set spec netlist [file join $::cases netlist driver.spice]
         copadscan::bench::sensitise $spec
     } finally {
         set copadscan::root $saved
-        unset -nocomplain ::env(SIGNOFF_CORNER) ::env(SIGNOFF_NETLIST) ::env(SIGNOFF_HEADER)
+        unset -nocomplain ::env(SIGNOFF_CORNER) ::env(SIGNOFF_NETLIST) ::env(SIGNOFF_HEADER) ::env(SIGNOFF_DIR)
     }
 }
 
 set driver [file join $cases netlist driver.spice]
 set good_hash [copadscan::netlist::hash [copadscan::netlist::flatten \
     [copadscan::netlist::parse $driver] sky130_test__driver]]
-set header [makeFile ".include /kit/a.spice\n.include /kit/b.spice\n" header.spice]
+set header [makeFile ".include /kit/a.spice\n.temp 25\n.param vdd=1.8\n.param vddio=3.3\n" header.spice]
 
-test bench-1.1 {the figures of a corner are printed after the hash and includes agree} -body {
-    set root [case_root $good_hash {/kit/a.spice /kit/b.spice} "polarity_mismatches\t0\nmode_mismatches\t2\nmode_note\tDM=1 drives\n"]
-    run_bench $root $driver $header
-} -output "polarity_mismatches = 0\nmode_mismatches = 2\n"
+test bench-1.1 {a netlist whose flat circuit differs from the simulated one fails, naming both hashes} -body {
+    run_bench [case_root [string repeat 0 64] ""] $driver $header
+} -returnCodes error -match glob -result "*($good_hash) is not the circuit the flow simulated at tt ([string repeat 0 64] in *netlist.sha256)"
 
-test bench-1.2 {a netlist whose flat circuit differs from the simulated one fails} -body {
-    set root [case_root [string repeat 0 64] {/kit/a.spice /kit/b.spice} "polarity_mismatches\t0\nmode_mismatches\t0\n"]
-    run_bench $root $driver $header
-} -returnCodes error -match glob -result {*is not the circuit the flow simulated at tt*}
+# The driver case has no Liberty in the kit, so the bench stops where the
+# sensitiser reads the corner, after the checks and before any figure.
+test bench-1.2 {a hand-written figures file is not printed: the bench goes on to the sensitiser} -body {
+    set root [case_root $good_hash "polarity_mismatches\t0\nmode_mismatches\t0\ninput_mismatches\t0\n"]
+    list [catch {run_bench $root $driver $header} message] \
+        [string match *sky130_test__driver_tt_tt_025C_1v80_3v30.lib:0:\ no\ such\ file $message]
+} -output {} -result {1 1}
 
-test bench-1.3 {model includes other than the flow's fail} -body {
-    set root [case_root $good_hash {/kit/a.spice /kit/c.spice} "polarity_mismatches\t0\nmode_mismatches\t0\n"]
-    run_bench $root $driver $header
-} -returnCodes error -match glob -result {*model includes of*differ from the flow's at tt}
-
-test bench-1.4 {a missing figure fails} -body {
-    set root [case_root $good_hash {/kit/a.spice /kit/b.spice} "polarity_mismatches\t0\n"]
-    run_bench $root $driver $header
-} -returnCodes error -match glob -result {*figures.tsv has no mode_mismatches}
-
-test bench-1.5 {a garbled figure fails with its line} -body {
-    set root [case_root $good_hash {/kit/a.spice /kit/b.spice} "polarity_mismatches\tnone\nmode_mismatches\t0\n"]
-    run_bench $root $driver $header
-} -returnCodes error -match glob -result {*figures.tsv:1: polarity_mismatches is not a number: 'none'}
-
-test bench-1.6 {a line without a value fails} -body {
-    set root [case_root $good_hash {/kit/a.spice /kit/b.spice} "polarity_mismatches\nmode_mismatches\t0\n"]
-    run_bench $root $driver $header
-} -returnCodes error -match glob -result {*figures.tsv:1: not a name and a value}
-
-test bench-1.7 {outside signoff the bench refuses to run} -body {
+test bench-1.3 {outside signoff the bench refuses to run} -body {
     copadscan::bench::sensitise [dict create cell sky130_test__driver substitute {}]
 } -returnCodes error -match glob -result {SIGNOFF_CORNER is not set*}
 
-test bench-1.8 {a corner that the flow did not run fails} -body {
-    set root [case_root $good_hash {} ""]
+test bench-1.4 {a corner that the flow did not run fails} -body {
+    set root [case_root $good_hash ""]
     file delete -force [file join $root build sky130_test__driver tt]
     run_bench $root $driver $header
-} -returnCodes error -match glob -result {no flow results for corner tt*}
+} -returnCodes error -match glob -result {no flow results for corner tt*netlist.sha256 is missing}
 
-# iv bench: header and netlist
+# Header against the flow's corner
 
-set context [dict create corner tt temperature 25.0 rails {VCCD 1.8 VDDIO 3.3}]
+set context [dict create corner ss temperature 100.0 rails {VCCD 1.6 VDDIO 3.0} \
+    models {{.param MC_MM_SWITCH=0} {.include /kit/a.spice} {.include /kit/b.spice}}]
 
-test bench-2.1 {a header at the flow's corner passes, and each value off by 0.01 fails naming both} -body {
-    set results [list [copadscan::bench::check_header \
-        [dict create temperature 25 params {vddio 3.3 vdd 1.8}] $context header.spice]]
-    foreach {temperature vddio vdd} {25.01 3.3 1.8  25 3.31 1.8  25 3.3 1.79} {
-        catch {copadscan::bench::check_header [dict create temperature $temperature \
-            params [list vddio $vddio vdd $vdd]] $context header.spice} message
-        lappend results $message
+proc header_check {temperature params includes} {
+    set read [dict create temperature $temperature params $params includes $includes]
+    if {[catch {copadscan::bench::check_header $read $::context header.spice} message]} {
+        return $message
     }
-    set results
-} -result {{} {header.spice: temperature is 25.01, the flow's corner tt has 25.0} {header.spice: vddio is 3.31, the flow's corner tt has 3.3} {header.spice: vdd is 1.79, the flow's corner tt has 1.8}}
+    return pass
+}
 
-test bench-2.2 {a header without a rail parameter fails} -body {
-    copadscan::bench::check_header [dict create temperature 25 params {vdd 1.8}] $context header.spice
-} -returnCodes error -result {header.spice: no parameter vddio}
+test bench-2.1 {a header at the flow's corner passes; one at -40 C and 1.65 V fails naming both values} -body {
+    list [header_check 100 {mc_mm_switch 0 vdd 1.6 vddio 3.0} {/kit/a.spice /kit/b.spice}] \
+        [header_check -40 {mc_mm_switch 0 vdd 1.6 vddio 1.65} {/kit/a.spice /kit/b.spice}] \
+        [header_check 100 {mc_mm_switch 0 vdd 1.6 vddio 1.65} {/kit/a.spice /kit/b.spice}]
+} -result {pass {header.spice: temperature is -40, the flow's corner ss has 100.0} {header.spice: vddio is 1.65, the flow's corner ss has 3.0}}
+
+test bench-2.2 {each value off by 0.01 fails naming both, the kit section's parameters too} -body {
+    list [header_check 100.01 {mc_mm_switch 0 vdd 1.6 vddio 3.0} {/kit/a.spice /kit/b.spice}] \
+        [header_check 100 {mc_mm_switch 0 vdd 1.61 vddio 3.0} {/kit/a.spice /kit/b.spice}] \
+        [header_check 100 {mc_mm_switch 0 vdd 1.6 vddio 2.99} {/kit/a.spice /kit/b.spice}] \
+        [header_check 100 {mc_mm_switch 0.01 vdd 1.6 vddio 3.0} {/kit/a.spice /kit/b.spice}]
+} -result {{header.spice: temperature is 100.01, the flow's corner ss has 100.0} {header.spice: vdd is 1.61, the flow's corner ss has 1.6} {header.spice: vddio is 2.99, the flow's corner ss has 3.0} {header.spice: mc_mm_switch is 0.01, the flow's corner ss has 0}}
+
+test bench-2.7 {an include, an extra parameter or a missing one fails naming both sides} -body {
+    list [header_check 100 {mc_mm_switch 0 vdd 1.6 vddio 3.0} {/kit/a.spice /kit/c.spice}] \
+        [header_check 100 {mc_mm_switch 0 vdd 1.6 vddio 3.0} {/kit/a.spice}] \
+        [header_check 100 {mc_mm_switch 0 vdd 1.6 vddio 3.0 vccd 1.8} {/kit/a.spice /kit/b.spice}] \
+        [header_check 100 {vdd 1.6 vddio 3.0} {/kit/a.spice /kit/b.spice}]
+} -result {{header.spice: model include '/kit/c.spice', the flow's corner ss has '/kit/b.spice'} {header.spice: model include '', the flow's corner ss has '/kit/b.spice'} {header.spice: parameter vccd=1.8, the flow's corner ss has no vccd} {header.spice: no parameter mc_mm_switch, the flow's corner ss has mc_mm_switch=0}}
 
 test bench-2.3 {the header is read into includes, temperature and parameters} -body {
     copadscan::bench::header [makeFile "* tt\n.param MC_MM_SWITCH=0\n.include /kit/a.spice\n.temp 100\n.param vdd=1.6\n.param vddio=3.0\n" header_read.spice]
@@ -112,10 +113,23 @@ test bench-2.5 {the bench prepares the netlist signoff hands it, not the pad spe
     foreach {port direction} {VSSIO B PAD B DATA I EN_H I IN O VCCD B VDDIO B VSSD B} {
         lappend known [dict create port $port direction $direction]
     }
-    lassign [copadscan::bench::prepare $spec $driver $folder $known] path ports
-    list [file tail $path] [string match "* from $driver" [lindex [split [copadscan::read_file $path] \n] 0]] \
+    lassign [copadscan::bench::prepare $spec $driver $folder $known] path ports hash
+    list [file tail $path] [expr {$hash eq $::good_hash}] \
         [lmap port $ports {list [dict get $port port] [dict get $port direction]}]
 } -result {sky130_test__driver.sp 1 {{PAD B} {DATA I} {EN_H I} {IN O} {VCCD B} {VDDIO B} {VSSD B} {VSSIO B}}}
+
+test bench-2.8 {the prepared text is the same from the kit's netlist and from a copy without *.PININFO} -body {
+    set spec [copadscan::pad::read [file join $::cases pad driver.tcl]]
+    set stripped [makeFile [regsub -all -line {^\*\.PININFO.*$} [copadscan::read_file $driver] ""] stripped.spice]
+    set known {}
+    foreach {port direction} {VSSIO B PAD B DATA I EN_H I IN O VCCD B VDDIO B VSSD B} {
+        lappend known [dict create port $port direction $direction]
+    }
+    set first [lindex [copadscan::bench::prepare $spec $driver [makeDirectory prepared_kit] $known] 0]
+    set second [lindex [copadscan::bench::prepare $spec $stripped [makeDirectory prepared_copy] $known] 0]
+    list [string match *PININFO* [copadscan::read_file $driver]] \
+        [expr {[copadscan::read_file $first] eq [copadscan::read_file $second]}]
+} -result {1 1}
 
 test bench-2.7 {a port the flow's netlist does not have, or one too few, fails} -body {
     set spec [copadscan::pad::read [file join $::cases pad driver.tcl]]

@@ -73,4 +73,14 @@ test faults-2.2 {tables with other rows are compared on the grid, and the larges
         [format %.2f [dict get $second at]] [format %.4f [dict get $second largest]]
 } -result {0.50 25.0000 1.50 25.0000}
 
+# Planted patches
+
+test faults-3.1 {every planted patch applies to the sources without offset or fuzz} -body {
+    set root [file dirname $here]
+    lmap path [lsort [glob -directory [file join $here faults] *.patch]] {
+        set output [exec patch -p1 --dry-run --fuzz=0 -d $root -i $path 2>@1]
+        list [file tail $path] [regexp -nocase {offset|fuzz|failed} $output]
+    }
+} -result {{length_doubled.patch 0} {oe_n_polarity_inverted.patch 0}}
+
 cleanupTests

@@ -760,6 +760,26 @@ test iv-11.13 {a covering row with another state at one corner fails} -body {
     copadscan::iv::controls $sensitisation $start OUT [control_mode 0 1]
 } -returnCodes error -match glob -result {*/sensitisation.tsv: mode dm01, onhigh: row 4 is high-Z at ff, expected pull-up}
 
+# The table as the sensitiser writes it now: a written column, held rows and
+# input-active released rows. Its last row is made up so that a held row and
+# a plain row share their levels.
+test iv-11.14 {held rows are left out and a released receiver counts as high-Z} -body {
+    set table [copadscan::iv::read_sensitisation [file join $cases sensitisation_held.tsv]]
+    list [dict get $table pins] [llength [dict get $table rows]] \
+        [copadscan::iv::controls $table {OUT 0 OE_N 1 DM[1] 0 DM[0] 0 HLD_H_N 1} OUT [control_mode 1 1]]
+} -result {{OUT OE_N {DM[1]} {DM[0]} HLD_H_N} 4 {onhigh {OUT 1 OE_N 0 {DM[1]} 1 {DM[0]} 1 HLD_H_N 1} onlow {OUT 0 OE_N 0 {DM[1]} 1 {DM[0]} 1 HLD_H_N 1} disabled {OUT 0 OE_N 1 {DM[1]} 1 {DM[0]} 1 HLD_H_N 1}}}
+
+test iv-11.15 {modes.tsv's released column is read as a mode field, not a pin} -body {
+    set path [makeFile "DM\tmodel_type\tpolarity\tenable\tenable_pin\treleased\tout_1\tout_0\ttt.r_up_ohm\ttt.r_down_ohm\n1\tI/O\tNon-Inverting\tActive-Low\tOE_N\t1\tpull-up\tpull-down\t55\t27\n" modes_released.tsv]
+    set mode [lindex [copadscan::iv::read_modes $path] 0]
+    list [dict get $mode setting] [dict get $mode released] [dict get $mode on]
+} -result {{DM 1} 1 0}
+
+test iv-11.16 {a mode whose enable has no sense fails} -body {
+    set path [makeFile "DM\tmodel_type\tpolarity\tenable\tenable_pin\treleased\tout_1\tout_0\n6\tI/O\tNon-Inverting\tnone\tOE_N\t0\tpull-up\tpull-down\n" modes_none.tsv]
+    copadscan::iv::read_modes $path
+} -returnCodes error -match glob -result {*row 1: enable 'none' is neither Active-Low nor Active-High}
+
 # Half-rail check
 
 # Sweeps around VDDIO/2 = 0.15 V: 0.2 mA released, the drive on top, and far

@@ -41,6 +41,22 @@ test liberty-1.7 {reader errors carry the liberty error code} -body {
     dict get $options -errorcode
 } -result {COPADSCAN liberty}
 
+test liberty-1.8 {a string never closed fails at the line it opens} -body {
+    copadscan::liberty::read [case unclosed_string.lib]
+} -returnCodes error -result "[case unclosed_string.lib]:2: string never closed"
+
+test liberty-1.9 {a garbled line after a two-line string fails at its own line} -body {
+    copadscan::liberty::read [case string_lines.lib]
+} -returnCodes error -result "[case string_lines.lib]:5: expected ':' or '(' after direction"
+
+test liberty-1.10 {a garbled token on the closing line of a two-line string fails at that line} -body {
+    copadscan::liberty::read [case string_end.lib]
+} -returnCodes error -result "[case string_end.lib]:3: expected a statement, found '7up'"
+
+test liberty-1.11 {a string keeps its opening line, and its newlines count for what follows} -body {
+    copadscan::liberty::tokenize case.lib "a : \"b\nc\" ;\nd : \"e\\\nf\" ;\ng"
+} -result [list a 1 : 1 "\"b\nc\"" 1 \; 2 d 3 : 3 "\"e\\\nf\"" 3 \; 4 g 5]
+
 # Library attributes
 test liberty-2.1 {library name, nominal values and rails} -body {
     set library [copadscan::liberty::library $good]
@@ -168,6 +184,49 @@ foreach condition $conditions {
         list [dict get $pad function] [dict get $pad three_state]
     } -result {(OUT) OE_N}
 }
+
+# Function values
+
+test liberty-9.1 {the IN function of every condition follows PAD only while INP_DIS is low} -body {
+    set result {}
+    foreach condition $conditions {
+        set function [dict get [copadscan::liberty::pin $kit($condition) $cell IN] function]
+        foreach {pad disable} {0 0 1 0 0 1 1 1} {
+            lappend result [copadscan::liberty::evaluate $function [list PAD $pad INP_DIS $disable]]
+        }
+    }
+    lsort -unique [lmap {a b c d} $result {list $a $b $c $d}]
+} -result {{0 1 0 0}}
+
+test liberty-9.2 {operators and their binding: ! and ' first, then AND, XOR, OR} -body {
+    lmap {function levels} {
+        {A B + C'} {A 1 B 0 C 0}
+        {A * B | C} {A 0 B 1 C 1}
+        {A & B ^ C} {A 1 B 1 C 1}
+        {A | B ^ C} {A 1 B 1 C 1}
+        {!(A | B)} {A 0 B 0}
+        {!A'} {A 1}
+        {(D[2] & !D[0]) + 0} {D[2] 1 D[0] 0}
+        {1 & A} {A 0}
+    } {
+        copadscan::liberty::evaluate $function $levels
+    }
+} -result {1 1 0 1 1 1 1 0}
+
+test liberty-9.3 {a garbled or open function, or a pin without a level, fails} -body {
+    lmap {function levels} {
+        {A & (B} {A 1 B 1}
+        {A &} {A 1}
+        {A & X} {A 1}
+        {A & ) B} {A 1 B 1}
+        {A $ B} {A 1 B 1}
+        {} {}
+        {A} {A 2}
+    } {
+        catch {copadscan::liberty::evaluate $function $levels} message
+        set message
+    }
+} -result {{function "A & (B": unbalanced '('} {function "A &": ends where a pin is expected} {function "A & X": no level for X} {function "A & ) B": expected a pin, found ')'} {function "A $ B": expected a pin, found '$'} {function "": empty} {function "A": level of A is '2', not 0 or 1}}
 
 # The DM and SLOW settings of the OUT to PAD arcs, each as DM bits then SLOW
 set twelve {}

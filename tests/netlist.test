@@ -213,6 +213,19 @@ test netlist-2.12 {a subcircuit that contains itself fails} -body {
     copadscan::netlist::flatten $parsed loop
 } -returnCodes error -result {case.spice:1: subcircuit loop contains itself}
 
+test netlist-2.13 {a *.PININFO pin that is not a port fails when its cell is the top} -body {
+    set parsed [copadscan::netlist::parse_text \
+        ".SUBCKT c A B\n*.PININFO A:I B:O VSWITCH:I\nR1 A B 1k\n.ENDS\n" case.spice]
+    copadscan::netlist::flatten $parsed c
+} -returnCodes error -match glob -result {*:2: \*.PININFO names VSWITCH, which is not a port of c}
+
+test netlist-2.14 {a *.PININFO pin that is not a port is kept below the top} -body {
+    set parsed [copadscan::netlist::parse_text \
+        ".SUBCKT c A B\n*.PININFO A:I B:O VSWITCH:I\nR1 A B 1k\n.ENDS\n.SUBCKT top P Q\nX1 P Q c\n.ENDS\n" case.spice]
+    set flat [copadscan::netlist::flatten $parsed top]
+    list [names $flat] [dict get $parsed subckts c pininfo]
+} -result {X1/R1 {A I B O}}
+
 # Model bins
 
 test netlist-3.1 {bins of a model file, a wrapper taking the bins it wraps} -body {

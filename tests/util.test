@@ -20,10 +20,13 @@ test util-1.4 {a missing file fails naming it} -body {
     copadscan::read_file [file join [temporaryDirectory] no_such_file]
 } -returnCodes error -match glob -result {*no_such_file: no such file}
 
-test util-1.5 {a written file reads back whole} -body {
-    set path [file join [temporaryDirectory] written.txt]
-    copadscan::write_file $path "a\tb\n"
-    copadscan::read_file $path
+test util-1.5 {a written file reads back whole} -setup {
+    set utilPath [file join [temporaryDirectory] written.txt]
+} -body {
+    copadscan::write_file $utilPath "a\tb\n"
+    copadscan::read_file $utilPath
+} -cleanup {
+    file delete $utilPath
 } -result "a\tb\n"
 
 test util-1.6 {the core count ignores OMP_NUM_THREADS} -setup {
@@ -35,10 +38,13 @@ test util-1.6 {the core count ignores OMP_NUM_THREADS} -setup {
     if {$saved eq ""} { unset ::env(OMP_NUM_THREADS) } else { set ::env(OMP_NUM_THREADS) $saved }
 } -result 1
 
-test util-2.1 {a table reads back as dicts} -body {
-    set path [file join [temporaryDirectory] table.tsv]
-    copadscan::write_table $path {pin level} [list {pin OUT level 1} {pin OE_N level 0}]
-    copadscan::read_table $path
+test util-2.1 {a table reads back as dicts} -setup {
+    set utilPath [file join [temporaryDirectory] table.tsv]
+} -body {
+    copadscan::write_table $utilPath {pin level} [list {pin OUT level 1} {pin OE_N level 0}]
+    copadscan::read_table $utilPath
+} -cleanup {
+    file delete $utilPath
 } -result {{pin OUT level 1} {pin OE_N level 0}}
 
 test util-2.2 {an empty table file fails} -body {

@@ -9,65 +9,41 @@ proc copadscan::bench::Environment {name} {
     return $env($name)
 }
 
-# The corner's build folder, after checking that signoff's netlist and header
-# are the ones the flow simulated
-proc copadscan::bench::Corner {spec} {
+# Invariant bench of the sensitiser: the header must be the flow's corner and
+# the flattened netlist the circuit the flow simulated there. The sensitiser
+# then runs on signoff's netlist with the current code, through the cache,
+# over every column, since a mode that drives at some corners only counts at
+# each. It prints the figures of signoff's corner.
+proc copadscan::bench::sensitise {spec} {
     set corner [Environment SIGNOFF_CORNER]
     set netlist [Environment SIGNOFF_NETLIST]
-    set header [Environment SIGNOFF_HEADER]
-    set out [copadscan::pad::build $spec $corner]
-    if {![file isdirectory $out]} {
-        copadscan::fail bench "no flow results for corner $corner in $out"
+    set header [file normalize [Environment SIGNOFF_HEADER]]
+    set folder [file normalize [Environment SIGNOFF_DIR]]
+    set column [Column $spec $corner]
+    set recorded_path [copadscan::pad::build $spec $corner netlist.sha256]
+    if {![file isfile $recorded_path]} {
+        copadscan::fail bench "no flow results for corner $corner: $recorded_path is missing"
     }
-
-    set parsed [copadscan::netlist::parse $netlist]
-    set flat [copadscan::netlist::flatten $parsed [dict get $spec cell] [dict get $spec substitute]]
-    set hash [copadscan::netlist::hash $flat]
-    set recorded [string trim [copadscan::read_file [file join $out netlist.sha256]]]
+    set recorded [string trim [copadscan::read_file $recorded_path]]
+    set known [copadscan::read_table [copadscan::pad::build $spec netlist ports.tsv]]
+    lassign [prepare $spec $netlist [file join $folder sensitise] $known] prepared ports hash
     if {$hash ne $recorded} {
-        copadscan::fail bench "the flattened $netlist ($hash) is not the circuit the flow simulated at $corner ($recorded)"
+        copadscan::fail bench "the flattened $netlist ($hash) is not the circuit the flow simulated at $corner ($recorded in $recorded_path)"
     }
 
-    set theirs [copadscan::corners::includes [copadscan::read_file $header]]
-    set ours [copadscan::corners::includes [copadscan::read_file [file join $out models.spice]]]
-    if {$theirs ne $ours} {
-        copadscan::fail bench "the model includes of $header differ from the flow's at $corner"
-    }
-    return $out
-}
+    set context [copadscan::sensitise::context $spec $column]
+    check_header [header $header] $context $header
 
-proc copadscan::bench::Figures {path} {
-    set figures [dict create]
-    set number 0
-    foreach line [split [copadscan::read_file $path] \n] {
-        incr number
-        if {$line eq ""} {
-            continue
-        }
-        set fields [split $line \t]
-        if {[llength $fields] != 2} {
-            copadscan::fail bench "$path:$number: not a name and a value"
-        }
-        lassign $fields name value
-        if {[string match *_note $name]} {
-            continue
-        }
-        if {![string is double -strict $value]} {
-            copadscan::fail bench "$path:$number: $name is not a number: '$value'"
-        }
-        dict set figures $name $value
+    set override [dict create netlist $prepared ports $ports hash $hash]
+    set run [copadscan::steps::sensitiser_runs $spec [dict keys [dict get $spec columns]] {} $override 0]
+    set figures [dict get $run figures $column]
+    foreach {name key} {polarity_mismatches polarity mode_mismatches mode input_mismatches input} {
+        puts "$name = [dict get $figures $key count]"
     }
-    return $figures
-}
-
-proc copadscan::bench::sensitise {spec} {
-    set out [Corner $spec]
-    set figures [Figures [file join $out figures.tsv]]
-    foreach name {polarity_mismatches mode_mismatches} {
-        if {![dict exists $figures $name]} {
-            copadscan::fail bench "[file join $out figures.tsv] has no $name"
+    foreach key {polarity mode input} {
+        foreach note [dict get $figures $key notes] {
+            puts "note: $key: $note"
         }
-        puts "$name = [dict get $figures $name]"
     }
 }
 
@@ -116,18 +92,47 @@ proc copadscan::bench::Column {spec corner} {
     copadscan::fail bench "corner $corner is not a column of [dict get $spec file]"
 }
 
-# The header's temperature, VDDIO and VCCD against the flow's corner
+# The header against the flow's corner: temperature, model includes, the
+# kit section's parameters, and vdd and vddio against VCCD and VDDIO
 proc copadscan::bench::check_header {read context path} {
-    set checks [list temperature [dict get $read temperature] [dict get $context temperature]]
-    foreach {name rail} {vddio VDDIO vdd VCCD} {
-        if {![dict exists $read params $name]} {
-            copadscan::fail bench "$path: no parameter $name"
-        }
-        lappend checks $name [dict get $read params $name] [dict get $context rails $rail]
+    set corner [dict get $context corner]
+    set temperature [dict get $read temperature]
+    if {![string is double -strict $temperature] || abs($temperature - [dict get $context temperature]) > 1e-9} {
+        copadscan::fail bench "$path: temperature is $temperature, the flow's corner $corner has [dict get $context temperature]"
     }
-    foreach {name theirs ours} $checks {
-        if {![string is double -strict $theirs] || abs($theirs - $ours) > 1e-9} {
-            copadscan::fail bench "$path: $name is $theirs, the flow's corner [dict get $context corner] has $ours"
+
+    set ours [copadscan::corners::includes [join [dict get $context models] \n]]
+    set theirs [dict get $read includes]
+    foreach mine $ours other $theirs {
+        if {$mine ne $other} {
+            copadscan::fail bench "$path: model include '$other', the flow's corner $corner has '$mine'"
+        }
+    }
+
+    set expected [dict create vdd [dict get $context rails VCCD] vddio [dict get $context rails VDDIO]]
+    foreach line [dict get $context models] {
+        if {[regexp -nocase {^\.param\s+([^=\s]+)\s*=\s*(\S+)$} $line -> name value]} {
+            dict set expected [string tolower $name] $value
+        }
+    }
+    set params [dict get $read params]
+    dict for {name value} $params {
+        if {![dict exists $expected $name]} {
+            copadscan::fail bench "$path: parameter $name=$value, the flow's corner $corner has no $name"
+        }
+        set mine [dict get $expected $name]
+        if {[string is double -strict $value] && [string is double -strict $mine]} {
+            set same [expr {abs($value - $mine) <= 1e-9}]
+        } else {
+            set same [expr {$value eq $mine}]
+        }
+        if {!$same} {
+            copadscan::fail bench "$path: $name is $value, the flow's corner $corner has $mine"
+        }
+    }
+    dict for {name value} $expected {
+        if {![dict exists $params $name]} {
+            copadscan::fail bench "$path: no parameter $name, the flow's corner $corner has $name=$value"
         }
     }
 }
@@ -156,7 +161,7 @@ proc copadscan::bench::prepare {spec netlist folder known} {
     if {[llength $ports] != [dict size $directions]} {
         copadscan::fail bench "$netlist: $cell has [llength $ports] ports, the netlist the flow read has [dict size $directions]"
     }
-    return [list $path $ports]
+    return [list $path $ports [copadscan::netlist::hash $flat]]
 }
 
 # Accuracy bench of the written I-V tables: fresh transistor points off the

@@ -4,6 +4,7 @@ namespace eval copadscan::cli {
        copadscan run-deck build/runs/KEY
        copadscan bench sensitise|iv PADSPEC
        copadscan check-pending signoff/pending
+       copadscan reports PADSPEC
 steps: run netlist sensitise iv report}
 }
 
@@ -97,6 +98,7 @@ proc copadscan::cli::Dispatch {command arguments} {
         sensitise { copadscan::steps::sensitise $spec $corner $emit }
         iv { copadscan::steps::iv $spec $corner [dict get $options modes] $emit }
         report { copadscan::report::write $spec }
+        reports { copadscan::report::publish $spec }
         run {
             copadscan::steps::netlist $spec
             copadscan::steps::sensitise $spec $corner $emit

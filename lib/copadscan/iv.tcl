@@ -568,7 +568,7 @@ proc copadscan::iv::read_modes {path} {
         dict for {name value} $row {
             if {[regexp {^(.+)\.r_(up|down)_ohm$} $name -> corner side]} {
                 dict set mode r_$side $corner $value
-            } elseif {$name in {model_type polarity enable enable_pin out_1 out_0}} {
+            } elseif {$name in {model_type polarity enable enable_pin released out_1 out_0}} {
                 dict set mode $name $value
             } else {
                 dict set setting $name $value
@@ -629,13 +629,18 @@ proc copadscan::iv::read_sensitisation {path} {
             foreach name [dict keys $row] {
                 if {[regexp {^(.+)\.state$} $name -> corner]} {
                     lappend corners $corner
-                } elseif {[llength $corners] == 0} {
+                } elseif {[llength $corners] == 0 && $name ne "written"} {
                     lappend pins $name
                 }
             }
             if {[llength $pins] == 0 || [llength $corners] == 0} {
                 copadscan::fail iv "$path: the header names no pins or no corner states"
             }
+        }
+        # Held rows show the pad as written before a hold, not as the
+        # levels set it
+        if {[dict exists $row written] && [dict get $row written] ne "-"} {
+            continue
         }
         set levels [dict create]
         foreach pin $pins {
@@ -682,6 +687,9 @@ proc copadscan::iv::controls {table start input mode} {
         }
         set row [lindex $covering 0]
         foreach corner [dict get $table corners] found [dict get $row states] {
+            if {$found eq "input-active"} {
+                set found high-Z
+            }
             if {$found ne $expected} {
                 copadscan::fail iv "$where: [dict get $row line] is $found at $corner, expected $expected"
             }

@@ -470,6 +470,92 @@ proc copadscan::liberty::when_settings {when} {
     return $settings
 }
 
+# Function values
+# A recursive descent over the Liberty operators: ! and ' negate, & * and a
+# space are AND, ^ is XOR, | and + are OR, in that order of binding.
+proc copadscan::liberty::evaluate {function levels} {
+    set tokens [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*(?:\[[0-9]+\])?|[01]|\S} $function]
+    if {[llength $tokens] == 0} {
+        copadscan::fail liberty "function \"$function\": empty"
+    }
+    set position 0
+    set value [Or $function $tokens position $levels]
+    if {$position < [llength $tokens]} {
+        copadscan::fail liberty "function \"$function\": unexpected '[lindex $tokens $position]'"
+    }
+    return $value
+}
+
+proc copadscan::liberty::Or {function tokens positionVar levels} {
+    upvar 1 $positionVar position
+    set value [Xor $function $tokens position $levels]
+    while {[lindex $tokens $position] in {| +}} {
+        incr position
+        set value [expr {$value | [Xor $function $tokens position $levels]}]
+    }
+    return $value
+}
+
+proc copadscan::liberty::Xor {function tokens positionVar levels} {
+    upvar 1 $positionVar position
+    set value [And $function $tokens position $levels]
+    while {[lindex $tokens $position] eq "^"} {
+        incr position
+        set value [expr {$value ^ [And $function $tokens position $levels]}]
+    }
+    return $value
+}
+
+proc copadscan::liberty::And {function tokens positionVar levels} {
+    upvar 1 $positionVar position
+    set value [Unary $function $tokens position $levels]
+    while {$position < [llength $tokens]} {
+        set token [lindex $tokens $position]
+        if {$token in {& *}} {
+            incr position
+        } elseif {$token in {| + ^ ) '}} {
+            break
+        }
+        set value [expr {$value & [Unary $function $tokens position $levels]}]
+    }
+    return $value
+}
+
+proc copadscan::liberty::Unary {function tokens positionVar levels} {
+    upvar 1 $positionVar position
+    set token [lindex $tokens $position]
+    incr position
+    if {$token eq "!"} {
+        return [expr {![Unary $function $tokens position $levels]}]
+    }
+    if {$token eq "("} {
+        set value [Or $function $tokens position $levels]
+        if {[lindex $tokens $position] ne ")"} {
+            copadscan::fail liberty "function \"$function\": unbalanced '('"
+        }
+        incr position
+    } elseif {$token in {0 1}} {
+        set value $token
+    } elseif {[regexp {^[A-Za-z_]} $token]} {
+        if {![dict exists $levels $token]} {
+            copadscan::fail liberty "function \"$function\": no level for $token"
+        }
+        set value [dict get $levels $token]
+        if {$value ni {0 1}} {
+            copadscan::fail liberty "function \"$function\": level of $token is '$value', not 0 or 1"
+        }
+    } elseif {$token eq ""} {
+        copadscan::fail liberty "function \"$function\": ends where a pin is expected"
+    } else {
+        copadscan::fail liberty "function \"$function\": expected a pin, found '$token'"
+    }
+    while {[lindex $tokens $position] eq "'"} {
+        incr position
+        set value [expr {!$value}]
+    }
+    return $value
+}
+
 # Kit paths
 proc copadscan::liberty::kit_root {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {

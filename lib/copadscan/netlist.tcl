@@ -579,17 +579,13 @@ proc copadscan::netlist::write {parsed top substitutions} {
         }
     }
 
-    set lines [list "* [dict get $subckt name] from [dict get $parsed file]"]
+    # The text names neither the source file nor the *.PININFO directions,
+    # so that signoff's copy of the netlist, which has no *.PININFO, writes
+    # the same text and its decks hit the cache. Directions are in ports.tsv.
+    set lines [list "* [dict get $subckt name], prepared by copadscan"]
     foreach key $used {
         set subckt [dict get $parsed subckts $key]
         lappend lines "" ".subckt [dict get $subckt name] [join [dict get $subckt ports]]"
-        if {[dict size [dict get $subckt pininfo]] > 0} {
-            set entries {}
-            dict for {port direction} [dict get $subckt pininfo] {
-                lappend entries $port:$direction
-            }
-            lappend lines "*.PININFO [join $entries]"
-        }
         foreach element [dict get $subckt elements] {
             set model [dict get $element model]
             set elementKey [string tolower [dict get $element name]]

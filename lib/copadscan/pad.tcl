@@ -2,6 +2,7 @@
 namespace eval copadscan::pad {
     variable keys {
         cell pad receiver netlist columns substitute observe tie start sample
+        receiver_off
     }
     variable required {cell pad receiver netlist columns observe tie}
 }
@@ -30,7 +31,7 @@ proc copadscan::pad::read {path} {
     }
     set spec [dict merge $spec $values]
     dict set spec netlist [Expand [dict get $spec netlist] $path]
-    foreach key {substitute start sample} {
+    foreach key {substitute start sample receiver_off} {
         if {![dict exists $spec $key]} {
             dict set spec $key {}
         }

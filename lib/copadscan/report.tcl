@@ -1,10 +1,16 @@
-# Run report: build/PAD/report.md, with a short copy in reports/
+# Run report: build/PAD/report.md, with a short copy in build/PAD/short/.
+# The flow writes only under build/. `bin/copadscan reports` copies the short
+# copy into reports/, and only for a run made from a clean tree whose sources
+# are those of HEAD, so that a committed report names the commit that made it.
 namespace eval copadscan::report {
     variable gnuplot gnuplot
 
     # Upper edges of the off-grid error bins, in percent of the curve's peak
     variable bins {0.1 0.5 1 2 5}
     variable colours {typ 1 min 2 max 7}
+
+    # Folders whose files a run's results depend on
+    variable sources {lib decks pads bin}
 }
 
 proc copadscan::report::Git {args} {
@@ -12,6 +18,24 @@ proc copadscan::report::Git {args} {
         return unknown
     }
     return [string trim $output]
+}
+
+# Exit status and output of a git command in the project root
+proc copadscan::report::Git_status {args} {
+    if {[catch {exec git -C $copadscan::root {*}$args 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            return [list [lindex $code 2] $output]
+        }
+        return [list -1 $output]
+    }
+    return [list 0 $output]
+}
+
+# File names of the short copy, the same in build/PAD/short/ and reports/
+proc copadscan::report::short_files {spec} {
+    set cell [dict get $spec cell]
+    return [list $cell.md $cell.sensitisation.tsv $cell.deck_times.tsv]
 }
 
 proc copadscan::report::Table {header rows} {
@@ -38,37 +62,75 @@ proc copadscan::report::Times {spec} {
     set path [copadscan::pad::build $spec times.tsv]
     set last [dict create]
     foreach row [Tsv $path] {
-        lassign $row step corner seconds when
-        dict set last [list $step $corner] [list $step $corner $seconds $when]
+        lassign $row step corner seconds when commit tree
+        if {$commit eq ""} {
+            set commit unknown
+            set tree unknown
+        }
+        dict set last [list $step $corner] [list $step $corner $seconds $when $commit $tree]
     }
     return [dict values $last]
+}
+
+# Commit of HEAD and the state of the tree: clean, uncommitted changes or
+# unknown
+proc copadscan::report::source_state {} {
+    set commit [Git rev-parse HEAD]
+    set tree unknown
+    if {$commit ne "unknown"} {
+        set status [Git status --porcelain --untracked-files=no]
+        if {$status eq ""} {
+            set tree clean
+        } elseif {$status ne "unknown"} {
+            set tree "uncommitted changes"
+        }
+    }
+    return [list $commit $tree]
+}
+
+# The commit of a run: the one that every step and the report ran from, and
+# clean only if each of them was
+proc copadscan::report::Run_source {steps} {
+    lassign [source_state] commit tree
+    foreach row $steps {
+        lassign $row - - - - step_commit step_tree
+        if {$step_commit ne $commit} {
+            return [list $commit "steps ran from other commits"]
+        }
+        if {$step_tree ne "clean"} {
+            set tree $step_tree
+        }
+    }
+    return [list $commit $tree]
 }
 
 proc copadscan::report::write {spec} {
     set cell [dict get $spec cell]
     set build [copadscan::pad::build $spec]
 
-    # The plots are drawn again below, so an older report would name plots
-    # that are gone if this run fails.
+    # The plots are drawn again below, so an older report or short copy
+    # would name plots that are gone if this run fails.
     file delete [file join $build report.md]
+    file delete -force [file join $build short]
     set corners {}
     dict for {column entry} [dict get $spec columns] {
         if {[file exists [file join $build [dict get $entry process] figures.tsv]]} {
             lappend corners [list $column [dict get $entry process] [dict get $entry condition]]
         }
     }
-    set commit [Git rev-parse --short=12 HEAD]
-    if {[Git status --porcelain --untracked-files=no] ne ""} {
-        append commit " with uncommitted changes"
-    }
+
+    # Commit and state of the tree
+    set steps [Times $spec]
+    lassign [Run_source $steps] commit tree
     set cores [copadscan::cores]
 
     set text "# $cell\n\n"
     append text "This report was written by `bin/copadscan report` from the files of the last run in build/$cell. "
-    append text "The copy in reports/ leaves out the time of each deck and the detail of each I-V table, which build/$cell/report.md holds.\n\n"
+    append text "The short copy, which `bin/copadscan reports` copies to reports/, leaves out the time of each deck and the detail of each I-V table, which build/$cell/report.md holds.\n\n"
     append text "## Run\n\n"
     append text [Table {Item Value} [list \
         [list Commit $commit] \
+        [list "Working tree" $tree] \
         [list Date [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M UTC}]] \
         [list Corners [join [lmap corner $corners {lindex $corner 1}] {, }]] \
         [list Cores $cores] \
@@ -79,7 +141,7 @@ proc copadscan::report::write {spec} {
 
     append text "## Step times\n\n"
     append text "Each line is the last run of that step. A run that found every deck in the cache takes seconds.\n\n"
-    append text [Table {Step Corners Seconds {Ended (UTC)}} [Times $spec]]
+    append text [Table {Step Corners Seconds {Ended (UTC)}} [lmap row $steps {lrange $row 0 3}]]
 
     # The short copy leaves out the time of each deck and the I-V detail.
     set short $text
@@ -124,7 +186,7 @@ proc copadscan::report::write {spec} {
     append middle "\n## Drive modes\n\n"
     set modes [Tsv [file join $build modes.tsv]]
     append middle [Table [lindex $modes 0] [lrange $modes 1 end]]
-    append middle "\nThe whole sensitisation table is build/$cell/sensitisation.tsv, with a copy in reports/.\n"
+    append middle "\nThe whole sensitisation table is build/$cell/sensitisation.tsv, which `bin/copadscan reports` copies to reports/.\n"
 
     set vddios [dict create]
     dict for {column entry} [dict get $spec columns] {
@@ -135,14 +197,81 @@ proc copadscan::report::write {spec} {
     append short $middle [dict get $iv short]
 
     copadscan::write_file [file join $build report.md] $text
-    set reports [file join $copadscan::root reports]
-    copadscan::write_file [file join $reports $cell.md] $short
-    file copy -force [file join $build sensitisation.tsv] [file join $reports $cell.sensitisation.tsv]
-    if {[file exists $decks]} {
-        copadscan::write_file [file join $reports $cell.deck_times.tsv] \
-            "# Generated by `bin/copadscan report` from build/$cell/deck_times.tsv. The pool starts the decks that took longest first.\n[copadscan::read_file $decks]"
-    }
+    lassign [lmap name [short_files $spec] {file join $build short $name}] report sensitisation deck_times
+    copadscan::write_file $report $short
+    file copy -force [file join $build sensitisation.tsv] $sensitisation
+    copadscan::write_file $deck_times \
+        "# Generated by `bin/copadscan report` from build/$cell/deck_times.tsv. The pool starts the decks that took longest first.\n[copadscan::read_file $decks]"
     puts "report: [file join $build report.md]"
+}
+
+# Commit and working tree of the Run table of a report
+proc copadscan::report::Run_commit {path} {
+    set found [dict create]
+    set section ""
+    foreach line [split [copadscan::read_file $path] \n] {
+        if {[string match "## *" $line]} {
+            set section [string range $line 3 end]
+            continue
+        }
+        if {$section eq "Run" && [regexp {^\| (Commit|Working tree) \| (.*) \|$} $line -> item value]} {
+            if {[dict exists $found $item]} {
+                copadscan::fail report "$path: the Run table gives the $item twice"
+            }
+            dict set found $item $value
+        }
+    }
+    foreach item {Commit {Working tree}} {
+        if {![dict exists $found $item]} {
+            copadscan::fail report "$path: the Run table has no $item"
+        }
+    }
+    return [list [dict get $found Commit] [dict get $found "Working tree"]]
+}
+
+# Short copy of the last run into reports/, for a commit
+proc copadscan::report::publish {spec} {
+    variable sources
+    set short [copadscan::pad::build $spec short]
+    foreach name [short_files $spec] {
+        if {![file isfile [file join $short $name]]} {
+            copadscan::fail report "[file join $short $name]: no such file, so the report of the last run is not complete"
+        }
+    }
+
+    # Commit of the run
+    set path [file join $short [lindex [short_files $spec] 0]]
+    lassign [Run_commit $path] commit tree
+    if {![regexp {^[0-9a-f]{40}$} $commit]} {
+        copadscan::fail report "$path: made from the unknown commit '$commit'"
+    }
+    switch -- $tree {
+        clean {}
+        "uncommitted changes" {
+            copadscan::fail report "$path: made from commit $commit with uncommitted changes; commit them and run the flow again"
+        }
+        default {
+            copadscan::fail report "$path: made from commit $commit in a working tree of state '$tree'"
+        }
+    }
+    lassign [Git_status cat-file -e $commit^{commit}] code output
+    if {$code != 0} {
+        copadscan::fail report "$path: made from commit $commit, which the repository does not have"
+    }
+    lassign [Git_status diff --quiet $commit HEAD -- {*}$sources] code output
+    if {$code == 1} {
+        set folders "[join [lrange $sources 0 end-1] {, }] or [lindex $sources end]"
+        copadscan::fail report "$path: made from commit $commit, whose files in $folders differ from those of HEAD"
+    } elseif {$code != 0} {
+        copadscan::fail report "$path: cannot compare commit $commit with HEAD: $output"
+    }
+
+    set reports [file join $copadscan::root reports]
+    file mkdir $reports
+    foreach name [short_files $spec] {
+        file copy -force [file join $short $name] [file join $reports $name]
+    }
+    puts "reports: the report of commit $commit copied to $reports"
 }
 
 # I-V section
@@ -494,8 +623,8 @@ proc copadscan::report::iv_section {spec vddios} {
         incr number
         set fields [split $line \t]
         if {[lindex $fields 0] eq "iv"} {
-            if {[llength $fields] != 4} {
-                copadscan::fail report "$path:$number: expected a step, its corners, seconds and end time"
+            if {[llength $fields] ni {4 6}} {
+                copadscan::fail report "$path:$number: expected a step, its corners, seconds, end time, commit and tree state"
             }
             copadscan::iv::Number [lindex $fields 2] "$path:$number"
             set last $fields

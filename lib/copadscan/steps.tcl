@@ -1,12 +1,16 @@
 # Flow steps: each reads the previous step's files under build/PAD and writes its own
 namespace eval copadscan::steps {}
 
-# Step times, kept so that budgets rest on measured figures
+# Step times, kept so that budgets rest on measured figures, with the commit
+# and tree state each step ran from, so that a report names the code of its
+# results and not only of its own run
 proc copadscan::steps::log_time {spec step corner seconds} {
+    lassign [copadscan::report::source_state] commit tree
     set path [copadscan::pad::build $spec times.tsv]
     file mkdir [file dirname $path]
     set channel [open $path a]
-    puts $channel [join [list $step $corner [format %.1f $seconds] [clock format [clock seconds] -gmt 1 -format %Y-%m-%dT%H:%M:%SZ]] \t]
+    puts $channel [join [list $step $corner [format %.1f $seconds] \
+        [clock format [clock seconds] -gmt 1 -format %Y-%m-%dT%H:%M:%SZ] $commit $tree] \t]
     close $channel
 }
 
@@ -133,77 +137,16 @@ proc copadscan::steps::Device {flat name} {
 proc copadscan::steps::sensitise {spec only emit} {
     set started [clock milliseconds]
     set columns [columns $spec $only]
-    set contexts [dict create]
-    foreach column [lsort -unique [concat [lindex [dict keys [dict get $spec columns]] 0] $columns]] {
-        dict set contexts $column [copadscan::sensitise::context $spec $column]
-    }
+    set run [sensitiser_runs $spec $columns $emit {} 1]
 
-    # Holds and enables, one transient session per corner
-    # The written states come from the first column's arcs, so that every
-    # corner runs the same stimulus. The ss Liberty names more settings.
-    set written [copadscan::sensitise::hold_states [dict get $contexts [lindex [dict keys [dict get $spec columns]] 0]]]
-    set controls [dict create]
     foreach column $columns {
-        dict set controls $column [copadscan::sensitise::hold_control [dict get $contexts $column] $written]
+        set context [dict get $run contexts $column]
+        set figures [dict get $run figures $column]
+        Write_corner $context [dict get $run plans $column] [dict get $run classes $column] \
+            [dict get $run results $column] $figures
+        puts "sensitise [dict get $context corner]: polarity_mismatches [dict get $figures polarity count], mode_mismatches [dict get $figures mode count], input_mismatches [dict get $figures input count], [llength [dict get $figures modes]] drive modes"
     }
-    set folders [Sessions $spec $contexts $controls tran holds $emit]
-    set classes [dict create]
-    set domains [Domains $spec]
-    set enable {}
-    foreach column $columns folder $folders {
-        set found [copadscan::sensitise::hold_classes $written [Results $folder]]
-        dict set classes $column $found
-        copadscan::sensitise::margin_check [concat {*}[lmap {pin class} $found {
-            list [dict get $class current_a] [dict get $class current_b]
-        }]]
-        set this [copadscan::sensitise::ibis_enable $found $domains]
-        if {$enable ne "" && $this ne $enable} {
-            copadscan::fail sensitise "the IBIS enable differs between corners: $enable and $this"
-        }
-        set enable $this
-    }
-    set reference [Holds [dict get $classes [lindex $columns 0]]]
-    foreach column $columns {
-        set held [Holds [dict get $classes $column]]
-        if {$held ne $reference} {
-            copadscan::fail sensitise "holds and enables differ between corners: $reference at [lindex $columns 0], $held at $column"
-        }
-    }
-
-    # Drive vectors, input states and single-pin flips, one .op session per corner
-    set plans [dict create]
-    set controls [dict create]
-    foreach column $columns {
-        set context [dict get $contexts $column]
-        set plan [copadscan::sensitise::vector_plan $context $enable [dict get $classes $column]]
-        dict set plans $column $plan
-        dict set controls $column [copadscan::sensitise::vector_control $context $plan]
-    }
-    set folders [Sessions $spec $contexts $controls op vectors $emit]
-
-    # Per-corner results and figures
-    set corner_results {}
-    set corner_modes {}
-    foreach column $columns folder $folders {
-        set context [dict get $contexts $column]
-        set plan [dict get $plans $column]
-        set result [copadscan::sensitise::corner_rows $context $plan [Results $folder]]
-        lappend corner_results $result
-        set modes_here [copadscan::sensitise::corner_modes $context $plan $result]
-        lappend corner_modes $modes_here
-        set found [copadscan::sensitise::drive_modes $context $plan [list $modes_here]]
-        set polarity [copadscan::sensitise::polarity_mismatches [dict get $context reference] $enable [dict get $found modes]]
-        set flips [copadscan::sensitise::flip_changes $plan $result]
-        set mode [copadscan::sensitise::mode_mismatches [dict get $context arcs all] $enable \
-            [dict get $found modes] [dict get $found unsteady]]
-        Write_corner $context $plan [dict get $classes $column] $result $found $polarity $mode $flips
-        puts "sensitise [dict get $context corner]: polarity_mismatches [dict get $polarity count], mode_mismatches [dict get $mode count], [llength [dict get $found modes]] drive modes"
-    }
-
-    set corner_names {}
-    foreach column $columns {
-        lappend corner_names [dict get $contexts $column corner]
-    }
+    set corner_names [lmap column $columns {dict get $run contexts $column corner}]
     log_time $spec sensitise [join $corner_names ,] [expr {([clock milliseconds] - $started) / 1000.0}]
 
     # Table and modes over every column. A run of some corners only, such as
@@ -212,14 +155,95 @@ proc copadscan::steps::sensitise {spec only emit} {
         puts "sensitise: [join $corner_names ,] only; sensitisation.tsv and modes.tsv need every column and are left as they were"
         return
     }
+    set first [lindex $columns 0]
+    set table_columns [dict get $run table_columns]
+    set rows [copadscan::sensitise::table_rows $table_columns \
+        [dict get $run contexts $first start] [lmap column $columns {dict get $run results $column}]]
+    Write_sensitisation $spec $corner_names $table_columns [copadscan::sensitise::merge $rows]
+    Write_modes $spec $corner_names [dict get $run plans $first] [dict get $run found]
+}
+
+# The sensitiser's runs and figures for the columns given, through the cache.
+# The bench passes signoff's netlist and ports in override, and record 0 so
+# that nothing under build/PAD is written.
+proc copadscan::steps::sensitiser_runs {spec columns emit override record} {
+    set typical [lindex [dict keys [dict get $spec columns]] 0]
+    set contexts [dict create]
+    foreach column [lsort -unique [concat $typical $columns]] {
+        dict set contexts $column [dict merge [copadscan::sensitise::context $spec $column] $override]
+    }
+
+    # Holds and enables, one transient session per corner
+    # The written states come from the first column's arcs, so that every
+    # corner runs the same stimulus. The ss Liberty names more settings.
+    set written [copadscan::sensitise::hold_states [dict get $contexts $typical]]
+    set controls [dict create]
+    foreach column $columns {
+        dict set controls $column [list [copadscan::sensitise::hold_control [dict get $contexts $column] $written]]
+    }
+    set folders [Sessions $spec $contexts $controls tran holds $emit $record]
+    set classes [dict create]
+    set enables [dict create]
+    set domains [Domains $spec]
+    foreach column $columns {
+        set found [copadscan::sensitise::hold_classes $written [Merged_results [dict get $folders $column]]]
+        dict set classes $column $found
+        copadscan::sensitise::margin_check [concat {*}[lmap {pin class} $found {
+            list [dict get $class current_a] [dict get $class current_b]
+        }]]
+        dict set enables $column [copadscan::sensitise::ibis_enable $found $domains]
+    }
+    set enable [copadscan::sensitise::same_over_corners $classes $enables]
+
+    # Drive vectors, single-pin flips and receivers, in sweep sessions of a
+    # fixed number of vectors each
+    set plans [dict create]
+    set controls [dict create]
+    foreach column $columns {
+        set context [dict get $contexts $column]
+        set plan [copadscan::sensitise::vector_plan $context $enable [dict get $classes $column]]
+        dict set plans $column $plan
+        dict set controls $column [copadscan::sensitise::vector_controls $context $plan]
+    }
+    set folders [Sessions $spec $contexts $controls sweep vectors $emit $record]
+
+    # Rows and modes of each corner, then the modes over all corners run
+    set results [dict create]
+    set corner_modes [dict create]
+    foreach column $columns {
+        set context [dict get $contexts $column]
+        set plan [dict get $plans $column]
+        set vector_results [Merged_results [dict get $folders $column]]
+        copadscan::sensitise::continuation_check [dict get $plan vectors] $vector_results
+        set result [copadscan::sensitise::corner_rows $context $plan $vector_results \
+            $written [dict get $classes $column]]
+        dict set results $column $result
+        dict set corner_modes $column [copadscan::sensitise::corner_modes $context $plan $result]
+    }
     set context [dict get $contexts [lindex $columns 0]]
     set plan [dict get $plans [lindex $columns 0]]
-    set table_columns [concat [dict get $context drive] [dict get $plan remaining]]
-    set rows [copadscan::sensitise::table_rows $table_columns [dict get $context start] $corner_results]
-    set merged [copadscan::sensitise::merge $rows]
-    set found [copadscan::sensitise::drive_modes $context $plan $corner_modes]
-    Write_sensitisation $spec $corner_names $table_columns $merged
-    Write_modes $spec $corner_names $plan $found
+    set found [copadscan::sensitise::drive_modes $context $plan [dict values $corner_modes]]
+    set table_columns [copadscan::sensitise::table_columns $context $plan]
+
+    # Figures of each corner against its own Liberty
+    set figures [dict create]
+    foreach column $columns {
+        set context [dict get $contexts $column]
+        set plan [dict get $plans $column]
+        set result [dict get $results $column]
+        set here [copadscan::sensitise::drive_modes $context $plan [list [dict get $corner_modes $column]]]
+        set modes [dict get $here modes]
+        set rows [copadscan::sensitise::merge [copadscan::sensitise::table_rows $table_columns \
+            [dict get $context start] [list $result]]]
+        dict set figures $column [dict create modes $modes \
+            polarity [copadscan::sensitise::polarity_mismatches [dict get $context reference] $enable $modes] \
+            mode [copadscan::sensitise::mode_mismatches [dict get $context arcs all] $enable \
+                $modes [dict get $found unsteady]] \
+            input [copadscan::sensitise::input_mismatches $context $table_columns $rows] \
+            flips [copadscan::sensitise::flip_changes $plan $result]]
+    }
+    return [dict create contexts $contexts plans $plans classes $classes results $results \
+        found $found figures $figures table_columns $table_columns enable $enable]
 }
 
 # True when the columns run are all the columns of the pad spec
@@ -235,29 +259,51 @@ proc copadscan::steps::Domains {spec} {
     return $domains
 }
 
-# One ngspice session per corner, run in the pool; returns the cache folders
-proc copadscan::steps::Sessions {spec contexts controls kind name emit} {
+# ngspice sessions of each corner, run in the pool. controls holds a list of
+# session controls per column; the result holds a list of cache folders per
+# column, in the same order.
+proc copadscan::steps::Sessions {spec contexts controls kind name emit {record 1}} {
     set times [Known_times $spec]
     set jobs {}
-    dict for {column control} $controls {
+    set owners {}
+    dict for {column parts} $controls {
         set context [dict get $contexts $column]
-        set label "sensitise $name [dict get $context corner]"
-        set cost [expr {[dict exists $times $label] ? [dict get $times $label] : 1.0}]
-        lappend jobs [copadscan::spice::job [copadscan::sensitise::deck $context $kind [dict get $control text]] \
-            -tags [dict get $control tags] -label $label -cost $cost]
+        set part 0
+        foreach control $parts {
+            incr part
+            set label "sensitise $name [dict get $context corner]"
+            if {[llength $parts] > 1} {
+                append label " $part"
+            }
+            set cost [expr {[dict exists $times $label] ? [dict get $times $label] : 1.0}]
+            lappend jobs [copadscan::spice::job [copadscan::sensitise::deck $context $kind $control] \
+                -tags [dict get $control tags] -label $label -cost $cost]
+            lappend owners $column
+        }
     }
     set folders [copadscan::spice::run $jobs -emit $emit -progress "sensitise $name"]
-    Deck_times $spec $folders
-    return $folders
-}
-
-# Hold and enable classes of every flipped pin, for comparing corners
-proc copadscan::steps::Holds {classes} {
-    set result {}
-    dict for {pin class} $classes {
-        lappend result $pin [dict get $class hold] [dict get $class enable]
+    if {$record} {
+        Deck_times $spec $folders
+    }
+    set result [dict create]
+    foreach column $owners folder $folders {
+        dict lappend result $column $folder
     }
     return $result
+}
+
+# Tagged results of several sessions as one dict tag -> name -> value
+proc copadscan::steps::Merged_results {folders} {
+    set results [dict create]
+    foreach folder $folders {
+        dict for {tag values} [Results $folder] {
+            if {[dict exists $results $tag]} {
+                copadscan::fail steps "tag $tag is printed by two sessions"
+            }
+            dict set results $tag $values
+        }
+    }
+    return $results
 }
 
 # ngspice time of each deck of a step, as measured when it ran
@@ -292,7 +338,7 @@ proc copadscan::steps::Results {folder} {
     return $results
 }
 
-proc copadscan::steps::Write_corner {context plan classes result found polarity mode flips} {
+proc copadscan::steps::Write_corner {context plan classes result figures} {
     set spec [dict get $context spec]
     set corner [dict get $context corner]
     set out [copadscan::pad::build $spec $corner]
@@ -301,36 +347,46 @@ proc copadscan::steps::Write_corner {context plan classes result found polarity 
 
     set rows {}
     foreach row [dict get $result rows] {
+        set written -
+        if {[dict size [dict get $row written]] > 0} {
+            set written [copadscan::sensitise::setting_text [dict get $row written]]
+        }
         lappend rows [dict create tag [dict get $row tag] kind [dict get $row kind] \
-            setting [copadscan::sensitise::setting_text [dict get $row setting]] \
+            setting [copadscan::sensitise::setting_text [dict get $row setting]] written $written \
             current [dict get $row current] state [dict get $row state] \
             strength [Ohms [dict get $row strength]] input [dict get $row input]]
     }
-    copadscan::write_table [file join $out vectors.tsv] {tag kind setting current state strength input} $rows
+    copadscan::write_table [file join $out vectors.tsv] {tag kind setting written current state strength input} $rows
 
     set rows {}
     dict for {pin class} $classes {
-        lappend rows [dict create pin $pin a [dict get $class a] b [dict get $class b] \
-            hold [dict get $class hold] enable [dict get $class enable]]
+        set row [dict create pin $pin]
+        foreach name {a b hold enable inlow_a inhigh_a inlow_b inhigh_b} {
+            dict set row $name [dict get $class $name]
+        }
+        lappend rows $row
     }
-    copadscan::write_table [file join $out holds.tsv] {pin a b hold enable} $rows
+    copadscan::write_table [file join $out holds.tsv] {pin a b hold enable inlow_a inhigh_a inlow_b inhigh_b} $rows
 
+    set polarity [dict get $figures polarity]
+    set mode [dict get $figures mode]
+    set input [dict get $figures input]
     set margin [dict get $result margin]
+    set senses [lsort -unique [lmap found [dict get $figures modes] {dict get $found enable_polarity}]]
     set text ""
     append text "polarity_mismatches\t[dict get $polarity count]\n"
     append text "mode_mismatches\t[dict get $mode count]\n"
+    append text "input_mismatches\t[dict get $input count]\n"
     append text "weakest_drive_a\t[dict get $margin weakest]\n"
     append text "largest_released_a\t[dict get $margin leakiest]\n"
-    append text "flip_changes\t[llength $flips]\n"
-    append text "enable_note\t[dict get $plan enable] is the IBIS enable, [copadscan::sensitise::enable_polarity [dict get $plan on]]\n"
-    foreach note [dict get $polarity notes] {
-        append text "polarity_note\t$note\n"
-    }
-    foreach note [dict get $mode notes] {
-        append text "mode_note\t$note\n"
-    }
-    foreach note $flips {
-        append text "flip_note\t$note\n"
+    append text "flip_changes\t[llength [dict get $figures flips]]\n"
+    append text "enable_note\t[dict get $plan enable] is the IBIS enable, [join $senses /] as simulated\n"
+    foreach {name notes} [list polarity_note [dict get $polarity notes] mode_note [dict get $mode notes] \
+            input_note [dict get $input notes] declared_note [dict get $input declared] \
+            held_note [dict get $input held] flip_note [dict get $figures flips]] {
+        foreach note $notes {
+            append text "$name\t$note\n"
+        }
     }
     copadscan::write_file [file join $out figures.tsv] $text
 }
@@ -343,7 +399,7 @@ proc copadscan::steps::Ohms {value} {
 }
 
 proc copadscan::steps::Write_sensitisation {spec corners columns rows} {
-    set header $columns
+    set header [concat $columns written]
     foreach corner $corners {
         lappend header $corner.state $corner.input $corner.strength_ohm
     }
@@ -351,6 +407,11 @@ proc copadscan::steps::Write_sensitisation {spec corners columns rows} {
     append text [join $header \t]\n
     foreach row $rows {
         set fields [dict get $row pins]
+        if {[dict get $row held]} {
+            lappend fields [join [lmap {pin level} [dict get $row written] {string cat $pin = $level}] " "]
+        } else {
+            lappend fields -
+        }
         foreach corner [dict get $row corners] {
             set strength -
             if {[dict get $corner state] ne "high-Z"} {
@@ -361,7 +422,8 @@ proc copadscan::steps::Write_sensitisation {spec corners columns rows} {
                     set strength "$strength..[Ohms $greatest]"
                 }
             }
-            lappend fields [dict get $corner state] [dict get $corner input] $strength
+            lappend fields [copadscan::sensitise::table_state [dict get $corner state] [dict get $corner input]] \
+                [dict get $corner input] $strength
         }
         append text [join $fields \t]\n
     }
@@ -369,7 +431,7 @@ proc copadscan::steps::Write_sensitisation {spec corners columns rows} {
 }
 
 proc copadscan::steps::Write_modes {spec corners plan found} {
-    set header [concat [dict get $plan modes] {model_type polarity enable enable_pin out_1 out_0}]
+    set header [concat [dict get $plan modes] {model_type polarity enable enable_pin released out_1 out_0}]
     foreach corner $corners {
         lappend header $corner.r_up_ohm $corner.r_down_ohm
     }
@@ -378,7 +440,8 @@ proc copadscan::steps::Write_modes {spec corners plan found} {
     foreach mode [dict get $found modes] {
         set fields [dict values [dict get $mode setting]]
         lappend fields [join [dict get $mode model_type] /] [join [dict get $mode polarity] /] \
-            [dict get $mode enable_polarity] [dict get $plan enable] [dict get $mode high] [dict get $mode low]
+            [join [dict get $mode enable_polarity] /] [dict get $plan enable] [dict get $mode released] \
+            [dict get $mode high] [dict get $mode low]
         foreach up [Pad [dict get $mode r_up] [llength $corners]] down [Pad [dict get $mode r_down] [llength $corners]] {
             lappend fields [Ohms $up] [Ohms $down]
         }

@@ -20,8 +20,8 @@ Mp Y A VDD VDD pch w=4u l=1u
 .subckt modehold OUT OE_N M HLD_H_N PAD VDD VSS
 *.PININFO OUT:I OE_N:I M:I HLD_H_N:I PAD:B VDD:B VSS:B
 Xhold HLD_H_N hold_n VDD VSS inv
-Xm M HLD_H_N hold_n m VDD VSS latch
-Xmode m m_n VDD VSS inv
+Xm M HLD_H_N hold_n held_mode VDD VSS latch
+Xmode held_mode mode_n VDD VSS inv
 Xenable OE_N enable VDD VSS inv
 Mna1 pu_n OUT x VSS nch w=4u l=1u
 Mna2 x enable VSS VSS nch w=4u l=1u
@@ -34,7 +34,7 @@ Mpo2 y OE_N VDD VDD pch w=8u l=1u
 Mpuw PAD pu_n VDD VDD pch w=2u l=4u
 Mpdw PAD pd VSS VSS nch w=1u l=4u
 Mpus PAD pu_n a VDD pch w=200u l=1u
-Mpus2 a m_n VDD VDD pch w=200u l=1u
+Mpus2 a mode_n VDD VDD pch w=200u l=1u
 Mpds PAD pd b VSS nch w=100u l=1u
-Mpds2 b m VSS VSS nch w=100u l=1u
+Mpds2 b held_mode VSS VSS nch w=100u l=1u
 .ends modehold

@@ -1,0 +1,4 @@
+library (case_string) {
+	delay_model : "table_lookup;
+	nom_voltage : 1.8;
+}

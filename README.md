@@ -13,7 +13,9 @@ make ibis     # the whole flow on sky130_fd_io__top_gpiov2, every drive mode at 
 make check    # unit tests, the CI sample of the flow, then signoff
 ```
 
-`.ci/run` installs the Debian packages first (tcl, tcllib, make, git, rsync, python3, gnuplot-nox) and then runs `make check`. The CI sample is the three drive modes that the pad spec's `sample` names, at every corner. One step can be run alone, for example `bin/copadscan sensitise pads/sky130_fd_io__top_gpiov2.tcl --corner tt` or `bin/copadscan iv pads/sky130_fd_io__top_gpiov2.tcl --modes sample`. The results go to build/sky130_fd_io__top_gpiov2/, and a short report with the sensitisation table, the I-V figures and the list of plots is copied to reports/. doc/sensitiser.rst and doc/iv.rst describe the steps.
+`.ci/run` installs the Debian packages first (tcl, tcllib, make, git, rsync, python3, gnuplot-nox, patch) and then runs `make check`. The CI sample is the three drive modes that the pad spec's `sample` names, at every corner. One step can be run alone, for example `bin/copadscan sensitise pads/sky130_fd_io__top_gpiov2.tcl --corner tt` or `bin/copadscan iv pads/sky130_fd_io__top_gpiov2.tcl --modes sample`. The flow writes only under build/. The results go to build/sky130_fd_io__top_gpiov2/, with a short report of the sensitisation table, the I-V figures and the deck times in its short/ folder. doc/sensitiser.rst and doc/iv.rst describe the steps.
+
+The committed copies in reports/ are made by `make reports` (`bin/copadscan reports PADSPEC`), which copies the short report of the last run into reports/. It refuses a report whose run was made from a tree with uncommitted changes or from an unknown commit, and one whose commit differs from HEAD in lib/, decks/, pads/ or bin/, so that a committed report always names the clean commit that made it. The usual order is to commit the sources, run `make ibis`, run `make reports` and commit reports/.
 
 ## Tools
 
@@ -32,14 +34,14 @@ make check    # unit tests, the CI sample of the flow, then signoff
 
 | Path | Contents |
 |---|---|
-| bin/copadscan | command line: run, netlist, sensitise, iv, report, run-deck, bench, check-pending |
+| bin/copadscan | command line: run, netlist, sensitise, iv, report, reports, run-deck, bench, check-pending |
 | lib/copadscan/ | the Tcl package |
 | decks/ | SPICE deck templates |
 | pads/ | pad specs |
 | signoff/ | signoff configuration, the locked limits and the pending list |
 | tests/ | tcltest files run by tests/all.tcl, with cases/, fixtures/ and faults/ |
 | doc/ | design notes and the design review table |
-| reports/ | committed short reports |
+| reports/ | committed short reports, copied by `make reports` |
 
 ## Simulation runs
 
