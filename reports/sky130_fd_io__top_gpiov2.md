@@ -1,15 +1,16 @@
 # sky130_fd_io__top_gpiov2
 
-This report was written by `bin/copadscan report` from the files of the last run in build/sky130_fd_io__top_gpiov2. The copy in reports/ leaves out the time of each deck and the detail of each I-V table, which build/sky130_fd_io__top_gpiov2/report.md holds.
+This report was written by `bin/copadscan report` from the files of the last run in build/sky130_fd_io__top_gpiov2. The short copy, which `bin/copadscan reports` copies to reports/, leaves out the time of each deck and the detail of each I-V table, which build/sky130_fd_io__top_gpiov2/report.md holds.
 
 ## Run
 
 | Item | Value |
 |---|---|
-| Commit | fe33aa007b0a |
-| Date | 2026-12-20 06:18 UTC |
+| Commit | a1d7248214405600c4877ef4f9a4b68f43196f5a |
+| Working tree | clean |
+| Date | 2026-12-20 16:16 UTC |
 | Corners | tt, ss, ff |
-| Cores | 6 |
+| Cores | 8 |
 | ngspice | ngspice-45 : Circuit level simulation program |
 
 | Column | Process | Liberty condition |
@@ -26,10 +27,9 @@ Each line is the last run of that step. A run that found every deck in the cache
 
 | Step | Corners | Seconds | Ended (UTC) |
 |---|---|---|---|
-| netlist | - | 3.1 | 2026-12-20T04:41:46Z |
-| sensitise | tt,ss,ff | 5.5 | 2026-12-20T04:52:18Z |
-| iv | tt | 5.9 | 2026-12-20T05:01:13Z |
-| iv | tt,ss,ff | 58.5 | 2026-12-20T05:49:23Z |
+| netlist | - | 3.4 | 2026-12-20T16:15:06Z |
+| sensitise | tt,ss,ff | 17.5 | 2026-12-20T16:15:23Z |
+| iv | tt,ss,ff | 54.6 | 2026-12-20T16:16:20Z |
 
 ## Netlist
 
@@ -68,27 +68,56 @@ Holds and enables, from the write, flip and change transients (pad state at the 
 
 | Pin | Run a | Run b | Hold | Enable |
 |---|---|---|---|---|
-| ANALOG_EN | pull-up | pull-up | 0 | 0 |
-| ANALOG_POL | pull-up | pull-up | 0 | 0 |
-| ANALOG_SEL | pull-up | pull-up | 0 | 0 |
-| DM[1] | pull-up | pull-up | 0 | 0 |
-| ENABLE_H | high-Z | high-Z | 0 | 1 |
-| ENABLE_INP_H | pull-up | pull-up | 0 | 0 |
-| ENABLE_VDDA_H | pull-up | pull-up | 0 | 0 |
-| ENABLE_VSWITCH_H | pull-up | pull-up | 0 | 0 |
-| HLD_H_N | pull-up | pull-down | 1 | 0 |
-| HLD_OVR | pull-up | pull-up | 0 | 0 |
-| OE_N | high-Z | high-Z | 0 | 1 |
+| ANALOG_EN | pull-up | pull-up | 0 | 0 | 0.000118753 | 1.79993 | 0.000118753 | 1.79993 |
+| ANALOG_POL | pull-up | pull-up | 0 | 0 | 0.000118883 | 1.79993 | 0.000118882 | 1.79993 |
+| ANALOG_SEL | pull-up | pull-up | 0 | 0 | 0.000118883 | 1.79993 | 0.000118882 | 1.79993 |
+| DM[1] | pull-up | pull-up | 0 | 0 | 0.000112439 | 1.79993 | 0.000112623 | 1.79993 |
+| ENABLE_H | high-Z | high-Z | 0 | 1 | 0.000118883 | 1.79993 | 0.000118883 | 1.79993 |
+| ENABLE_INP_H | pull-up | pull-up | 0 | 0 | 0.000118883 | 1.79993 | 0.000118883 | 1.79993 |
+| ENABLE_VDDA_H | pull-up | pull-up | 0 | 0 | 0.000118883 | 1.79993 | 0.000118882 | 1.79993 |
+| ENABLE_VSWITCH_H | pull-up | pull-up | 0 | 0 | 0.000118883 | 1.79993 | 0.000118882 | 1.79993 |
+| HLD_H_N | pull-up | pull-down | 1 | 0 | 0.000118883 | 1.79993 | 0.000118883 | 1.79993 |
+| HLD_OVR | pull-up | pull-up | 0 | 0 | 0.000118883 | 1.79993 | 0.000118882 | 1.79993 |
+| OE_N | high-Z | high-Z | 0 | 1 | 0.000118883 | 1.79993 | 0.000118883 | 1.79993 |
 
 | Figure | Value |
 |---|---|
 | polarity_mismatches | 0 |
 | mode_mismatches | 0 |
+| input_mismatches | 0 |
 | weakest_drive_a | 0.000344788 |
 | largest_released_a | 6.72141e-9 |
-| flip_changes | 0 |
+| flip_changes | 10 |
 
-- OE_N is the IBIS enable, Active-Low
+- OE_N is the IBIS enable, Active-Low as simulated
+- OUT=x OE_N=x DM[2]=0 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=1 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=1 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=1 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=0 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=0 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=x SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=0 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=1 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=0 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=1 DM[0]=1 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=0 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=1 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=0 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=1 DM[1]=0 DM[0]=1 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=0 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=1 DM[1]=1 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=0 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=1 DM[1]=1 DM[0]=1 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=0 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=0 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=1 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=x SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=1 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off or expected off
+- OUT=1 OE_N=0 DM[2]=1 DM[1]=1 DM[0]=1 SLOW=1 ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=0 IB_MODE_SEL=0 VTRIP_SEL=0, written before the hold: DM[2]=0 DM[0]=0 SLOW=0: receiver active
+- OUT=1 OE_N=0 DM[2]=1 DM[1]=1 DM[0]=1 SLOW=1 ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=0 IB_MODE_SEL=0 VTRIP_SEL=0, written before the hold: DM[2]=0 DM[0]=0 OUT=0 SLOW=0: receiver active
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=0 DM[1]=1 DM[0]=0 SLOW=0 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=0 DM[1]=1 DM[0]=0 SLOW=1 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=0 DM[1]=1 DM[0]=1 SLOW=0 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=0 DM[1]=1 DM[0]=1 SLOW=1 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=1 DM[1]=0 DM[0]=1 SLOW=0 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=1 DM[1]=0 DM[0]=1 SLOW=1 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=1 DM[1]=1 DM[0]=0 SLOW=0 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=1 DM[1]=1 DM[0]=0 SLOW=1 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=1 DM[1]=1 DM[0]=1 SLOW=0 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=1 DM[1]=1 DM[0]=1 SLOW=1 changes the pad from pull-up to high-Z
 
 ## Corner ss
 
@@ -96,27 +125,56 @@ Holds and enables, from the write, flip and change transients (pad state at the 
 
 | Pin | Run a | Run b | Hold | Enable |
 |---|---|---|---|---|
-| ANALOG_EN | pull-up | pull-up | 0 | 0 |
-| ANALOG_POL | pull-up | pull-up | 0 | 0 |
-| ANALOG_SEL | pull-up | pull-up | 0 | 0 |
-| DM[1] | pull-up | pull-up | 0 | 0 |
-| ENABLE_H | high-Z | high-Z | 0 | 1 |
-| ENABLE_INP_H | pull-up | pull-up | 0 | 0 |
-| ENABLE_VDDA_H | pull-up | pull-up | 0 | 0 |
-| ENABLE_VSWITCH_H | pull-up | pull-up | 0 | 0 |
-| HLD_H_N | pull-up | pull-down | 1 | 0 |
-| HLD_OVR | pull-up | pull-up | 0 | 0 |
-| OE_N | high-Z | high-Z | 0 | 1 |
+| ANALOG_EN | pull-up | pull-up | 0 | 0 | 0.00024248 | 1.59998 | 0.000242483 | 1.59998 |
+| ANALOG_POL | pull-up | pull-up | 0 | 0 | 0.00024248 | 1.59998 | 0.000242483 | 1.59998 |
+| ANALOG_SEL | pull-up | pull-up | 0 | 0 | 0.00024248 | 1.59998 | 0.000242483 | 1.59998 |
+| DM[1] | pull-up | pull-up | 0 | 0 | 0.000238403 | 1.59998 | 0.00024619 | 1.59998 |
+| ENABLE_H | high-Z | high-Z | 0 | 1 | 0.00024248 | 1.59998 | 0.000242483 | 1.59998 |
+| ENABLE_INP_H | pull-up | pull-up | 0 | 0 | 0.00024248 | 1.59998 | 0.000242483 | 1.59998 |
+| ENABLE_VDDA_H | pull-up | pull-up | 0 | 0 | 0.00024248 | 1.59998 | 0.000242483 | 1.59998 |
+| ENABLE_VSWITCH_H | pull-up | pull-up | 0 | 0 | 0.00024248 | 1.59998 | 0.000242483 | 1.59998 |
+| HLD_H_N | pull-up | pull-down | 1 | 0 | 0.000242671 | 1.59998 | 0.000242483 | 1.59998 |
+| HLD_OVR | pull-up | pull-up | 0 | 0 | 0.00024248 | 1.59998 | 0.000242483 | 1.59998 |
+| OE_N | high-Z | high-Z | 0 | 1 | 0.00024248 | 1.59998 | 0.000242483 | 1.59998 |
 
 | Figure | Value |
 |---|---|
 | polarity_mismatches | 0 |
 | mode_mismatches | 0 |
+| input_mismatches | 0 |
 | weakest_drive_a | 0.000282166 |
 | largest_released_a | 9.78218e-9 |
-| flip_changes | 0 |
+| flip_changes | 10 |
 
-- OE_N is the IBIS enable, Active-Low
+- OE_N is the IBIS enable, Active-Low as simulated
+- OUT=x OE_N=x DM[2]=0 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=1 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=1 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=1 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=0 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=0 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=x SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=0 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=1 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=0 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=1 DM[0]=1 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=0 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=1 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=0 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=1 DM[1]=0 DM[0]=1 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=0 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=1 DM[1]=1 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=0 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=1 DM[1]=1 DM[0]=1 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=0 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=0 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=1 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=x SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=1 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off or expected off
+- OUT=1 OE_N=0 DM[2]=1 DM[1]=1 DM[0]=1 SLOW=1 ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=0 IB_MODE_SEL=0 VTRIP_SEL=0, written before the hold: DM[2]=0 DM[0]=0 SLOW=0: receiver active
+- OUT=1 OE_N=0 DM[2]=1 DM[1]=1 DM[0]=1 SLOW=1 ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=0 IB_MODE_SEL=0 VTRIP_SEL=0, written before the hold: DM[2]=0 DM[0]=0 OUT=0 SLOW=0: receiver active
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=0 DM[1]=1 DM[0]=0 SLOW=0 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=0 DM[1]=1 DM[0]=0 SLOW=1 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=0 DM[1]=1 DM[0]=1 SLOW=0 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=0 DM[1]=1 DM[0]=1 SLOW=1 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=1 DM[1]=0 DM[0]=1 SLOW=0 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=1 DM[1]=0 DM[0]=1 SLOW=1 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=1 DM[1]=1 DM[0]=0 SLOW=0 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=1 DM[1]=1 DM[0]=0 SLOW=1 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=1 DM[1]=1 DM[0]=1 SLOW=0 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=1 DM[1]=1 DM[0]=1 SLOW=1 changes the pad from pull-up to high-Z
 
 ## Corner ff
 
@@ -124,46 +182,75 @@ Holds and enables, from the write, flip and change transients (pad state at the 
 
 | Pin | Run a | Run b | Hold | Enable |
 |---|---|---|---|---|
-| ANALOG_EN | pull-up | pull-up | 0 | 0 |
-| ANALOG_POL | pull-up | pull-up | 0 | 0 |
-| ANALOG_SEL | pull-up | pull-up | 0 | 0 |
-| DM[1] | pull-up | pull-up | 0 | 0 |
-| ENABLE_H | high-Z | high-Z | 0 | 1 |
-| ENABLE_INP_H | pull-up | pull-up | 0 | 0 |
-| ENABLE_VDDA_H | pull-up | pull-up | 0 | 0 |
-| ENABLE_VSWITCH_H | pull-up | pull-up | 0 | 0 |
-| HLD_H_N | pull-up | pull-down | 1 | 0 |
-| HLD_OVR | pull-up | pull-up | 0 | 0 |
-| OE_N | high-Z | high-Z | 0 | 1 |
+| ANALOG_EN | pull-up | pull-up | 0 | 0 | 4.19057E-08 | 1.94999 | 3.92503E-07 | 1.95001 |
+| ANALOG_POL | pull-up | pull-up | 0 | 0 | -3.1723E-08 | 1.95001 | -3.1723E-08 | 1.95001 |
+| ANALOG_SEL | pull-up | pull-up | 0 | 0 | -3.1723E-08 | 1.95001 | -3.17229E-08 | 1.95001 |
+| DM[1] | pull-up | pull-up | 0 | 0 | -2.29903E-08 | 1.95001 | -2.3148E-08 | 1.95001 |
+| ENABLE_H | high-Z | high-Z | 0 | 1 | -2.18464E-08 | 1.95001 | 6.35846E-07 | 1.95 |
+| ENABLE_INP_H | pull-up | pull-up | 0 | 0 | -3.1723E-08 | 1.95001 | -3.1723E-08 | 1.95001 |
+| ENABLE_VDDA_H | pull-up | pull-up | 0 | 0 | -3.1723E-08 | 1.95001 | -3.1723E-08 | 1.95001 |
+| ENABLE_VSWITCH_H | pull-up | pull-up | 0 | 0 | -3.1723E-08 | 1.95001 | -3.1723E-08 | 1.95001 |
+| HLD_H_N | pull-up | pull-down | 1 | 0 | -3.17232E-08 | 1.95001 | 1.80714E-06 | 1.95001 |
+| HLD_OVR | pull-up | pull-up | 0 | 0 | -3.1723E-08 | 1.95001 | -3.1723E-08 | 1.95001 |
+| OE_N | high-Z | high-Z | 0 | 1 | -3.1723E-08 | 1.95001 | -3.1723E-08 | 1.95001 |
 
 | Figure | Value |
 |---|---|
 | polarity_mismatches | 0 |
 | mode_mismatches | 0 |
+| input_mismatches | 0 |
 | weakest_drive_a | 0.000631796 |
 | largest_released_a | 1.0972e-8 |
-| flip_changes | 0 |
+| flip_changes | 10 |
 
-- OE_N is the IBIS enable, Active-Low
+- OE_N is the IBIS enable, Active-Low as simulated
+- OUT=x OE_N=x DM[2]=0 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=1 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=1 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=1 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=0 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=0 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=x SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=0 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=1 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=0 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=1 DM[0]=1 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=0 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=1 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=0 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=1 DM[1]=0 DM[0]=1 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=0 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=1 DM[1]=1 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=0 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=1 DM[1]=1 DM[0]=1 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=0 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=0 HLD_OVR=0 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=0 SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=1 INP_DIS=0 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off
+- OUT=1 OE_N=0 DM[2]=0 DM[1]=0 DM[0]=x SLOW=x ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=1 HLD_H_N=1 IB_MODE_SEL=0 VTRIP_SEL=0: receiver off, declared off or expected off
+- OUT=1 OE_N=0 DM[2]=1 DM[1]=1 DM[0]=1 SLOW=1 ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=0 IB_MODE_SEL=0 VTRIP_SEL=0, written before the hold: DM[2]=0 DM[0]=0 SLOW=0: receiver active
+- OUT=1 OE_N=0 DM[2]=1 DM[1]=1 DM[0]=1 SLOW=1 ANALOG_EN=0 ANALOG_POL=0 ANALOG_SEL=0 ENABLE_H=1 ENABLE_INP_H=1 ENABLE_VDDA_H=1 ENABLE_VDDIO=1 ENABLE_VSWITCH_H=1 HLD_OVR=0 INP_DIS=0 HLD_H_N=0 IB_MODE_SEL=0 VTRIP_SEL=0, written before the hold: DM[2]=0 DM[0]=0 OUT=0 SLOW=0: receiver active
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=0 DM[1]=1 DM[0]=0 SLOW=0 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=0 DM[1]=1 DM[0]=0 SLOW=1 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=0 DM[1]=1 DM[0]=1 SLOW=0 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=0 DM[1]=1 DM[0]=1 SLOW=1 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=1 DM[1]=0 DM[0]=1 SLOW=0 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=1 DM[1]=0 DM[0]=1 SLOW=1 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=1 DM[1]=1 DM[0]=0 SLOW=0 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=1 DM[1]=1 DM[0]=0 SLOW=1 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=1 DM[1]=1 DM[0]=1 SLOW=0 changes the pad from pull-up to high-Z
+- ENABLE_H flipped from OUT=1 OE_N=0 DM[2]=1 DM[1]=1 DM[0]=1 SLOW=1 changes the pad from pull-up to high-Z
 
 ## Drive modes
 
-| DM[2] | DM[1] | DM[0] | SLOW | model_type | polarity | enable | enable_pin | out_1 | out_0 | tt.r_up_ohm | tt.r_down_ohm | ss.r_up_ohm | ss.r_down_ohm | ff.r_up_ohm | ff.r_down_ohm |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 0 | 1 | 0 | 0 | I/O | Non-Inverting | Active-Low | OE_N | pull-up | pull-down | 4786 | 23.61 | 5316 | 31.56 | 4353 | 15.89 |
-| 0 | 1 | 0 | 1 | I/O | Non-Inverting | Active-Low | OE_N | pull-up | pull-down | 4786 | 23.61 | 5316 | 31.56 | 4353 | 15.89 |
-| 0 | 1 | 1 | 0 | I/O | Non-Inverting | Active-Low | OE_N | pull-up | pull-down | 55.86 | 4731 | 73.41 | 5249 | 32.12 | 4324 |
-| 0 | 1 | 1 | 1 | I/O | Non-Inverting | Active-Low | OE_N | pull-up | pull-down | 55.86 | 4731 | 73.41 | 5249 | 32.12 | 4324 |
-| 1 | 0 | 0 | 0 | I/O_open_drain | Non-Inverting | Active-Low | OE_N | high-Z | pull-down | - | 23.61 | - | 31.56 | - | 15.89 |
-| 1 | 0 | 0 | 1 | I/O_open_drain | Non-Inverting | Active-Low | OE_N | high-Z | pull-down | - | 28.11 | - | 37.52 | - | 18.94 |
-| 1 | 0 | 1 | 0 | I/O_open_source | Non-Inverting | Active-Low | OE_N | pull-up | high-Z | 55.86 | - | 73.41 | - | 32.12 | - |
-| 1 | 0 | 1 | 1 | I/O_open_source | Non-Inverting | Active-Low | OE_N | pull-up | high-Z | 55.86 | - | 73.41 | - | 32.12 | - |
-| 1 | 1 | 0 | 0 | I/O | Non-Inverting | Active-Low | OE_N | pull-up | pull-down | 55.86 | 23.61 | 73.41 | 31.56 | 32.12 | 15.89 |
-| 1 | 1 | 0 | 1 | I/O | Non-Inverting | Active-Low | OE_N | pull-up | pull-down | 55.86 | 23.61 | 73.41 | 31.56 | 32.12 | 15.89 |
-| 1 | 1 | 1 | 0 | I/O | Non-Inverting | Active-Low | OE_N | pull-up | pull-down | 4786 | 4731 | 5316 | 5249 | 4353 | 4324 |
-| 1 | 1 | 1 | 1 | I/O | Non-Inverting | Active-Low | OE_N | pull-up | pull-down | 4786 | 4731 | 5316 | 5249 | 4353 | 4324 |
+| DM[2] | DM[1] | DM[0] | SLOW | model_type | polarity | enable | enable_pin | released | out_1 | out_0 | tt.r_up_ohm | tt.r_down_ohm | ss.r_up_ohm | ss.r_down_ohm | ff.r_up_ohm | ff.r_down_ohm |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1 | 0 | 0 | I/O | Non-Inverting | Active-Low | OE_N | 1 | pull-up | pull-down | 4786 | 23.61 | 5316 | 31.56 | 4353 | 15.89 |
+| 0 | 1 | 0 | 1 | I/O | Non-Inverting | Active-Low | OE_N | 1 | pull-up | pull-down | 4786 | 23.61 | 5316 | 31.56 | 4353 | 15.89 |
+| 0 | 1 | 1 | 0 | I/O | Non-Inverting | Active-Low | OE_N | 1 | pull-up | pull-down | 55.86 | 4731 | 73.41 | 5249 | 32.12 | 4324 |
+| 0 | 1 | 1 | 1 | I/O | Non-Inverting | Active-Low | OE_N | 1 | pull-up | pull-down | 55.86 | 4731 | 73.41 | 5249 | 32.12 | 4324 |
+| 1 | 0 | 0 | 0 | I/O_open_drain | Non-Inverting | Active-Low | OE_N | 1 | high-Z | pull-down | - | 23.61 | - | 31.56 | - | 15.89 |
+| 1 | 0 | 0 | 1 | I/O_open_drain | Non-Inverting | Active-Low | OE_N | 1 | high-Z | pull-down | - | 28.11 | - | 37.52 | - | 18.94 |
+| 1 | 0 | 1 | 0 | I/O_open_source | Non-Inverting | Active-Low | OE_N | 1 | pull-up | high-Z | 55.86 | - | 73.41 | - | 32.12 | - |
+| 1 | 0 | 1 | 1 | I/O_open_source | Non-Inverting | Active-Low | OE_N | 1 | pull-up | high-Z | 55.86 | - | 73.41 | - | 32.12 | - |
+| 1 | 1 | 0 | 0 | I/O | Non-Inverting | Active-Low | OE_N | 1 | pull-up | pull-down | 55.86 | 23.61 | 73.41 | 31.56 | 32.12 | 15.89 |
+| 1 | 1 | 0 | 1 | I/O | Non-Inverting | Active-Low | OE_N | 1 | pull-up | pull-down | 55.86 | 23.61 | 73.41 | 31.56 | 32.12 | 15.89 |
+| 1 | 1 | 1 | 0 | I/O | Non-Inverting | Active-Low | OE_N | 1 | pull-up | pull-down | 4786 | 4731 | 5316 | 5249 | 4353 | 4324 |
+| 1 | 1 | 1 | 1 | I/O | Non-Inverting | Active-Low | OE_N | 1 | pull-up | pull-down | 4786 | 4731 | 5316 | 5249 | 4353 | 4324 |
 
-The whole sensitisation table is build/sky130_fd_io__top_gpiov2/sensitisation.tsv, with a copy in reports/.
+The whole sensitisation table is build/sky130_fd_io__top_gpiov2/sensitisation.tsv, which `bin/copadscan reports` copies to reports/.
 
 ## I-V tables
 
@@ -242,8 +329,8 @@ The ngspice seconds of each corner's I-V decks, as measured when they ran:
 
 | Corner | Decks | ngspice seconds |
 |---|---|---|
-| tt | 24 | 2485.7 |
-| ss | 24 | 2276.7 |
-| ff | 24 | 4732.4 |
+| tt | 24 | 3083.2 |
+| ss | 24 | 2558.3 |
+| ff | 24 | 5773.4 |
 
-The last I-V step ran at tt, ss, ff and took 58.5 s of wall time, ending at 2026-12-20T05:49:23Z. A step that finds every deck in the cache takes seconds.
+The last I-V step ran at tt, ss, ff and took 54.6 s of wall time, ending at 2026-12-20T16:16:20Z. A step that finds every deck in the cache takes seconds.
