@@ -50,4 +50,15 @@ test reference-2.7 {reference errors carry the sensitise error code} -body {
     dict get $options -errorcode
 } -result {COPADSCAN sensitise}
 
+test reference-2.8 {grouped and open expressions are read by value, not by text} -body {
+    lmap {three_state function} {{(OE_N)} {!(OUT)}  {!(!OE)} {(OUT)}  {(OE_N} {OUT}  {OE_N} {OUT & !OUT}} {
+        set attributes [dict create three_state $three_state function $function]
+        if {[catch {copadscan::sensitise::Reference_from $attributes PAD OUT} result]} {
+            set result
+        } else {
+            dict values $result
+        }
+    }
+} -result {{OE_N Active-Low Inverting} {OE Active-Low Non-Inverting} {function "(OE_N": unbalanced '('} {function 'OUT & !OUT' of PAD is not OUT or !OUT}}
+
 cleanupTests

@@ -185,23 +185,49 @@ proc copadscan::sensitise::liberty_reference {lib cell pad input} {
             copadscan::fail sensitise "[dict get $lib path]: pin $pad of $cell has no $key"
         }
     }
-    set three_state [string map {( "" ) "" " " ""} [dict get $attributes three_state]]
-    if {[regexp {^!([A-Za-z0-9_\[\]]+)$} $three_state -> pin]} {
-        set enable_polarity Active-High
-    } elseif {[regexp {^([A-Za-z0-9_\[\]]+)$} $three_state -> pin]} {
-        set enable_polarity Active-Low
-    } else {
+    return [Reference_from $attributes $pad $input]
+}
+
+proc copadscan::sensitise::Reference_from {attributes pad input} {
+    # Each expression is evaluated at both levels of its one pin, so that a
+    # grouping the old text match let through, such as !(OUT), is read right.
+    set three_state [dict get $attributes three_state]
+    set pins [Expression_pins $three_state]
+    if {[llength $pins] != 1} {
         copadscan::fail sensitise "three_state '$three_state' of $pad is not a single pin"
     }
-    set function [string map {( "" ) "" " " ""} [dict get $attributes function]]
-    if {$function eq $input} {
-        set polarity Non-Inverting
-    } elseif {$function eq "!$input"} {
-        set polarity Inverting
-    } else {
+    set pin [lindex $pins 0]
+    switch -- [Truth $three_state $pin] {
+        {0 1} { set enable_polarity Active-Low }
+        {1 0} { set enable_polarity Active-High }
+        default { copadscan::fail sensitise "three_state '$three_state' of $pad does not depend on $pin" }
+    }
+    set function [dict get $attributes function]
+    if {[Expression_pins $function] ne [list $input]} {
         copadscan::fail sensitise "function '$function' of $pad is not $input or !$input"
     }
+    switch -- [Truth $function $input] {
+        {0 1} { set polarity Non-Inverting }
+        {1 0} { set polarity Inverting }
+        default { copadscan::fail sensitise "function '$function' of $pad is not $input or !$input" }
+    }
     return [dict create enable $pin enable_polarity $enable_polarity polarity $polarity]
+}
+
+proc copadscan::sensitise::Expression_pins {expression} {
+    set pins {}
+    foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*(?:\[[0-9]+\])?} $expression] {
+        if {$name ni $pins} {
+            lappend pins $name
+        }
+    }
+    return $pins
+}
+
+# Values of an expression of one pin with the pin at 0 and at 1
+proc copadscan::sensitise::Truth {expression pin} {
+    return [list [copadscan::liberty::evaluate $expression [list $pin 0]] \
+        [copadscan::liberty::evaluate $expression [list $pin 1]]]
 }
 
 # Function of the receiver pin, which names the pad and the pins that switch
