@@ -198,8 +198,9 @@ stands on signoff/pending under design:case.
      - tests/sensitise.test sensitise-11.2 and 11.3 (a declared and an
        undeclared off setting, each way round) and 11.5 (declarations without
        a reason or on an unknown pin fail), and the locked row input, which
-       the sensitise bench holds at 0 at tt, ss and ff with DM = 000 declared
-       in the gpiov2 pad spec.
+       the sensitise bench holds at 0 at tt, ss and ff. The gpiov2 pad spec
+       declares DM = 000 with ENABLE_H high, and ENABLE_VDDIO low, which the
+       same runs showed to switch the receiver off as well.
    * - D2
      - high
      - The swapped-waveform fault touches only the writer, so V-t decks hit

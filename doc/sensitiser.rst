@@ -206,9 +206,17 @@ Liberty, (PAD&!INP_DIS) for gpiov2: active when the function follows PAD, off
 when it stays 0. The function has no DM and no hold term. The pad spec
 therefore names, in ``receiver_off``, the settings whose receiver the circuit
 switches off although the function would not, each with its reason, and rows
-in such a setting are held to that state. gpiov2 declares DM = 000, the analog
-mode. Held rows are left out of the count, since the function cannot say what
-a hold keeps, and the figures file lists both kinds with their measured state.
+in such a setting are held to that state. Held rows are left out of the count,
+since the function cannot say what a hold keeps, and the figures file lists
+both kinds with their measured state.
+
+gpiov2 declares two settings. DM = 000 is the analog mode, in which the input
+buffer is off, and it is declared with ENABLE_H high only, because with
+ENABLE_H low the DM latches are forced and the receiver is active at every
+DM. ENABLE_VDDIO low holds IN at 0 V at every DM setting and every corner,
+and the function has no ENABLE_VDDIO term. Without the declarations the run of
+commit a1d7248 counted 8 input mismatches at each corner, and with them it
+counts none.
 
 .. list-table::
    :header-rows: 1
