@@ -214,9 +214,10 @@ gpiov2 declares two settings. DM = 000 is the analog mode, in which the input
 buffer is off, and it is declared with ENABLE_H high only, because with
 ENABLE_H low the DM latches are forced and the receiver is active at every
 DM. ENABLE_VDDIO low holds IN at 0 V at every DM setting and every corner,
-and the function has no ENABLE_VDDIO term. Without the declarations the run of
-commit a1d7248 counted 8 input mismatches at each corner, and with them it
-counts none.
+and the function has no ENABLE_VDDIO term. The run made while these rows were
+added, with DM = 000 declared alone and before commit a1d7248, counted 8 input
+mismatches at each corner. The run of a1d7248, with both declarations, counts
+none.
 
 .. list-table::
    :header-rows: 1
