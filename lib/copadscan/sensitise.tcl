@@ -355,11 +355,7 @@ proc copadscan::sensitise::input_mismatches {context columns rows {corner 0}} {
 }
 
 proc copadscan::sensitise::Row_text {columns pins} {
-    set words {}
-    foreach pin $columns level $pins {
-        lappend words $pin=$level
-    }
-    return [join $words " "]
+    return [setting_text [concat {*}[lmap pin $columns level $pins {list $pin $level}]]]
 }
 
 # Corner context

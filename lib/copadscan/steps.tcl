@@ -408,7 +408,7 @@ proc copadscan::steps::Write_sensitisation {spec corners columns rows} {
     foreach row $rows {
         set fields [dict get $row pins]
         if {[dict get $row held]} {
-            lappend fields [join [lmap {pin level} [dict get $row written] {string cat $pin = $level}] " "]
+            lappend fields [copadscan::sensitise::setting_text [dict get $row written]]
         } else {
             lappend fields -
         }
