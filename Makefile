@@ -9,7 +9,7 @@ JOBS_OPTION := $(if $(JOBS),--jobs $(JOBS))
 # Runs a command and prints its wall time, so CI logs show the time of each part
 TIMED := bash -c 'start=$$SECONDS; "$$@"; status=$$?; echo "== $$0 took $$((SECONDS - start)) s"; exit $$status'
 
-.PHONY: ibis sample check test netlist sensitise iv report reports signoff
+.PHONY: ibis sample check test netlist sensitise iv report reports signoff bench
 
 # Whole flow on the default pad, every drive mode at every corner
 ibis:
@@ -36,6 +36,10 @@ iv:
 
 report:
 	$(COPADSCAN) report $(SPEC)
+
+# Sensitiser from an empty cache in build/bench, with ngspice CPU and wall time per phase
+bench:
+	$(COPADSCAN) benchmark $(SPEC) $(JOBS_OPTION)
 
 # Copies the short report of the last run into reports/, for a commit
 reports:

@@ -127,7 +127,7 @@ test spice-3.1 {a good run files its tags and outputs in the cache} -body {
         [lsort [glob -tails -directory $cachedir * .*]] \
         [string trim [copadscan::read_file [file join $cachedir status]]] \
         [copadscan::spice::results $cachedir]
-} -result {0 1 0 {. .. .spiceinit deck.sp divider.txt expect.txt ngspice.log ngspice.pid seconds status} 0 {{op {vb 0.89955 ia -0.00090045}}}}
+} -result {0 1 0 {. .. .spiceinit deck.sp divider.txt expect.txt ngspice.log ngspice.pid seconds status times.txt usage} 0 {{op {vb 0.89955 ia -0.00090045}}}}
 
 test spice-3.2 {the second job of a deck is a cache hit and runs no ngspice} -setup {
     set saved $copadscan::spice::ngspice
@@ -520,6 +520,36 @@ test spice-9.6 {runs of equal cost keep the list order} -body {
     list [expr {[started [list $small $first $second]] eq [list $firstKey $secondKey $smallKey]}] \
         [expr {[started [list $second $small $first]] eq [list $secondKey $firstKey $smallKey]}]
 } -result {1 1}
+
+# CPU time of a run
+
+test spice-10.1 {CPU seconds add user and system time of the children, minutes included} -body {
+    copadscan::spice::cpu_seconds "0m0.003s 0m0.000s\n1m2.500s 0m0.250s\n" times.txt
+} -result 62.75
+
+test spice-10.2 {the shell's own line is not taken for the children's} -body {
+    copadscan::spice::cpu_seconds "0m9.000s 0m9.000s\n0m1.000s 0m0.500s" times.txt
+} -result 1.5
+
+test spice-10.3 {a garbled, empty or one-line times output fails naming the file} -body {
+    lmap text [list "" "0m1.000s 0m0.500s" "0m0.003s 0m0.000s\n0m1.0 0m0.5s" \
+        "0m0.003s 0m0.000s\n0m1.000s 0m0.500s\nextra"] {
+        catch {copadscan::spice::cpu_seconds $text /run/times.txt} message
+        string match "/run/times.txt: expected two lines of bash times output*" $message
+    }
+} -result {1 1 1 1}
+
+# A single-threaded run cannot use more CPU than wall time, and an idle
+# machine gives it most of that. Counting a second twice, or half a second,
+# falls outside both bounds.
+test spice-10.4 {a run's CPU time lies between half its wall time and its wall time} -body {
+    set job [copadscan::spice::job [deck cpuload.sp] -tags load]
+    set cachedir [copadscan::spice::run_deck [dict get $job rundir]]
+    set usage [string trim [copadscan::read_file [file join $cachedir usage]]]
+    set wall [expr {([dict get $usage ended_ms] - [dict get $usage started_ms]) / 1000.0}]
+    set cpu [dict get $usage cpu_seconds]
+    list [expr {$wall > 1.0}] [expr {$cpu > 0.5 * $wall}] [expr {$cpu <= $wall + 0.05}]
+} -result {1 1 1}
 
 file delete -force $scratch
 cleanupTests

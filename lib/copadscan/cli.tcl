@@ -3,6 +3,7 @@ namespace eval copadscan::cli {
     variable usage {usage: copadscan STEP PADSPEC [--corner C[,C]] [--modes sample|all] [--jobs N] [--emit-jobs FILE]
        copadscan run-deck build/runs/KEY
        copadscan bench sensitise|iv PADSPEC
+       copadscan benchmark PADSPEC [--jobs N]
        copadscan check-pending signoff/pending
        copadscan reports PADSPEC
 steps: run netlist sensitise iv report}
@@ -75,6 +76,14 @@ proc copadscan::cli::Dispatch {command arguments} {
                 copadscan::fail cli $usage
             }
             copadscan::pending::check [lindex $arguments 0]
+            return
+        }
+        benchmark {
+            lassign [Options $arguments] options rest
+            if {[llength $rest] != 1 || [dict get $options corner] ne {} || [dict get $options emit] ne {}} {
+                copadscan::fail cli $usage
+            }
+            copadscan::benchmark::sensitiser [copadscan::pad::read [lindex $rest 0]]
             return
         }
         bench {

@@ -5,6 +5,9 @@ namespace eval copadscan::pad {
         receiver_off
     }
     variable required {cell pad receiver netlist columns observe tie}
+
+    # Folder that holds each pad's build folder, build/ in the project when empty
+    variable build ""
 }
 
 # Each key is a command in the spec, for example `cell sky130_fd_io__top_gpiov2`.
@@ -70,5 +73,7 @@ proc copadscan::pad::Expand {value path} {
 
 # Build folder of a pad, and of one corner below it
 proc copadscan::pad::build {spec args} {
-    return [file join $copadscan::root build [dict get $spec cell] {*}$args]
+    variable build
+    set folder [expr {$build eq "" ? [file join $copadscan::root build] : $build}]
+    return [file join $folder [dict get $spec cell] {*}$args]
 }

@@ -14,6 +14,19 @@ namespace eval copadscan::spice {
 
     variable spiceinit "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
+    # Shell lines that run ngspice in a run folder, with its path as $0
+    variable launch {
+        env OMP_NUM_THREADS=1 stdbuf -oL "$0" -b deck.sp < /dev/null &
+        echo $! > ngspice.pid
+        wait $!
+        status=$?
+        times > times.txt
+        if [ $status -gt 128 ]; then
+            echo "SIG$(kill -l $status)" > signal.txt
+        fi
+        exit $status
+    }
+
     # Log messages that fail a run, matched case-insensitively anywhere in a line
     variable failures {
         error
@@ -342,7 +355,7 @@ proc copadscan::spice::job {text args} {
         copadscan::fail spice "job $label: a tag is declared twice: $tags"
     }
     foreach output $outputs {
-        if {$output in {deck.sp .spiceinit expect.txt ngspice.log ngspice.pid status FAILED}
+        if {$output in {deck.sp .spiceinit expect.txt ngspice.log ngspice.pid status seconds usage times.txt signal.txt FAILED}
             || [file tail $output] ne $output || $output in {. ..}} {
             copadscan::fail spice "job $label: output '$output' must be a plain file name of its own"
         }
@@ -511,6 +524,7 @@ proc copadscan::spice::check_log {text tags where} {
 proc copadscan::spice::run_deck {rundir} {
     variable spiceinit
     variable ngspice
+    variable launch
     set rundir [file normalize $rundir]
     set key [file tail $rundir]
     set deck [file join $rundir deck.sp]
@@ -549,16 +563,17 @@ proc copadscan::spice::run_deck {rundir} {
     if {[llength $problems] == 0} {
         # ngspice buffers stdout in blocks when it goes to a file, so stderr
         # lines could land inside a tagged line. stdbuf keeps stdout in lines.
+        # bash starts ngspice so that its builtin times gives the CPU time of
+        # the run, which Tcl cannot read from a child. bash also notes
+        # ngspice's own pid and the signal that ended it, if one did.
         set here [pwd]
         set started [clock milliseconds]
         cd $rundir
         try {
-            set pipe [open |[list env OMP_NUM_THREADS=1 stdbuf -oL $ngspice -b deck.sp \
-                < /dev/null 2>@1] r]
+            set pipe [open |[list bash -c $launch $ngspice < /dev/null 2>@1] r]
         } finally {
             cd $here
         }
-        copadscan::write_file [file join $rundir ngspice.pid] [pid $pipe]\n
         set channel [open $log w]
         fconfigure $pipe -translation binary
         fconfigure $channel -translation binary
@@ -573,8 +588,19 @@ proc copadscan::spice::run_deck {rundir} {
                 default { set status "failed: $message" }
             }
         }
+        set ended [clock milliseconds]
+        if {[file isfile [file join $rundir signal.txt]]} {
+            set status [string trim [copadscan::read_file [file join $rundir signal.txt]]]
+        }
         copadscan::write_file [file join $rundir status] $status\n
-        copadscan::write_file [file join $rundir seconds] [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]\n
+        copadscan::write_file [file join $rundir seconds] [format %.1f [expr {($ended - $started) / 1000.0}]]\n
+        set times [file join $rundir times.txt]
+        if {[catch {cpu_seconds [copadscan::read_file $times] $times} cpu]} {
+            lappend problems $cpu
+        } else {
+            copadscan::write_file [file join $rundir usage] \
+                [dict create started_ms $started ended_ms $ended cpu_seconds $cpu]\n
+        }
 
         # Checks
         if {$status ne "0"} {
@@ -615,6 +641,17 @@ proc copadscan::spice::run_deck {rundir} {
     }
     file delete -force $rundir
     return $cachedir
+}
+
+# CPU seconds of the children of a shell, user and system, from the second
+# line of bash's times output
+proc copadscan::spice::cpu_seconds {text where} {
+    set lines [split [string trim $text] \n]
+    set pattern {^(\d+)m(\d+(?:\.\d+)?)s (\d+)m(\d+(?:\.\d+)?)s$}
+    if {[llength $lines] != 2 || ![regexp $pattern [lindex $lines 1] -> user_minutes user system_minutes system]} {
+        copadscan::fail spice "$where: expected two lines of bash times output, not '[string trim $text]'"
+    }
+    return [expr {60 * $user_minutes + $user + 60 * $system_minutes + $system}]
 }
 
 # Pool

@@ -2,6 +2,8 @@
 
 These decks are small resistor circuits that load in a few milliseconds. divider.sp is a template that spice.test fills with render, and worker.tcl stands in for `bin/copadscan run-deck` in the pool tests. The folder copy/ holds a deck with relative includes, a nested include and a .lib file whose fast section calls its own slow section. The tests copy it to two places to compare keys.
 
+cpuload.sp keeps ngspice busy for about two seconds of CPU in a control loop, for the test that compares a run's CPU time with its wall time.
+
 reset.sp is a template that runs one B source before and after the compatibility reset. The folder sourced/ holds a deck whose control block sources an `*ng_script` file, which sources a second one, for the key tests. The folder project/ is a small project whose deck template names its netlist and reset script by absolute path. spice-8.8 runs it once, copies the whole folder with its build folder, and expects the copy to hit the cache.
 
 ## What ngspice 45 prints
