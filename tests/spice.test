@@ -117,6 +117,19 @@ test spice-2.7 {a job with a relative include fails} -body {
     copadscan::spice::job $copied
 } -returnCodes error -match glob -result {*include path 'models/load.inc' is not absolute}
 
+test spice-2.8 {an include line rewritten at the same length is found again, as in a fresh process} -body {
+    set folder [file join $scratch rewritten]
+    copadscan::write_file [file join $folder first.inc] "R1 a 0 1k\n"
+    copadscan::write_file [file join $folder other.inc] "R1 a 0 2k\n"
+    copadscan::write_file [file join $folder top.inc] ".include first.inc\n"
+    set deck ".include [file join $folder top.inc]\n"
+    set before [copadscan::spice::key $deck]
+    copadscan::write_file [file join $folder top.inc] ".include other.inc\n"
+    set after [copadscan::spice::key $deck]
+    array unset copadscan::spice::scanned
+    list [expr {$after ne $before}] [expr {[copadscan::spice::key $deck] eq $after}]
+} -result {1 1}
+
 # Good run and cache hit
 
 test spice-3.1 {a good run files its tags and outputs in the cache} -body {

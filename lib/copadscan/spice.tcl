@@ -210,12 +210,24 @@ proc copadscan::spice::includes {text where} {
     return $found
 }
 
+# Finding the include lines of the kit's models takes half a second in Tcl,
+# and every key reads them again, so the lines found are kept for the process
+# under the text's length and CRC-32.
+proc copadscan::spice::Known_includes {text where} {
+    variable scanned
+    set stamp [list $where [string length $text] [zlib crc32 $text]]
+    if {![info exists scanned($stamp)]} {
+        set scanned($stamp) [includes $text $where]
+    }
+    return $scanned($stamp)
+}
+
 # Read every file reached through include lines. Returns a dict from file to
 # its list of {file section}, in line order.
 proc copadscan::spice::scan_includes {text dir where filesVar} {
     upvar 1 $filesVar files
     set children {}
-    foreach include [includes $text $where] {
+    foreach include [Known_includes $text $where] {
         lassign $include number path section
         set path [file normalize [file join $dir $path]]
         if {![file isfile $path]} {
