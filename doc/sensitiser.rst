@@ -50,10 +50,11 @@ Sensitiser
 ----------
 
 ``bin/copadscan sensitise PADSPEC`` runs, at each corner, one transient
-session for the holds and then a few sweep sessions for the vectors. Each
-session loads the prepared netlist once, with the corner's model lines and
-temperature, and holds the pad with an ideal source, at VDDIO/2 unless the
-receiver is read. The current out of the pad into that source classifies the
+session for each flipped pin of the hold search and then a few sweep sessions
+for the vectors. The holds of all corners share one pool, and so do the
+vectors, which need the holds' classes. Each session loads the prepared
+netlist once, with the corner's model lines and temperature, and holds the pad
+with an ideal source, at VDDIO/2 unless the receiver is read. The current out of the pad into that source classifies the
 pad.
 
 .. list-table::

@@ -267,6 +267,57 @@ test sensitise-8.1 {the write, flip and change transient finds the hold and the 
             [dict get $classes $pin hold] [dict get $classes $pin enable]}]
 } -result {{OE_N HLD_H_N} {{OE_N high-Z high-Z 0 1} {HLD_H_N pull-up pull-down 1 0}}}
 
+test sensitise-8.7 {holds split into one session per pin give the classes of one session} -body {
+    set context [case_context twolatch {OUT OE_N HLD_H_N SLOW} {OUT OE_N HLD_H_N SLOW} \
+        {{OE_N 0 SLOW 0} {OE_N 0 SLOW 1}}]
+    set states [copadscan::sensitise::hold_states $context]
+    set whole [copadscan::sensitise::hold_classes $states \
+        [run_session $context tran [copadscan::sensitise::hold_control $context $states]]]
+    set controls [copadscan::sensitise::hold_controls $context $states]
+    set results [dict create]
+    foreach control $controls {
+        set results [dict merge $results [run_session $context tran $control]]
+    }
+    set split [copadscan::sensitise::hold_classes $states $results]
+    list [lmap control $controls {list [dict get $control part] [dict get $control tags]}] \
+        [expr {$split eq $whole}]
+} -result {{{OE_N {hold_OE_N_a hold_OE_N_b}} {HLD_H_N {hold_HLD_H_N_a hold_HLD_H_N_b}}} 1}
+
+# The emitted run-deck lines give the order in which the pool would start
+# the sessions. A temperature of 27 keeps these decks out of the cache.
+test sensitise-8.8 {hold sessions start longest first by the times of their labels, in both input orders} -body {
+    set context [case_context twolatch {OUT OE_N HLD_H_N SLOW} {OUT OE_N HLD_H_N SLOW} \
+        {{OE_N 0 SLOW 0} {OE_N 0 SLOW 1}}]
+    dict set context temperature 27
+    set states [copadscan::sensitise::hold_states $context]
+    set controls [copadscan::sensitise::hold_controls $context $states]
+    set spec [dict create cell sky130_test__pad]
+    set saved $copadscan::pad::build
+    set copadscan::pad::build [makeDirectory sessions_build]
+    copadscan::write_file [copadscan::pad::build $spec deck_times.tsv] \
+        "sensitise holds case HLD_H_N\t20.0\nsensitise holds case OE_N\t5.0\n"
+    set orders {}
+    try {
+        foreach parts [list $controls [lreverse $controls]] {
+            set emit [file join [makeDirectory sessions_emit] started.txt]
+            catch {copadscan::steps::Sessions $spec [dict create typ $context] \
+                [dict create typ $parts] tran holds $emit 0}
+            set labels {}
+            foreach line [split [string trim [copadscan::read_file $emit]] \n] {
+                set folder [lindex $line end]
+                if {[file pathtype $folder] ne "absolute"} {
+                    set folder [file join $copadscan::root $folder]
+                }
+                lappend labels [dict get [copadscan::spice::read_expect [file join $folder expect.txt]] label]
+            }
+            lappend orders $labels
+        }
+    } finally {
+        set copadscan::pad::build $saved
+    }
+    return $orders
+} -result [lrepeat 2 {{sensitise holds case HLD_H_N} {sensitise holds case OE_N}}]
+
 # Each vector solved from zero by .op, as a second simulation of the sweep
 proc op_control {context settings} {
     set lines {}

@@ -630,6 +630,18 @@ proc copadscan::sensitise::hold_control {context states} {
     return [dict create text [join $lines \n] tags $tags]
 }
 
+# One session of hold transients per flipped pin, so that the pool spreads a
+# corner's holds over every core. Each transient starts from its own
+# operating point, so the split changes no result.
+proc copadscan::sensitise::hold_controls {context states} {
+    set controls {}
+    foreach pin [dict get $states flips] {
+        set control [hold_control $context [dict replace $states flips [list $pin]]]
+        lappend controls [dict replace $control part $pin]
+    }
+    return $controls
+}
+
 # Hold if the two written states stay apart; enable if both end released.
 # IN is kept as read, and classified only for held rows.
 proc copadscan::sensitise::hold_classes {states results} {

@@ -173,13 +173,13 @@ proc copadscan::steps::sensitiser_runs {spec columns emit override record} {
         dict set contexts $column [dict merge [copadscan::sensitise::context $spec $column] $override]
     }
 
-    # Holds and enables, one transient session per corner
+    # Holds and enables, one transient session per flipped pin and corner
     # The written states come from the first column's arcs, so that every
     # corner runs the same stimulus. The ss Liberty names more settings.
     set written [copadscan::sensitise::hold_states [dict get $contexts $typical]]
     set controls [dict create]
     foreach column $columns {
-        dict set controls $column [list [copadscan::sensitise::hold_control [dict get $contexts $column] $written]]
+        dict set controls $column [copadscan::sensitise::hold_controls [dict get $contexts $column] $written]
     }
     set folders [Sessions $spec $contexts $controls tran holds $emit $record]
     set classes [dict create]
@@ -261,7 +261,8 @@ proc copadscan::steps::Domains {spec} {
 
 # ngspice sessions of each corner, run in the pool. controls holds a list of
 # session controls per column; the result holds a list of cache folders per
-# column, in the same order.
+# column, in the same order. A session's label ends in its control's part,
+# or in its number when there are several and the control names none.
 proc copadscan::steps::Sessions {spec contexts controls kind name emit {record 1}} {
     set times [Known_times $spec]
     set jobs {}
@@ -272,7 +273,9 @@ proc copadscan::steps::Sessions {spec contexts controls kind name emit {record 1
         foreach control $parts {
             incr part
             set label "sensitise $name [dict get $context corner]"
-            if {[llength $parts] > 1} {
+            if {[dict exists $control part]} {
+                append label " [dict get $control part]"
+            } elseif {[llength $parts] > 1} {
                 append label " $part"
             }
             set cost [expr {[dict exists $times $label] ? [dict get $times $label] : 1.0}]

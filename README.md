@@ -34,7 +34,7 @@ The committed copies in reports/ are made by `make reports` (`bin/copadscan repo
 
 | Path | Contents |
 |---|---|
-| bin/copadscan | command line: run, netlist, sensitise, iv, report, reports, run-deck, bench, check-pending |
+| bin/copadscan | command line: run, netlist, sensitise, iv, report, reports, run-deck, bench, benchmark, check-pending |
 | lib/copadscan/ | the Tcl package |
 | decks/ | SPICE deck templates |
 | pads/ | pad specs |
@@ -45,4 +45,4 @@ The committed copies in reports/ are made by `make reports` (`bin/copadscan repo
 
 ## Simulation runs
 
-Each ngspice run has its own folder under build/runs and, once it has passed every check, is moved into build/cache under a key made from the deck and the contents of every file it includes or sources, so a copied project still finds its runs. A run that fails is never cached. The pool starts the decks that took longest before first. `bin/copadscan sensitise PADSPEC --emit-jobs FILE` (or `iv`) writes one `bin/copadscan run-deck build/runs/KEY` line for each deck not in the cache, for GNU parallel or a Slurm job array on a shared build folder.
+Each ngspice run has its own folder under build/runs and, once it has passed every check, is moved into build/cache under a key made from the deck and the contents of every file it includes or sources, so a copied project still finds its runs. A run that fails is never cached. The pool starts the decks that took longest before first. Each run keeps its start and end time and the CPU time of its ngspice. `make bench` runs the netlist step and the sensitiser from an empty cache in build/bench/ and prints, for the holds and the vectors, the ngspice CPU time, the wall time, the cores and the ratio of wall time times cores to CPU time, which is 1.0 when every core is kept busy. It is a benchmark and never fails on a time. `taskset -c 0,1 make bench` gives the figures of a 2-core machine. `bin/copadscan sensitise PADSPEC --emit-jobs FILE` (or `iv`) writes one `bin/copadscan run-deck build/runs/KEY` line for each deck not in the cache, for GNU parallel or a Slurm job array on a shared build folder.
