@@ -376,11 +376,13 @@ run of deck */deck.sp (exit status one) failed, log */ngspice.log:
 
 # Compatibility reset
 
-test spice-7.1 {compatibility_reset unsets ngbehavior and sources the reset script} -body {
+test spice-7.1 {compatibility_reset says why, unsets ngbehavior and sources the reset script} -body {
     set path [file join $copadscan::root decks compatibility_reset.sp]
-    list [expr {[copadscan::spice::compatibility_reset] eq "unset ngbehavior\nsource $path"}] \
+    set lines [split [copadscan::spice::compatibility_reset] \n]
+    list [llength $lines] [lmap line [lrange $lines 0 1] {string index $line 0}] \
+        [expr {[lrange $lines 2 end] eq [list "unset ngbehavior" "source $path"]}] \
         [lindex [split [copadscan::read_file $path] \n] 0]
-} -result {1 *ng_script}
+} -result {4 {* *} 1 *ng_script}
 
 # With ngbehavior=hsa ngspice 45 gives (-2)**1.5 as 4, and in its own mode
 # as 2.828427, so an unchanged value means the flags were not read again.

@@ -124,7 +124,10 @@ proc copadscan::spice::compatibility_reset {} {
     if {![file isfile $path]} {
         copadscan::fail spice "$path: no such file"
     }
-    return "unset ngbehavior\nsource $path"
+    return [join [list \
+        "* The kit loads in seconds only under ngbehavior=hsa, but its hs flag makes" \
+        "* ngspice 45 solve each sweep point from zero, so the flags are read again." \
+        "unset ngbehavior" "source $path"] \n]
 }
 
 # Templates
