@@ -6,9 +6,9 @@ This report was written by `bin/copadscan report` from the files of the last run
 
 | Item | Value |
 |---|---|
-| Commit | a1d7248214405600c4877ef4f9a4b68f43196f5a |
+| Commit | 7a7ccd0ad50fc750dec8644c15d433cabb0684b4 |
 | Working tree | clean |
-| Date | 2026-12-20 16:16 UTC |
+| Date | 2026-12-20 19:27 UTC |
 | Corners | tt, ss, ff |
 | Cores | 8 |
 | ngspice | ngspice-45 : Circuit level simulation program |
@@ -27,9 +27,9 @@ Each line is the last run of that step. A run that found every deck in the cache
 
 | Step | Corners | Seconds | Ended (UTC) |
 |---|---|---|---|
-| netlist | - | 3.4 | 2026-12-20T16:15:06Z |
-| sensitise | tt,ss,ff | 17.5 | 2026-12-20T16:15:23Z |
-| iv | tt,ss,ff | 54.6 | 2026-12-20T16:16:20Z |
+| netlist | - | 3.2 | 2026-12-20T19:00:57Z |
+| sensitise | tt,ss,ff | 285.1 | 2026-12-20T19:05:42Z |
+| iv | tt,ss,ff | 1335.8 | 2026-12-20T19:27:59Z |
 
 ## Netlist
 
@@ -329,8 +329,8 @@ The ngspice seconds of each corner's I-V decks, as measured when they ran:
 
 | Corner | Decks | ngspice seconds |
 |---|---|---|
-| tt | 24 | 3083.2 |
-| ss | 24 | 2558.3 |
-| ff | 24 | 5773.4 |
+| tt | 24 | 2757.1 |
+| ss | 24 | 2417.1 |
+| ff | 24 | 5235.6 |
 
-The last I-V step ran at tt, ss, ff and took 54.6 s of wall time, ending at 2026-12-20T16:16:20Z. A step that finds every deck in the cache takes seconds.
+The last I-V step ran at tt, ss, ff and took 1335.8 s of wall time, ending at 2026-12-20T19:27:59Z. A step that finds every deck in the cache takes seconds.
