@@ -260,3 +260,93 @@ The prepared netlist names neither its source file nor the ``*.PININFO``
 directions, which signoff's copy lacks, so both write the same text. When the
 flow has just run, every deck of the bench hits the cache and the bench takes
 seconds.
+
+Run time
+--------
+
+``make bench`` runs the netlist step and the sensitiser from an empty cache in
+build/bench/ and prints, for the holds and the vectors, the ngspice CPU time
+summed over the phase's runs, the phase's wall time from its first ngspice
+start to its last end, the cores of the pool, and the ratio of wall time times
+cores to CPU time. A ratio of 1.0 means that every core was busy for the whole
+phase. run-deck starts ngspice from bash, whose ``times`` builtin gives the
+run's CPU time, and keeps it with the run's start and end in the ``usage``
+file of its cache folder. The benchmark never fails on a time.
+
+The holds of a corner once ran in one transient session, so three sessions
+held the whole holds phase and the vectors waited for the slowest, ff. Each
+flipped pin now has its own session at each corner, 33 for gpiov2, and the
+pool starts them longest first by the times in deck_times.tsv. Each transient
+starts from its own operating point, so the split changes no result: the pad
+currents and IN levels of all 66 transients were the same to the last printed
+digit in the benchmark runs below.
+
+.. list-table:: ``make bench`` on this 8-core machine, and pinned to two cores
+   with ``taskset -c 0,1``, with nothing else running. Before is commit
+   8125e88, with one hold session per corner, after is commit 7eef2de.
+   :header-rows: 1
+
+   * - Cores
+     - Phase
+     - CPU s, before
+     - CPU s, after
+     - wall s, before
+     - wall s, after
+     - ratio, before
+     - ratio, after
+   * - 8
+     - holds
+     - 614.4
+     - 866.1
+     - 256.8
+     - 135.6
+     - 3.34
+     - 1.25
+   * - 8
+     - vectors
+     - 1257.1
+     - 1146.7
+     - 184.7
+     - 166.1
+     - 1.18
+     - 1.16
+   * - 8
+     - whole step
+     - 1871.5
+     - 2012.8
+     - 463.9
+     - 314.1
+     - 1.98
+     - 1.25
+   * - 2
+     - holds
+     - 602.1
+     - 601.4
+     - 349.1
+     - 315.1
+     - 1.16
+     - 1.05
+   * - 2
+     - vectors
+     - 923.0
+     - 769.1
+     - 475.2
+     - 390.4
+     - 1.03
+     - 1.02
+   * - 2
+     - whole step
+     - 1525.1
+     - 1370.5
+     - 845.3
+     - 715.3
+     - 1.11
+     - 1.04
+
+The vector decks are the same in both commits, yet their CPU time moved by
+17% between the two 2-core runs, and rose by 36% and 49% from 2 to 8 runs at
+once, so single CPU figures on this machine carry that much noise. Each hold
+session loads the kit, about 4.5 s, which is why the holds' CPU time rose at
+8 cores. The whole step's wall time also holds the Tcl work between the
+phases, 22 s before and 12 s after, since the cache keys no longer read the
+include lines of the kit's models again for every deck.
