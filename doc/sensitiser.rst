@@ -277,9 +277,11 @@ The holds of a corner once ran in one transient session, so three sessions
 held the whole holds phase and the vectors waited for the slowest, ff. Each
 flipped pin now has its own session at each corner, 33 for gpiov2, and the
 pool starts them longest first by the times in deck_times.tsv. Each transient
-starts from its own operating point, so the split changes no result: the pad
-currents and IN levels of all 66 transients were the same to the last printed
-digit in the benchmark runs below.
+starts from its own operating point, so the split changes no result. The pad
+currents and IN levels of all 66 transients at tt, ss and ff were the same to
+the last printed digit in one session per corner, as build/cache held them from a flow run before
+the split, and in one session per pin, from the 2-core benchmark run of
+7eef2de.
 
 .. list-table:: ``make bench`` on this 8-core machine, and pinned to two cores
    with ``taskset -c 0,1``, with nothing else running. Before is commit
