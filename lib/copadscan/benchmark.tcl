@@ -102,7 +102,7 @@ proc copadscan::benchmark::phases {runs cores} {
         set wall [expr {([dict get $entry ended] - [dict get $entry started]) / 1000.0}]
         set cpu [dict get $entry cpu]
         dict set entry wall $wall
-        dict set entry ratio [expr {$cpu > 0 ? $wall * $cores / $cpu : "inf"}]
+        dict set entry ratio [Ratio $wall $cores $cpu]
         lappend phases $entry
     }
     return $phases
@@ -115,12 +115,12 @@ proc copadscan::benchmark::Text {phases wall cores} {
     foreach phase $phases {
         lappend rows [list [dict get $phase phase] [dict get $phase runs] \
             [format %.1f [dict get $phase cpu]] [format %.1f [dict get $phase wall]] \
-            $cores [Ratio [dict get $phase ratio]]]
+            $cores [Ratio_text [dict get $phase ratio]]]
         incr runs [dict get $phase runs]
         set cpu [expr {$cpu + [dict get $phase cpu]}]
     }
     lappend rows [list "whole step" $runs [format %.1f $cpu] [format %.1f $wall] $cores \
-        [Ratio [expr {$cpu > 0 ? $wall * $cores / $cpu : "inf"}]]]
+        [Ratio_text [Ratio $wall $cores $cpu]]]
     set text ""
     foreach row $rows {
         append text [format "%-12s %5s %14s %8s %6s %19s" {*}$row] \n
@@ -129,7 +129,15 @@ proc copadscan::benchmark::Text {phases wall cores} {
     return $text
 }
 
-proc copadscan::benchmark::Ratio {value} {
+# Wall time times cores over CPU time, 1.0 when every core was busy
+proc copadscan::benchmark::Ratio {wall cores cpu} {
+    if {$cpu <= 0} {
+        return inf
+    }
+    return [expr {$wall * $cores / $cpu}]
+}
+
+proc copadscan::benchmark::Ratio_text {value} {
     if {$value eq "inf"} {
         return inf
     }
