@@ -16,6 +16,8 @@ proc case_root {hash figures} {
         lappend ports [dict create port $port direction $direction]
     }
     copadscan::write_table [file join $root build sky130_test__driver netlist ports.tsv] {port direction} $ports
+    copadscan::steps::Write_sources [dict create file [file join $::cases pad driver.tcl] \
+        netlist [file join $::cases netlist driver.spice]] [file join $root build sky130_test__driver netlist sources.tsv]
     return $root
 }
 

@@ -42,7 +42,7 @@ proc device {flat name} {
 
 # One MOSFET alone, for bin edges
 proc oneFet {model params} {
-    return [dict create devices [list [dict create name X1 kind mos type n \
+    return [dict create file case.spice devices [list [dict create name X1 kind mos type n \
         model $model nodes {d g s b} params $params line 1]]]
 }
 
@@ -151,6 +151,57 @@ test netlist-1.14 {a resistor takes a value and a model in either order, not two
         [dict get [lindex $elements 1] value] [dict get [lindex $elements 1] model] \
         [catch {copadscan::netlist::parse_text ".SUBCKT c A B\nR1 A B rpoly rmetal\n.ENDS\n" case.spice} message] $message
 } -result {1k rpoly 2k rpoly 1 {case.spice:2: R1 has an unexpected field 'rmetal'}}
+
+test netlist-1.15 {a mult that opens a parenthesis fails with file, line and device} -body {
+    copadscan::netlist::parse [file join $cases garbled_mult.spice]
+} -returnCodes error -match glob -result {*garbled_mult.spice:3: parameter mult of XM1 is '(1', not a number, a name or an expression in braces or quotes}
+
+test netlist-1.16 {a width that opens a parenthesis on a continuation line fails at the element's line} -body {
+    copadscan::netlist::parse [file join $cases garbled_width.spice]
+} -returnCodes error -match glob -result {*garbled_width.spice:3: parameter w of XM1 is '(3.0', not a number, a name or an expression in braces or quotes}
+
+test netlist-1.17 {a brace left open fails, naming the fields it ran into} -body {
+    copadscan::netlist::parse [file join $cases unclosed_brace.spice]
+} -returnCodes error -match glob -result {*unclosed_brace.spice:3: parameter l of XR1 is '\{2\*1.5 m=1', whose braces do not balance}
+
+test netlist-1.18 {an empty value fails, before another parameter and at the end of the line} -body {
+    list [catch {copadscan::netlist::parse [file join $cases empty_value.spice]} message] \
+        [string range $message [string first empty_value $message] end] \
+        [catch {copadscan::netlist::parse_text ".SUBCKT c A B\nXR1 A B sky130_fd_pr__res_generic_po W=1 L=\n.ENDS\n" case.spice} message] $message
+} -result {1 {empty_value.spice:3: parameter w of XM1 has no value} 1 {case.spice:2: parameter l of XR1 has no value}}
+
+test netlist-1.19 {expressions in braces and quotes, with spaces, and names parse and write back} -body {
+    set parsed [copadscan::netlist::parse [file join $cases expression.spice]]
+    set elements [dict get $parsed subckts cell elements]
+    set again [copadscan::netlist::parse_text [copadscan::netlist::write $parsed cell {}] written]
+    list [dict get [lindex $elements 0] params w] [dict get [lindex $elements 1] params] \
+        [expr {[copadscan::netlist::hash [copadscan::netlist::flatten $again cell]]
+            eq [copadscan::netlist::hash [copadscan::netlist::flatten $parsed cell]]}]
+} -result {{{2*0.5}} {m 1 w {{ (1.0 + 0.5) * 2 }} l '0.15*(1+0)' mult 1 sa nsa topography normal} 1}
+
+test netlist-1.20 {parentheses that do not balance inside braces fail in either direction, balanced ones parse} -body {
+    set results {}
+    foreach value {{{(1+2}} {{1+2)}} {{(1+2)}}} {
+        catch {copadscan::netlist::parse_text \
+            ".SUBCKT c A B\nXR1 A B sky130_fd_pr__res_generic_po W=1 L=$value\n.ENDS\n" case.spice} result
+        lappend results $result
+    }
+    list [lrange $results 0 1] [dict get [lindex [dict get [lindex $results 2] subckts c elements] 0] params l]
+} -result {{{case.spice:2: parameter l of XR1 is '{(1+2}', whose parentheses do not balance} {case.spice:2: parameter l of XR1 is '{1+2)}', whose parentheses do not balance}} {{(1+2)}}}
+
+test netlist-1.21 {a quote that does not pair, an empty expression and a brace closed early fail} -body {
+    set results {}
+    foreach value {'1+2 {'1+2"} {''} {{}} {{1}+{2}}} {
+        catch {copadscan::netlist::parse_text \
+            ".SUBCKT c A B\nXR1 A B sky130_fd_pr__res_generic_po W=1 L=$value\n.ENDS\n" case.spice} message
+        lappend results $message
+    }
+    join $results \n
+} -result {case.spice:2: parameter l of XR1 is ''1+2', whose quotes do not pair
+case.spice:2: parameter l of XR1 is ''1+2"', whose quotes do not pair
+case.spice:2: parameter l of XR1 is '''', an empty expression
+case.spice:2: parameter l of XR1 is '{}', an empty expression
+case.spice:2: parameter l of XR1 is '{1}+{2}', whose braces do not balance}
 
 # Flattening
 
@@ -296,6 +347,22 @@ test netlist-3.10 {a bin without width limits fails} -body {
 test netlist-3.11 {a missing model file fails} -body {
     copadscan::netlist::bins [file join $cases absent_models.spice]
 } -returnCodes error -match glob -result {*absent_models.spice: no such file}
+
+test netlist-3.12 {a width the bin check cannot read fails with file, line and device} -body {
+    set flat [copadscan::netlist::flatten [copadscan::netlist::parse [file join $cases expression.spice]] cell]
+    copadscan::netlist::check_bins $flat [copadscan::netlist::bins [file join $cases models.spice]]
+} -returnCodes error -match glob -result {*expression.spice:3: w of XM1 is '{2*0.5}', which the bin check cannot read as a positive number}
+
+test netlist-3.13 {a finger count of 0 fails, the least positive count is read} -body {
+    set bins [copadscan::netlist::bins [file join $cases models.spice]]
+    list [catch {copadscan::netlist::check_bins [oneFet sky130_fd_pr__nfet_g5v0d10v5 {w 5 l 1 nf 0}] $bins} message] $message \
+        [catch {copadscan::netlist::check_bins [oneFet sky130_fd_pr__nfet_g5v0d10v5 {w 5 l 1 nf 1e-300}] $bins} message] $message
+} -result {1 {case.spice:1: nf of X1 is '0', which the bin check cannot read as a positive number} 1 {X1: model sky130_fd_pr__nfet_g5v0d10v5 has no bin for w=5 l=1}}
+
+test netlist-3.14 {a width and finger count too large for a double fail} -body {
+    copadscan::netlist::check_bins [oneFet sky130_fd_pr__nfet_g5v0d10v5 {w 1e400 l 1 nf 1e400}] \
+        [copadscan::netlist::bins [file join $cases models.spice]]
+} -returnCodes error -result {case.spice:1: nf of X1 is '1e400', which the bin check cannot read as a positive number}
 
 # Pad nets, classes and cone
 

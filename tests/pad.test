@@ -26,4 +26,25 @@ test pad-1.5 {a missing spec fails} -body {
     copadscan::pad::read [file join $cases nopad.tcl]
 } -returnCodes error -match glob -result {*nopad.tcl: no such file}
 
+# PDK_ROOT in the netlist path
+set gpiov2 [file join $copadscan::root pads sky130_fd_io__top_gpiov2.tcl]
+
+test pad-2.1 {an empty PDK_ROOT fails naming the spec and PDK_ROOT} -setup {
+    set saved $::env(PDK_ROOT)
+    set ::env(PDK_ROOT) ""
+} -body {
+    copadscan::pad::read $gpiov2
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -returnCodes error -match glob -result {*/pads/sky130_fd_io__top_gpiov2.tcl: netlist $PDK_ROOT/sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice needs PDK_ROOT, which is empty}
+
+test pad-2.2 {an unset PDK_ROOT fails naming the spec and PDK_ROOT} -setup {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+} -body {
+    copadscan::pad::read $gpiov2
+} -cleanup {
+    set ::env(PDK_ROOT) $saved
+} -returnCodes error -match glob -result {*/pads/sky130_fd_io__top_gpiov2.tcl: netlist $PDK_ROOT/sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice needs PDK_ROOT, which is not set}
+
 cleanupTests

@@ -24,6 +24,37 @@ test pending-1.8 {a pattern or a bare spec key that covers an accuracy row is fo
     }
 } -result {1 1 1 0}
 
+test pending-1.9 {spec rows and figure names are found in any case} -body {
+    lmap text {
+        "copadscan:spec:IV_Error some reason"
+        "x:IV.ERROR_PCT some reason"
+        "copadscan:spec:iv_error some reason"
+        "x:iv.error_pct some reason"
+        "copadscan:Spec:Iv_Error some reason"
+        "x:Iv.Error_Pct some reason"
+        "design:part:iv  Playback.Slew_Error_PCT is 7 at ss"
+        "COPADSCAN:SPEC:PLAYBACK_*  open"
+        "copadscan:SPEC  open"
+    } {
+        llength [copadscan::pending::accuracy_rows [makeFile "$text\n" pending.l]]
+    }
+} -result {1 1 1 1 1 1 1 1 1}
+
+test pending-1.10 {rows that name no accuracy figure pass in any case} -body {
+    lmap text {
+        "copadscan:SPEC:IV_Monotonic  open"
+        "copadscan:Spec:Playback  open"
+        "design:PART:Playback  the playback bench is not built yet"
+        "x:IV.ERROR  open"
+    } {
+        llength [copadscan::pending::accuracy_rows [makeFile "$text\n" pending.m]]
+    }
+} -result {0 0 0 0}
+
+test pending-1.11 {check fails on an upper-case spec row, naming the file and line} -body {
+    copadscan::pending::check [makeFile "# rows\ncopadscan:spec:IV_Error some reason\n" pending.n]
+} -returnCodes error -match glob -result {an accuracy figure stands on the pending list:*pending.n:2: copadscan:spec:IV_Error some reason}
+
 test pending-1.4 {a row whose key has no check fails} -body {
     copadscan::pending::accuracy_rows [makeFile "iv.error_pct\n" pending.d]
 } -returnCodes error -match glob -result {*pending.d:1: 'iv.error_pct' is not a KEY*}

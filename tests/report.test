@@ -4,8 +4,8 @@ package require copadscan
 
 set cases [file join [file dirname [file normalize [info script]]] cases report]
 set spec [dict create cell sky130_test__pad columns {
-    typ {process tt condition tt_case}
-    min {process ss condition ss_case}}]
+    typ {process tt condition tt_tt_025C_1v80_0v20}
+    min {process ss condition ss_ss_025C_1v60_0v16}}]
 set vddios {typ 0.2 min 0.16}
 
 # A fresh copy of the case project, with one file taken out when asked
@@ -199,13 +199,24 @@ test report-5.1 {the short copy keeps the statuses, the figures of every mode an
 
 set report_spec [dict merge $spec {netlist sky130_test__pad.spice tie {PAD_A_ESD_0_H}}]
 
-# report::write on a case root, with VDDIO from the case kit's Liberty files
-proc report_write {root} {
+# The case spec with its pad spec and netlist in a case root
+proc root_spec {root} {
+    return [dict merge $::report_spec [dict create file [file join $root sky130_test__pad.tcl] \
+        netlist [file join $root sky130_test__pad.spice]]]
+}
+
+# report::write on a case root, with VDDIO from the case kit's Liberty files.
+# The netlist step's record of its inputs is written first unless asked not.
+proc report_write {root {sources 1}} {
     set saved [list $copadscan::root $::env(PDK_ROOT)]
     set copadscan::root $root
     set ::env(PDK_ROOT) [file join $::cases pdk]
+    set spec [root_spec $root]
     try {
-        copadscan::report::write $::report_spec
+        if {$sources} {
+            copadscan::steps::Write_sources $spec [case_build $root netlist sources.tsv]
+        }
+        copadscan::report::write $spec
     } finally {
         lassign $saved copadscan::root ::env(PDK_ROOT)
     }
@@ -389,5 +400,40 @@ test report-7.7 {a step run from another commit or from uncommitted changes is r
     }
     set results
 } -result {{sky130_test__pad.md: made from commit COMMIT in a working tree of state 'steps ran from other commits'} {sky130_test__pad.md: made from commit COMMIT with uncommitted changes; commit them and run the flow again}}
+
+# Inputs and tables a report needs
+
+test report-8.1 {a pad spec changed after the netlist step fails naming both and the command} -body {
+    set root [case_root]
+    set spec [root_spec $root]
+    copadscan::steps::Write_sources $spec [case_build $root netlist sources.tsv]
+    copadscan::write_file [dict get $spec file] "# changed\n"
+    catch {report_write $root 0} message
+    set message
+} -match glob -result "the prepared netlist in */build/sky130_test__pad/netlist was made from other inputs than the pad spec names now:
+  */sky130_test__pad.tcl has sha256 * and the netlist step read */sky130_test__pad.tcl with sha256 *
+run bin/copadscan netlist */sky130_test__pad.tcl"
+
+test report-8.2 {a build without the netlist step's record fails naming the file and the command} -body {
+    catch {report_write [case_root] 0} message
+    set message
+} -match glob -result {*/netlist/sources.tsv: no such file, so the netlist step has not run on this build; run bin/copadscan netlist */sky130_test__pad.tcl}
+
+test report-8.3 {a build with tt results only names the corners run and the command} -body {
+    catch {report_write [case_root modes.tsv]} message
+    set message
+} -match glob -result {*/modes.tsv: no such file; the sensitiser has results at tt, but only a run of every corner writes this file, and the corners already run come from the cache: run bin/copadscan sensitise */sky130_test__pad.tcl}
+
+test report-8.4 {the report gives the recorded ngspice version and runs no ngspice} -setup {
+    set saved $copadscan::spice::ngspice
+    set copadscan::spice::version_line ""
+    set copadscan::spice::ngspice /nonexistent/ngspice
+} -body {
+    set root [case_root]
+    report_write $root
+    regexp -line {^\| ngspice \| ngspice-45 \(report case\) \|$} [copadscan::read_file [case_build $root report.md]]
+} -cleanup {
+    set copadscan::spice::ngspice $saved
+} -result 1
 
 cleanupTests

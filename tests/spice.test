@@ -36,6 +36,27 @@ proc failing {text args} {
     return $message
 }
 
+# Standard output of a script run in the caller's frame
+proc printed {script} {
+    set saved [open /dev/null w]
+    set path [file join $::scratch capture.txt]
+    set channel [open $path w]
+    chan push stdout [list apply {{channel command handle args} {
+        switch -- $command {
+            initialize { return {initialize finalize write} }
+            write { puts -nonewline $channel [lindex $args 0]; return "" }
+        }
+    }} $channel]
+    try {
+        uplevel 1 $script
+    } finally {
+        chan pop stdout
+        close $channel
+        close $saved
+    }
+    return [copadscan::read_file $path]
+}
+
 # Settings and templates
 
 test spice-1.1 {configure returns the settings} -body {
@@ -140,7 +161,7 @@ test spice-3.1 {a good run files its tags and outputs in the cache} -body {
         [lsort [glob -tails -directory $cachedir * .*]] \
         [string trim [copadscan::read_file [file join $cachedir status]]] \
         [copadscan::spice::results $cachedir]
-} -result {0 1 0 {. .. .spiceinit deck.sp divider.txt expect.txt ngspice.log ngspice.pid seconds status times.txt usage} 0 {{op {vb 0.89955 ia -0.00090045}}}}
+} -result {0 1 0 {. .. .spiceinit deck.sp divider.txt expect.txt ngspice.log ngspice.pid seconds sha256sums status times.txt usage} 0 {{op {vb 0.89955 ia -0.00090045}}}}
 
 test spice-3.2 {the second job of a deck is a cache hit and runs no ngspice} -setup {
     set saved $copadscan::spice::ngspice
@@ -565,6 +586,208 @@ test spice-10.4 {a run's CPU time lies between half its wall time and its wall t
     set cpu [dict get $usage cpu_seconds]
     list [expr {$wall > 1.0}] [expr {$cpu > 0.5 * $wall}] [expr {$cpu <= $wall + 0.05}]
 } -result {1 1 1}
+
+
+# Damaged cache entries
+
+# A filed run of the divider at a voltage of its own, with one file of the
+# entry rewritten by a script that gets the entry's folder
+proc damaged {vdd script} {
+    set job [copadscan::spice::job [divider $vdd] -tags op -outputs divider.txt]
+    set cachedir [copadscan::spice::run_deck [dict get $job rundir]]
+    apply [list cachedir $script] $cachedir
+    array unset copadscan::spice::sound
+    return $cachedir
+}
+
+# Second job of the same deck: prints the runner's words, runs the deck
+# again and reads the result
+proc rerun {vdd} {
+    set job [copadscan::spice::job [divider $vdd] -tags op -outputs divider.txt]
+    set folders [copadscan::spice::run [list $job]]
+    return [list [dict get $job cached] [copadscan::spice::results [lindex $folders 0]]]
+}
+
+test spice-11.1 {a log cut inside an exponent is found, the entry removed and the deck run again} -body {
+    set cachedir [damaged 1.61 {
+        set log [file join $cachedir ngspice.log]
+        set text [copadscan::read_file $log]
+        set cut [string first "ia=" $text]
+        copadscan::write_file $log [string range $text 0 [expr {[string first e- $text $cut] + 2}]]
+    }]
+    set output [printed { set result [rerun 1.61] }]
+    list [string match "cache entry $cachedir (divider at 1.61 V) is damaged, removed, and its deck runs again:\n  ngspice.log differs from its digest\n" $output] $result
+} -result {1 {0 {{op {vb 0.804598 ia -0.000805402}}}}}
+
+test spice-11.2 {an empty log is found and the deck run again} -body {
+    set cachedir [damaged 1.62 {
+        copadscan::write_file [file join $cachedir ngspice.log] ""
+    }]
+    set output [printed { set result [rerun 1.62] }]
+    list [string match "*ngspice.log differs from its digest*" $output] [lindex $result 0] \
+        [llength [lindex $result 1]]
+} -result {1 0 1}
+
+test spice-11.3 {a log cut after a digit is found by its digest} -body {
+    set cachedir [damaged 1.63 {
+        set log [file join $cachedir ngspice.log]
+        set text [copadscan::read_file $log]
+        copadscan::write_file $log [string range $text 0 [expr {[string first "vb=" $text] + 4}]]
+    }]
+    set output [printed { set result [rerun 1.63] }]
+    list [string match "*ngspice.log differs from its digest*" $output] $result
+} -result {1 {0 {{op {vb 0.814593 ia -0.000815407}}}}}
+
+test spice-11.4 {an entry without digests, a missing file or a file not listed is run again} -body {
+    set found {}
+    foreach {vdd script} {
+        1.64 { file delete [file join $cachedir sha256sums] }
+        1.65 { file delete [file join $cachedir divider.txt] }
+        1.66 { copadscan::write_file [file join $cachedir FAILED] "tag op was not printed\n" }
+    } {
+        damaged $vdd $script
+        set output [printed { set result [rerun $vdd] }]
+        lappend found [lindex [split [string trim $output] \n] end] [lindex $result 0]
+    }
+    set found
+} -result {{  no sha256sums} 0 {  divider.txt is missing} 0 {  FAILED is not in sha256sums} 0}
+
+test spice-11.5 {a garbled digest line is found} -body {
+    set cachedir [damaged 1.67 {
+        copadscan::write_file [file join $cachedir sha256sums] "not a digest  ngspice.log\n"
+    }]
+    copadscan::spice::verify $cachedir
+} -result {{sha256sums line 1 is garbled: 'not a digest  ngspice.log'}}
+
+test spice-11.6 {the log check runs on every read, even where the digests were written again} -body {
+    set cachedir [damaged 1.68 {
+        set log [file join $cachedir ngspice.log]
+        copadscan::write_file $log [string map {"@@ op" "@@ other"} [copadscan::read_file $log]]
+        copadscan::spice::write_digests $cachedir
+    }]
+    copadscan::spice::verify $cachedir
+} -result {{tag op was not printed} {tag other was printed but not expected}}
+
+test spice-11.7 {results of a damaged entry fail naming the folder and remove it} -body {
+    set cachedir [damaged 1.69 {
+        copadscan::write_file [file join $cachedir ngspice.log] ""
+    }]
+    set code [catch {printed { copadscan::spice::results $cachedir }} message]
+    list $code [string match "results: $cachedir is no sound cache entry; run the step again" $message] \
+        [file exists $cachedir]
+} -result {1 1 0}
+
+# Run folder locks
+
+# A deck that runs for a few seconds and passes, with a title of its own.
+# ngspice 45 reads a title with a comma as an empty netlist.
+proc slow {name} {
+    return [string map [list "cpu load: a divider" "cpu load $name: a divider" 60000 150000] [deck cpuload.sp]]
+}
+
+# Wait for a file, a bounded number of times
+proc await {path} {
+    for {set count 0} {$count < 6000 && ![file exists $path]} {incr count} {
+        after 10
+    }
+    return [file exists $path]
+}
+
+# A tclsh process that runs a pool over one slow deck in the tests' build
+# folder and prints its result; returns its pid
+proc pool_process {name output} {
+    set script [file join $::scratch pool_$name.tcl]
+    copadscan::write_file $script [string map [list @LIB@ [file join $copadscan::root lib] @BUILD@ $::build \
+        @WORKER@ $copadscan::spice::worker @TEXT@ [list [slow $name]] @OUTPUT@ $output] {
+        lappend auto_path @LIB@
+        package require copadscan
+        copadscan::spice::configure -build @BUILD@ -jobs 1
+        set copadscan::spice::worker {@WORKER@}
+        set code [catch {copadscan::spice::run [list [copadscan::spice::job @TEXT@ -tags load]]} message]
+        copadscan::write_file @OUTPUT@ "$code $message\n"
+    }]
+    return [exec [info nameofexecutable] $script &]
+}
+
+proc alive {pid} {
+    return [file exists /proc/$pid]
+}
+
+test spice-12.1 {a second process on a run folder in use fails naming the owner and leaves the run alone} -body {
+    set output [file join $scratch first.txt]
+    set first [pool_process first $output]
+    set rundir [file join $build runs [copadscan::spice::key [slow first]]]
+    await [file join $rundir ngspice.pid]
+    set code [catch {copadscan::spice::job [slow first] -tags load} message]
+    set deckcode [catch {copadscan::spice::run_deck $rundir} deckmessage]
+    await $output
+    list $code [string match "$rundir (cpu load first: a divider and a long control loop) is in use by process * on [info hostname] since *; another copadscan is running decks in this build folder, so run this step again when it has ended" $message] \
+        $deckcode [string match "$rundir (cpu load first: a divider and a long control loop) is in use by process *" $deckmessage] \
+        [lindex [copadscan::read_file $output] 0] [dict get [copadscan::spice::job [slow first] -tags load] cached]
+} -result {1 1 1 1 0 1}
+
+test spice-12.2 {killing the parent ends its worker and ngspice, and a rerun takes over the stale lock} -body {
+    set output [file join $scratch killed.txt]
+    set parent [pool_process killed $output]
+    set rundir [file join $build runs [copadscan::spice::key [slow killed]]]
+    await [file join $rundir ngspice.pid]
+    set owner [copadscan::spice::Lock_owner $rundir.lock]
+    set worker [dict get $owner pid]
+    set ngspice [string trim [copadscan::read_file [file join $rundir ngspice.pid]]]
+    set before [list [alive $worker] [alive $ngspice]]
+    exec kill -KILL $parent
+    for {set count 0} {$count < 500 && ([alive $worker] || [alive $ngspice])} {incr count} {
+        after 10
+    }
+    set after [list [alive $worker] [alive $ngspice] [file exists $rundir.lock]]
+    set job [copadscan::spice::job [slow killed] -tags load]
+    set cachedir [copadscan::spice::run_deck [dict get $job rundir]]
+    list $before $after [dict get $job cached] [copadscan::spice::results $cachedir] [file exists $rundir.lock]
+} -result {{1 1} {0 0 1} 0 {{load {n 150000}}} 0}
+
+test spice-12.3 {a garbled lock fails naming its file} -body {
+    set rundir [file join $build runs [copadscan::spice::key [divider 1.51]]]
+    copadscan::write_file $rundir.lock "pid none\n"
+    catch {copadscan::spice::job [divider 1.51] -tags op} message
+    file delete $rundir.lock
+    set message
+} -match glob -result {*runs/*.lock: garbled lock 'pid none'; remove it if no copadscan runs in this build folder}
+
+test spice-12.4 {a lock of another host counts as held, and one of an ended process here does not} -body {
+    set rundir [file join $build runs [copadscan::spice::key [divider 1.52]]]
+    set owner [dict create host nohost pid [pid] start [copadscan::spice::Process_start [pid]] since 2026-01-01T00:00:00Z label elsewhere]
+    copadscan::write_file $rundir.lock $owner\n
+    set code [catch {copadscan::spice::job [divider 1.52] -tags op} message]
+    dict set owner host [info hostname]
+    dict set owner start 0
+    copadscan::write_file $rundir.lock $owner\n
+    set job [copadscan::spice::job [divider 1.52] -tags op]
+    list $code [string match "*(elsewhere) is in use by process [pid] on nohost since*" $message] \
+        [file isfile [file join [dict get $job rundir] deck.sp]] [file exists $rundir.lock]
+} -result {1 1 1 0}
+
+test spice-12.5 {a run that another writer marks FAILED is not cached} -body {
+    set job [copadscan::spice::job [slow marked] -tags load]
+    set rundir [dict get $job rundir]
+    set worker [open |[list {*}$copadscan::spice::worker $rundir 2>@1] r]
+    await [file join $rundir ngspice.pid]
+    copadscan::write_file [file join $rundir FAILED] "written by another run\n"
+    set output [read $worker]
+    set code [catch {close $worker}]
+    list $code [file exists [dict get $job cachedir]] [string match "*holds a FAILED marker and is not cached*" $output]
+} -result {1 0 1}
+
+# Log line numbers
+
+test spice-13.1 {line numbers of log messages count line feeds only, and a tag after a carriage return is read} -body {
+    set path [makeFile "" crlog.txt]
+    set channel [open $path w]
+    fconfigure $channel -translation binary
+    puts -nonewline $channel "Circuit: case\nReference value : 1\rReference value : 2\r@@ op a=1\nError: no such thing\n"
+    close $channel
+    set text [copadscan::spice::read_log $path]
+    list [copadscan::spice::check_log $text op ngspice.log] [copadscan::spice::tagged $text ngspice.log]
+} -result {{{ngspice.log line 3: Error: no such thing}} {{op {a 1}}}}
 
 file delete -force $scratch
 cleanupTests

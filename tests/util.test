@@ -29,6 +29,36 @@ test util-1.5 {a written file reads back whole} -setup {
     file delete $utilPath
 } -result "a\tb\n"
 
+test util-1.7 {a write past the file size limit fails naming the path and leaves no temporary file} -setup {
+    set folder [file join [temporaryDirectory] full_disk]
+    file delete -force $folder
+    file mkdir $folder
+    set script [file join $folder write.tcl]
+    copadscan::write_file $script [string map [list @LIB@ [file join $copadscan::root lib] @PATH@ [file join $folder big.txt]] {
+        lappend auto_path @LIB@
+        package require copadscan
+        copadscan::write_file @PATH@ small\n
+        catch {copadscan::write_file @PATH@ [string repeat x 100000]} message
+        puts $message
+    }]
+} -body {
+    # bash's ulimit stands in for a full disk. SIGXFSZ is ignored, so that
+    # the write fails with EFBIG instead of ending the process.
+    set message [exec bash -c "ulimit -f 64; trap '' XFSZ; exec [info nameofexecutable] $script"]
+    list [string match "cannot write $folder/big.txt: error writing \"$folder/big.txt.tmp*\": file too large" $message] \
+        [lsort [glob -tails -directory $folder *]] [string trim [copadscan::read_file [file join $folder big.txt]]]
+} -cleanup {
+    file delete -force $folder
+} -result {1 {big.txt write.tcl} small}
+
+test util-1.8 {a file that cannot be created fails naming its path} -body {
+    set folder [makeDirectory file_parent]
+    copadscan::write_file [file join $folder plain] x
+    copadscan::write_file [file join $folder plain inside.txt] x
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] file_parent]
+} -returnCodes error -match glob -result {cannot write */file_parent/plain/inside.txt: *}
+
 test util-1.6 {the core count ignores OMP_NUM_THREADS} -setup {
     set saved [expr {[info exists ::env(OMP_NUM_THREADS)] ? $::env(OMP_NUM_THREADS) : ""}]
     set ::env(OMP_NUM_THREADS) 1

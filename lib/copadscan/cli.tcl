@@ -34,11 +34,22 @@ proc copadscan::cli::Options {arguments} {
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
         switch -- $word {
-            --corner { set arguments [lassign $arguments value]; dict set options corner [split $value ,] }
-            --jobs { set arguments [lassign $arguments value]; dict set options jobs $value }
-            --emit-jobs { set arguments [lassign $arguments value]; dict set options emit $value }
+            --corner {
+                set value [Value $word arguments]
+                set names [split $value ,]
+                if {[llength $names] == 0 || "" in $names} {
+                    copadscan::fail cli "--corner '$value' has an empty corner name\n$usage"
+                }
+                dict set options corner $names
+            }
+            --jobs {
+                dict set options jobs [Value $word arguments]
+            }
+            --emit-jobs {
+                dict set options emit [Value $word arguments]
+            }
             --modes {
-                set arguments [lassign $arguments value]
+                set value [Value $word arguments]
                 if {$value ni {sample all}} {
                     copadscan::fail cli "--modes takes sample or all\n$usage"
                 }
@@ -59,6 +70,39 @@ proc copadscan::cli::Options {arguments} {
         copadscan::spice::configure -jobs [dict get $options jobs]
     }
     return [list $options $rest]
+}
+
+# Takes the option's value off the arguments. Another --option in its place
+# counts as a missing value, so that it is not swallowed as one.
+proc copadscan::cli::Value {option argumentsName} {
+    variable usage
+    upvar 1 $argumentsName arguments
+    if {[llength $arguments] == 0 || [string match --* [lindex $arguments 0]]} {
+        copadscan::fail cli "$option needs a value\n$usage"
+    }
+    set arguments [lassign $arguments value]
+    return $value
+}
+
+# Corner names against the pad spec
+proc copadscan::cli::CheckCorners {spec names} {
+    set file [dict get $spec file]
+    set columns [dict get $spec columns]
+    if {[catch {dict size $columns}]} {
+        copadscan::fail cli "$file: columns is not a list of column names and their settings"
+    }
+    set processes {}
+    dict for {column entry} $columns {
+        if {[catch {dict get $entry process} process]} {
+            copadscan::fail cli "$file: column $column has no process"
+        }
+        lappend processes $process
+    }
+    foreach name $names {
+        if {$name ni [dict keys $columns] && $name ni $processes} {
+            copadscan::fail cli "--corner $name matches no column or process of $file, which has the columns [join [dict keys $columns] {, }] and the processes [join $processes {, }]"
+        }
+    }
 }
 
 proc copadscan::cli::Dispatch {command arguments} {
@@ -101,6 +145,7 @@ proc copadscan::cli::Dispatch {command arguments} {
     }
     set spec [copadscan::pad::read [lindex $rest 0]]
     set corner [dict get $options corner]
+    CheckCorners $spec $corner
     set emit [dict get $options emit]
     switch -- $command {
         netlist { copadscan::steps::netlist $spec }

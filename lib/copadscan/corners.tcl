@@ -1,6 +1,46 @@
 # Kit corners of the IBIS columns: rails, temperature and model lines
 namespace eval copadscan::corners {
     variable columns {typ min max}
+
+    # Liberty values against the condition name, in V and degrees C
+    variable tolerance 1e-6
+}
+
+# Temperature and rails written in a condition name. In ff_ff_n40C_1v95_5v50
+# n40C is -40 C, 1v95 is VCCD and 5v50 is VDDIO.
+proc copadscan::corners::Condition {path condition} {
+    set form {^[a-z]+_[a-z]+_(n?)([0-9]+)C_([0-9])v([0-9]{2})_([0-9])v([0-9]{2})$}
+    if {![regexp $form $condition -> sign degrees core coreFraction io ioFraction]} {
+        copadscan::fail corners "$path: condition $condition is not of the form PROCESS_PROCESS_TEMPC_VvVV_VvVV, as tt_tt_025C_1v80_3v30"
+    }
+
+    # Degrees are read with scan because expr takes 025 as octal.
+    set temperature [scan $degrees %d]
+    if {$sign eq "n"} {
+        set temperature [expr {-$temperature}]
+    }
+    return [dict create temperature [expr {double($temperature)}] \
+        VCCD [scan $core.$coreFraction %f] VDDIO [scan $io.$ioFraction %f]]
+}
+
+# Lines of the checked values
+proc copadscan::corners::Lines {lib} {
+    set path [dict get $lib path]
+    set tree [dict get $lib tree]
+    set attributes [copadscan::liberty::simple_attributes $path $tree]
+    set lines [dict create nom_temperature [lindex [dict get $attributes nom_temperature] 1]]
+    foreach child [lindex $tree 4] {
+        lassign $child kind name arguments line
+        if {$kind eq "complex" && $name eq "voltage_map"} {
+            dict set lines [lindex $arguments 0] $line
+        }
+    }
+    set group [lindex [copadscan::liberty::groups $tree operating_conditions] 0]
+    set attributes [copadscan::liberty::simple_attributes $path $group]
+    foreach name {temperature voltage} {
+        dict set lines $name [lindex [dict get $attributes $name] 1]
+    }
+    return $lines
 }
 
 # One IBIS column from its entry in the pad spec's corner map
@@ -26,23 +66,44 @@ proc copadscan::corners::column {cellname name entry} {
     set condition [dict get $entry condition]
 
     set path [copadscan::liberty::path $cellname $condition]
-    set library [copadscan::liberty::library [copadscan::liberty::read $path]]
+    set written [Condition $path $condition]
+    set lib [copadscan::liberty::read $path]
+    set library [copadscan::liberty::library $lib]
     set temperature [dict get $library nom_temperature]
 
-    # Temperature check
     set conditions [dict get $library operating_conditions]
     if {[dict size $conditions] != 1} {
         copadscan::fail corners "$path: [dict size $conditions] operating_conditions groups, expected one"
     }
     set operating [lindex [dict values $conditions] 0]
-    if {[dict get $operating temperature] != $temperature} {
-        copadscan::fail corners "$path: nom_temperature $temperature differs from operating_conditions [lindex [dict keys $conditions] 0] temperature [dict get $operating temperature]"
-    }
+    set operatingName [lindex [dict keys $conditions] 0]
 
     set rails [dict get $library voltage_map]
     foreach rail {VCCD VDDIO} {
         if {![dict exists $rails $rail]} {
             copadscan::fail corners "$path: voltage_map has no $rail"
+        }
+    }
+
+    # Temperatures against each other
+    variable tolerance
+    set lines [Lines $lib]
+    if {abs([dict get $operating temperature] - $temperature) > $tolerance} {
+        copadscan::fail corners "$path:[dict get $lines temperature]: nom_temperature $temperature differs from operating_conditions $operatingName temperature [dict get $operating temperature]"
+    }
+
+    # Values against the condition name
+    # The kit's operating_conditions voltage is the core rail VCCD.
+    set checks [list \
+        nom_temperature $temperature nom_temperature temperature C \
+        "operating_conditions $operatingName temperature" [dict get $operating temperature] temperature temperature C \
+        "voltage_map VCCD" [dict get $rails VCCD] VCCD VCCD V \
+        "voltage_map VDDIO" [dict get $rails VDDIO] VDDIO VDDIO V \
+        "operating_conditions $operatingName voltage" [dict get $operating voltage] voltage VCCD V]
+    foreach {label value line quantity unit} $checks {
+        set expected [dict get $written $quantity]
+        if {abs($value - $expected) > $tolerance} {
+            copadscan::fail corners "$path:[dict get $lines $line]: $label is $value, but condition $condition gives $quantity $expected $unit"
         }
     }
 

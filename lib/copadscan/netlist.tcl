@@ -196,17 +196,33 @@ proc copadscan::netlist::Element {fields where} {
 
     set positional {}
     set params [dict create]
-    foreach field [lrange $fields 1 end] {
+    set fields [lrange $fields 1 end]
+    for {set index 0} {$index < [llength $fields]} {incr index} {
+        set field [lindex $fields $index]
         if {[string first = $field] < 0 && [dict size $params] == 0} {
             lappend positional $field
             continue
         }
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=([^=]+)$} $field -> key value]} {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.*)$} $field -> key value]} {
             copadscan::fail netlist "$where: parameter '$field' of $name is not name=value"
         }
         set key [string tolower $key]
         if {[dict exists $params $key]} {
             copadscan::fail netlist "$where: parameter $key of $name given twice"
+        }
+
+        # An expression with spaces in it was split into fields, so the
+        # fields up to its closing brace or quote are joined again.
+        while {[Unclosed $value] && $index + 1 < [llength $fields]} {
+            incr index
+            append value " " [lindex $fields $index]
+        }
+        if {$value eq "" || [regexp {^[A-Za-z_][A-Za-z0-9_]*=(?!=)} $value]} {
+            copadscan::fail netlist "$where: parameter $key of $name has no value"
+        }
+        set fault [ValueFault $value]
+        if {$fault ne ""} {
+            copadscan::fail netlist "$where: parameter $key of $name is '$value', $fault"
         }
         dict set params $key $value
     }
@@ -261,6 +277,75 @@ proc copadscan::netlist::Element {fields where} {
 
 proc copadscan::netlist::IsNumber {text} {
     return [expr {![catch {copadscan::spice_number $text}]}]
+}
+
+# Whether a value opens a brace or a quote that it does not close
+proc copadscan::netlist::Unclosed {value} {
+    set first [string index $value 0]
+    if {$first eq "\{"} {
+        return [expr {[regexp -all {\{} $value] > [regexp -all {\}} $value]}]
+    }
+    if {$first in {' \"}} {
+        return [expr {[llength [split $value $first]] == 2}]
+    }
+    return 0
+}
+
+# Why a parameter value is none of the forms a netlist can hold, or "" when
+# it is one: a number, a name, or an expression in braces or quotes whose
+# parentheses balance. The kit's cells pass names such as topography=normal
+# and w=nw, so names are let through to ngspice.
+proc copadscan::netlist::ValueFault {value} {
+    if {[IsNumber $value] || [regexp {^[A-Za-z_][A-Za-z0-9_]*$} $value]} {
+        return ""
+    }
+    set first [string index $value 0]
+    if {$first eq "\{"} {
+        set close "\}"
+        set fault "whose braces do not balance"
+    } elseif {$first in {' \"}} {
+        set close $first
+        set fault "whose quotes do not pair"
+    } else {
+        return "not a number, a name or an expression in braces or quotes"
+    }
+    if {[string length $value] < 2 || [string index $value end] ne $close} {
+        return $fault
+    }
+
+    set body [string range $value 1 end-1]
+    set braces 0
+    set parentheses 0
+    foreach character [split $body ""] {
+        switch -- $character {
+            ( { incr parentheses }
+            ) { incr parentheses -1 }
+        }
+        if {$close eq "\}"} {
+            switch -- $character {
+                "\{" { incr braces }
+                "\}" { incr braces -1 }
+            }
+        } elseif {$character eq $close} {
+            return $fault
+        }
+        if {$braces < 0} {
+            return $fault
+        }
+        if {$parentheses < 0} {
+            return "whose parentheses do not balance"
+        }
+    }
+    if {$braces != 0} {
+        return $fault
+    }
+    if {$parentheses != 0} {
+        return "whose parentheses do not balance"
+    }
+    if {[string trim $body] eq ""} {
+        return "an empty expression"
+    }
+    return ""
 }
 
 # Kind and MOSFET type of a kit model, from the sky130 model names
@@ -748,12 +833,13 @@ proc copadscan::netlist::check_bins {flat bins} {
                 copadscan::fail bins "$name: model $model, no $size given"
             }
         }
+        set where "[dict get $flat file]:[dict get $device line]"
         set fingers 1
         if {[dict exists $params nf]} {
-            set fingers [copadscan::spice_number [dict get $params nf]]
+            set fingers [Dimension $params nf $name $where]
         }
-        set w [Size [expr {[copadscan::spice_number [dict get $params w]] / $fingers}]]
-        set l [Size [copadscan::spice_number [dict get $params l]]]
+        set w [Size [expr {[Dimension $params w $name $where] / $fingers}]]
+        set l [Size [Dimension $params l $name $where]]
         set fits 0
         foreach bin [dict get $bins $model] {
             if {[InBin $l [dict get $bin lmin] [dict get $bin lmax]]
@@ -768,6 +854,17 @@ proc copadscan::netlist::check_bins {flat bins} {
         incr checked
     }
     return $checked
+}
+
+# W, L or NF of a MOSFET as a positive number. The parser lets names and
+# expressions through for ngspice to evaluate, but the bin check needs the
+# number itself.
+proc copadscan::netlist::Dimension {params key name where} {
+    set value [dict get $params $key]
+    if {[catch {copadscan::spice_number $value} number] || !($number > 0 && $number < Inf)} {
+        copadscan::fail bins "$where: $key of $name is '$value', which the bin check cannot read as a positive number"
+    }
+    return $number
 }
 
 # ngspice 45 with ngbehavior=hsa, as our runs set it, picks a bin in single

@@ -61,7 +61,10 @@ proc copadscan::pad::Expand {value path} {
     global env
     if {[string match {*$PDK_ROOT*} $value]} {
         if {![info exists env(PDK_ROOT)]} {
-            copadscan::fail pad "$path: PDK_ROOT is not set"
+            copadscan::fail pad "$path: netlist $value needs PDK_ROOT, which is not set"
+        }
+        if {$env(PDK_ROOT) eq ""} {
+            copadscan::fail pad "$path: netlist $value needs PDK_ROOT, which is empty"
         }
         set value [string map [list {$PDK_ROOT} $env(PDK_ROOT)] $value]
     }

@@ -26,18 +26,20 @@ proc copadscan::pending::accuracy_rows {path} {
             copadscan::fail pending "$path:$number: '$key' is not a KEY of the form NAME:CHECK"
         }
         set hit 0
+        set lower [string tolower $text]
         foreach figure $figures {
-            if {[string first $figure $text] >= 0} {
+            if {[string first [string tolower $figure] $lower] >= 0} {
                 set hit 1
             }
         }
-        # A key without an item, or with a pattern, covers every row it matches.
-        if {[string match [lindex $parts 1] spec]} {
+        # A key without an item, or with a pattern, covers every row it
+        # matches. Names are matched in any case, as IV_Error names iv_error.
+        if {[string match -nocase [lindex $parts 1] spec]} {
             if {[llength $parts] == 2} {
                 set hit 1
             }
             foreach row $rows {
-                if {[string match [lindex $parts 2] $row]} {
+                if {[string match -nocase [lindex $parts 2] $row]} {
                     set hit 1
                 }
             }

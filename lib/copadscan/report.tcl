@@ -112,6 +112,8 @@ proc copadscan::report::write {spec} {
     # would name plots that are gone if this run fails.
     file delete [file join $build report.md]
     file delete -force [file join $build short]
+    copadscan::steps::check_sources $spec
+    copadscan::steps::require_tables $spec
     set corners {}
     dict for {column entry} [dict get $spec columns] {
         if {[file exists [file join $build [dict get $entry process] figures.tsv]]} {
@@ -134,7 +136,7 @@ proc copadscan::report::write {spec} {
         [list Date [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M UTC}]] \
         [list Corners [join [lmap corner $corners {lindex $corner 1}] {, }]] \
         [list Cores $cores] \
-        [list ngspice [copadscan::spice::version]]]]
+        [list ngspice [string trim [copadscan::read_file [file join $build ngspice.txt]]]]]]
     append text "\n"
     append text [Table {Column Process {Liberty condition}} $corners]
     append text "\nResistors and capacitors are nominal in every column, as the kit's tt, ss and ff sections include only the nominal files.\n\n"

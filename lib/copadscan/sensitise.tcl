@@ -361,6 +361,7 @@ proc copadscan::sensitise::Row_text {columns pins} {
 # Corner context
 
 proc copadscan::sensitise::context {spec column} {
+    copadscan::steps::check_sources $spec
     set cell [dict get $spec cell]
     set entry [dict get $spec columns $column]
     set corner [copadscan::corners::column $cell $column $entry]

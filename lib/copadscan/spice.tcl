@@ -14,9 +14,13 @@ namespace eval copadscan::spice {
 
     variable spiceinit "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
+    # Workers, their shell and ngspice each get SIGKILL when their parent
+    # ends, so that killing a step or a worker leaves no run going on.
+    variable orphan_guard {setpriv --pdeathsig KILL}
+
     # Shell lines that run ngspice in a run folder, with its path as $0
     variable launch {
-        env OMP_NUM_THREADS=1 stdbuf -oL "$0" -b deck.sp < /dev/null &
+        setpriv --pdeathsig KILL env OMP_NUM_THREADS=1 stdbuf -oL "$0" -b deck.sp < /dev/null &
         echo $! > ngspice.pid
         wait $!
         status=$?
@@ -370,7 +374,7 @@ proc copadscan::spice::job {text args} {
         copadscan::fail spice "job $label: a tag is declared twice: $tags"
     }
     foreach output $outputs {
-        if {$output in {deck.sp .spiceinit expect.txt ngspice.log ngspice.pid status seconds usage times.txt signal.txt FAILED}
+        if {$output in {deck.sp .spiceinit expect.txt ngspice.log ngspice.pid status seconds usage times.txt signal.txt FAILED sha256sums}
             || [file tail $output] ne $output || $output in {. ..}} {
             copadscan::fail spice "job $label: output '$output' must be a plain file name of its own"
         }
@@ -389,17 +393,24 @@ proc copadscan::spice::job {text args} {
     set rundir [file join [build_folder] runs $key]
     set cachedir [file join [build_folder] cache $key]
     set job [dict create key $key label $label cached 0 rundir $rundir cachedir $cachedir cost $cost]
-    if {[file isdirectory $cachedir]} {
+    if {[cached $cachedir $label]} {
         dict set job cached 1
         return $job
     }
 
-    file delete -force $rundir
-    file mkdir $rundir
-    copadscan::write_file [file join $rundir deck.sp] $text
-    copadscan::write_file [file join $rundir .spiceinit] $spiceinit
-    copadscan::write_file [file join $rundir expect.txt] \
-        [dict create label $label tags $tags outputs $outputs]\n
+    # A worker of another process may be running this very deck, so the
+    # folder is only rewritten under its lock.
+    lock $rundir $label
+    try {
+        file delete -force $rundir
+        file mkdir $rundir
+        copadscan::write_file [file join $rundir deck.sp] $text
+        copadscan::write_file [file join $rundir .spiceinit] $spiceinit
+        copadscan::write_file [file join $rundir expect.txt] \
+            [dict create label $label tags $tags outputs $outputs]\n
+    } finally {
+        unlock $rundir
+    }
     return $job
 }
 
@@ -420,9 +431,7 @@ proc copadscan::spice::tagged {text where {problemsVar ""}} {
         upvar 1 $problemsVar problems
     }
     set results {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
+    foreach {number line} [Log_parts $text] {
         if {![string match "@@*" $line]} {
             continue
         }
@@ -468,16 +477,11 @@ proc copadscan::spice::check_log {text tags where} {
     variable harmless
     set problems {}
 
-    # Messages, each with its line number. DC sweeps print their progress
-    # after carriage returns, so a line can hold several messages.
+    # Messages, each with its line number
     set messages {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        foreach part [split $line \r] {
-            if {[string trim $part] ne "" && ![regexp {^\s*Reference value\s*:} $part]} {
-                lappend messages $number $part
-            }
+    foreach {number part} [Log_parts $text] {
+        if {![regexp {^\s*Reference value\s*:} $part]} {
+            lappend messages $number $part
         }
     }
 
@@ -534,19 +538,229 @@ proc copadscan::spice::check_log {text tags where} {
     return $problems
 }
 
+# Run folder locks
+
+# A run folder is locked by the file KEY.lock beside it, created only where
+# none exists, which names the owner's host, pid and process start time. A
+# lock whose process has ended on this host is stale and is taken over.
+proc copadscan::spice::lock {rundir label} {
+    set path $rundir.lock
+    set owner [dict create host [info hostname] pid [pid] start [Process_start [pid]] \
+        since [clock format [clock seconds] -gmt 1 -format %Y-%m-%dT%H:%M:%SZ] label $label]
+    file mkdir [file dirname $path]
+    for {set attempt 0} {$attempt < 2} {incr attempt} {
+        if {![catch {open $path {WRONLY CREAT EXCL}} channel options]} {
+            puts $channel $owner
+            close $channel
+            return
+        }
+        if {[lrange [dict get $options -errorcode] 0 1] ne {POSIX EEXIST}} {
+            copadscan::fail lock "cannot lock $rundir: $channel"
+        }
+        set held [Lock_owner $path]
+        if {[Alive $held]} {
+            set what [expr {[dict get $held label] eq "" ? "" : " ([dict get $held label])"}]
+            copadscan::fail busy "$rundir$what is in use by process [dict get $held pid] on [dict get $held host] since [dict get $held since]; another copadscan is running decks in this build folder, so run this step again when it has ended"
+        }
+        file delete -force $path
+    }
+    copadscan::fail lock "cannot lock $rundir: $path came back after its stale owner was removed"
+}
+
+proc copadscan::spice::unlock {rundir} {
+    set path $rundir.lock
+    if {[catch {Lock_owner $path} held]} {
+        return
+    }
+    if {[dict get $held host] eq [info hostname] && [dict get $held pid] == [pid]} {
+        file delete -force $path
+    }
+}
+
+proc copadscan::spice::Lock_owner {path} {
+    if {[catch {copadscan::read_file $path} text]} {
+        copadscan::fail lock "$path: cannot read the lock: $text"
+    }
+    set text [string trim $text]
+    if {[catch {dict size $text}]
+        || [lsort [dict keys $text]] ne {host label pid since start}
+        || ![string is integer -strict [dict get $text pid]]} {
+        copadscan::fail lock "$path: garbled lock '$text'; remove it if no copadscan runs in this build folder"
+    }
+    return $text
+}
+
+# A lock of another host cannot be checked from here and counts as held.
+proc copadscan::spice::Alive {owner} {
+    if {[dict get $owner host] ne [info hostname]} {
+        return 1
+    }
+    set start [Process_start [dict get $owner pid]]
+    return [expr {$start ne "" && $start eq [dict get $owner start]}]
+}
+
+# Start time of a process in clock ticks, field 22 of /proc/PID/stat, or
+# empty when no such process runs. The pid alone could be reused.
+proc copadscan::spice::Process_start {pid} {
+    if {[catch {open /proc/$pid/stat r} channel]} {
+        return ""
+    }
+    set text [read $channel]
+    close $channel
+    set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text]+1 end]]
+    return [lindex $fields 19]
+}
+
+# Cache entries
+
+# A run is filed with the SHA-256 of every file in it. An entry is taken
+# only when those digests and run-deck's log and output checks still hold;
+# a damaged one is removed, so that its deck runs again.
+proc copadscan::spice::write_digests {rundir} {
+    set names {}
+    foreach name [lsort [glob -nocomplain -tails -directory $rundir * .*]] {
+        if {$name ni {. .. sha256sums}} {
+            lappend names $name
+        }
+    }
+    set digests [digest_files [lmap name $names {file join $rundir $name}]]
+    set text ""
+    foreach name $names {
+        append text "[dict get $digests [file join $rundir $name]]  $name\n"
+    }
+    copadscan::write_file [file join $rundir sha256sums] $text
+}
+
+proc copadscan::spice::verify {cachedir} {
+    set sums [file join $cachedir sha256sums]
+    if {![file isfile $sums]} {
+        return [list "no sha256sums"]
+    }
+    set listed [dict create]
+    set number 0
+    foreach line [split [string trimright [copadscan::read_file $sums] \n] \n] {
+        incr number
+        if {![regexp {^([0-9a-f]{64})  (\S+)$} $line -> digest name]} {
+            return [list "sha256sums line $number is garbled: '$line'"]
+        }
+        dict set listed $name $digest
+    }
+
+    set problems {}
+    set present [lsort [glob -nocomplain -tails -directory $cachedir * .*]]
+    foreach name $present {
+        if {$name ni {. .. sha256sums} && ![dict exists $listed $name]} {
+            lappend problems "$name is not in sha256sums"
+        }
+    }
+    set paths {}
+    dict for {name digest} $listed {
+        if {$name ni $present} {
+            lappend problems "$name is missing"
+        } else {
+            lappend paths [file join $cachedir $name]
+        }
+    }
+    set digests [digest_files $paths]
+    foreach path $paths {
+        if {[dict get $digests $path] ne [dict get $listed [file tail $path]]} {
+            lappend problems "[file tail $path] differs from its digest"
+        }
+    }
+    if {[llength $problems]} {
+        return $problems
+    }
+
+    if {[catch {read_expect [file join $cachedir expect.txt]} expect]} {
+        return [list $expect]
+    }
+    lappend problems {*}[check_log [read_log [file join $cachedir ngspice.log]] [dict get $expect tags] ngspice.log]
+    foreach output [dict get $expect outputs] {
+        if {![file isfile [file join $cachedir $output]] || [file size [file join $cachedir $output]] == 0} {
+            lappend problems "output $output is missing or empty"
+        }
+    }
+    return $problems
+}
+
+# True for a sound entry. The entries found sound are kept for the process.
+proc copadscan::spice::cached {cachedir label} {
+    variable sound
+    if {[info exists sound($cachedir)]} {
+        return 1
+    }
+    if {![file isdirectory $cachedir]} {
+        return 0
+    }
+    set problems [verify $cachedir]
+    if {[llength $problems] == 0} {
+        set sound($cachedir) 1
+        return 1
+    }
+    puts "cache entry $cachedir ($label) is damaged, removed, and its deck runs again:\n  [join $problems "\n  "]"
+    file delete -force $cachedir
+    return 0
+}
+
+# Logs are read with line feeds alone ending lines, so that line numbers
+# match the file. DC sweeps print their progress after carriage returns.
+proc copadscan::spice::read_log {path} {
+    if {![file isfile $path]} {
+        copadscan::fail file "$path: no such file"
+    }
+    set channel [open $path r]
+    fconfigure $channel -encoding utf-8 -translation lf
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Lines of a log as {number part}, a part for each carriage return
+proc copadscan::spice::Log_parts {text} {
+    set parts {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        foreach part [split $line \r] {
+            if {[string trim $part] ne ""} {
+                lappend parts $number $part
+            }
+        }
+    }
+    return $parts
+}
+
 # One run
 
 proc copadscan::spice::run_deck {rundir} {
-    variable spiceinit
-    variable ngspice
-    variable launch
     set rundir [file normalize $rundir]
     set key [file tail $rundir]
-    set deck [file join $rundir deck.sp]
-    set log [file join $rundir ngspice.log]
     if {![regexp {^[0-9a-f]{64}$} $key] || [file tail [file dirname $rundir]] ne "runs"} {
         copadscan::fail spice "run-deck: $rundir is not a run folder (runs/KEY)"
     }
+    set label ""
+    catch {set label [dict get [read_expect [file join $rundir expect.txt]] label]}
+    lock $rundir $label
+    try {
+        # Another process may have run and filed this deck while we waited.
+        set cachedir [file join [file dirname [file dirname $rundir]] cache $key]
+        if {![file isdirectory $rundir] && [cached $cachedir $label]} {
+            return $cachedir
+        }
+        return [Run_locked $rundir]
+    } finally {
+        unlock $rundir
+    }
+}
+
+proc copadscan::spice::Run_locked {rundir} {
+    variable spiceinit
+    variable ngspice
+    variable launch
+    variable orphan_guard
+    set key [file tail $rundir]
+    set deck [file join $rundir deck.sp]
+    set log [file join $rundir ngspice.log]
     foreach name {deck.sp .spiceinit expect.txt} {
         if {![file isfile [file join $rundir $name]]} {
             copadscan::fail spice "run-deck: $rundir has no $name"
@@ -585,7 +799,7 @@ proc copadscan::spice::run_deck {rundir} {
         set started [clock milliseconds]
         cd $rundir
         try {
-            set pipe [open |[list bash -c $launch $ngspice < /dev/null 2>@1] r]
+            set pipe [open |[list {*}$orphan_guard bash -c $launch $ngspice < /dev/null 2>@1] r]
         } finally {
             cd $here
         }
@@ -625,7 +839,7 @@ proc copadscan::spice::run_deck {rundir} {
                 lappend problems "ngspice ended by $status"
             }
         }
-        lappend problems {*}[check_log [copadscan::read_file $log] [dict get $expect tags] ngspice.log]
+        lappend problems {*}[check_log [read_log $log] [dict get $expect tags] ngspice.log]
         foreach output [dict get $expect outputs] {
             set path [file join $rundir $output]
             if {![file isfile $path]} {
@@ -641,16 +855,22 @@ proc copadscan::spice::run_deck {rundir} {
         copadscan::fail run "run of deck $deck ($label) failed, log $log:\n  [join $problems "\n  "]"
     }
 
-    # Into the cache
+    # Into the cache, with a digest of every file
+    if {[file exists [file join $rundir FAILED]]} {
+        copadscan::fail run "run of deck $deck ($label) holds a FAILED marker and is not cached"
+    }
+    write_digests $rundir
     set cachedir [file join $cache $key]
     set temporary [file join $cache .tmp-$key-[pid]]
     file mkdir $cache
     file delete -force $temporary
-    file copy $rundir $temporary
-    if {[catch {file rename $temporary $cachedir} message]} {
-        # Another worker filed the same key first, which holds the same result.
-        file delete -force $temporary
-        if {![file isdirectory $cachedir]} {
+
+    # A rename onto an existing folder would move the run inside it, so a
+    # key that another build filed first keeps that entry.
+    if {![cached $cachedir $label]} {
+        file copy $rundir $temporary
+        if {[catch {file rename $temporary $cachedir} message]} {
+            file delete -force $temporary
             copadscan::fail run "run of deck $deck: cannot move it into $cachedir: $message"
         }
     }
@@ -740,6 +960,7 @@ proc copadscan::spice::Compare_cost {a b} {
 
 proc copadscan::spice::pool {rundirs prefix} {
     variable worker
+    variable orphan_guard
     variable pool
     set limit [pool_size]
     array unset pool
@@ -753,7 +974,7 @@ proc copadscan::spice::pool {rundirs prefix} {
     while {[llength $queue] > 0 || $pool(running) > 0} {
         while {[llength $queue] > 0 && $pool(running) < $limit} {
             set queue [lassign $queue rundir]
-            if {[catch {open |[list {*}$worker $rundir < /dev/null 2>@1] r} channel]} {
+            if {[catch {open |[list {*}$orphan_guard {*}$worker $rundir < /dev/null 2>@1] r} channel]} {
                 lappend pool(failed) "$rundir: cannot start the worker: $channel"
                 incr pool(done)
                 continue
@@ -804,6 +1025,9 @@ proc copadscan::spice::results {cachedir} {
     if {[file dirname $cachedir] ne [file normalize $cache]} {
         copadscan::fail spice "results: $cachedir is not a folder of the cache $cache"
     }
+    if {![cached $cachedir $cachedir]} {
+        copadscan::fail spice "results: $cachedir is no sound cache entry; run the step again"
+    }
     set log [file join $cachedir ngspice.log]
-    return [tagged [copadscan::read_file $log] $log]
+    return [tagged [read_log $log] $log]
 }

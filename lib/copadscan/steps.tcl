@@ -31,12 +31,33 @@ proc copadscan::steps::columns {spec only} {
 
 proc copadscan::steps::netlist {spec} {
     set started [clock milliseconds]
+    set folder [copadscan::pad::build $spec netlist]
+    file delete -force $folder
+    set out $folder.partial[pid]
+    file delete -force $out
+    try {
+        set counts [Prepare $spec $out]
+        Write_sources $spec [file join $out sources.tsv]
+        file rename $out $folder
+    } on error {message options} {
+        file delete -force $out
+        return -options $options $message
+    }
+    log_time $spec netlist - [expr {([clock milliseconds] - $started) / 1000.0}]
+    lassign $counts devices outputs cone substituted
+    puts "netlist: $devices devices, $outputs output FETs, cone [join $cone]"
+    foreach entry $substituted {
+        puts "netlist: substituted [dict get $entry name]: [dict get $entry from] -> [dict get $entry to] (w=[dict get $entry w] l=[dict get $entry l])"
+    }
+}
+
+# Tables, prepared netlist and hash of the netlist step, written into out
+proc copadscan::steps::Prepare {spec out} {
     set cell [dict get $spec cell]
-    set out [copadscan::pad::build $spec netlist]
     set parsed [copadscan::netlist::parse [dict get $spec netlist]]
     set substitutions [dict get $spec substitute]
     set flat [copadscan::netlist::flatten $parsed $cell $substitutions]
-    set bins [copadscan::netlist::bins [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_fet.spice]]
+    set bins [copadscan::netlist::bins [file join [copadscan::liberty::kit_root] sky130A libs.tech combined continuous models_fet.spice]]
     copadscan::netlist::check_bins $flat $bins
 
     # Rails and domains from the typical column's Liberty
@@ -103,10 +124,89 @@ proc copadscan::steps::netlist {spec} {
     copadscan::write_table [file join $out substitutions.tsv] {name from to w l} $substituted
     copadscan::write_file [file join $out $cell.sp] [copadscan::netlist::write $parsed $cell $substitutions]
     copadscan::write_file [file join $out flat.sha256] [copadscan::netlist::hash $flat]\n
-    log_time $spec netlist - [expr {([clock milliseconds] - $started) / 1000.0}]
-    puts "netlist: [llength [dict get $flat devices]] devices, [llength $outputs] output FETs, cone [join [dict keys $cone]]"
-    foreach entry $substituted {
-        puts "netlist: substituted [dict get $entry name]: [dict get $entry from] -> [dict get $entry to] (w=[dict get $entry w] l=[dict get $entry l])"
+    return [list [llength [dict get $flat devices]] [llength $outputs] [dict keys $cone] $substituted]
+}
+
+# Inputs of the netlist step
+
+# The netlist step records the SHA-256 of the netlist and the pad spec it
+# read, and every later step compares them with the files as they are now.
+proc copadscan::steps::Source_files {spec} {
+    return [list netlist [file normalize [dict get $spec netlist]] pad_spec [file normalize [dict get $spec file]]]
+}
+
+proc copadscan::steps::Source_digests {files} {
+    dict for {role path} $files {
+        if {![file isfile $path]} {
+            copadscan::fail steps "$path: no such file"
+        }
+    }
+    set digests [copadscan::spice::digest_files [lsort -unique [dict values $files]]]
+    return [dict map {role path} $files {dict get $digests $path}]
+}
+
+proc copadscan::steps::Write_sources {spec path} {
+    set files [Source_files $spec]
+    set digests [Source_digests $files]
+    set rows {}
+    dict for {role file} $files {
+        lappend rows [dict create role $role path $file sha256 [dict get $digests $role]]
+    }
+    copadscan::write_table $path {role path sha256} $rows
+}
+
+proc copadscan::steps::check_sources {spec} {
+    set path [copadscan::pad::build $spec netlist sources.tsv]
+    set command "bin/copadscan netlist [dict get $spec file]"
+    if {![file exists $path]} {
+        copadscan::fail steps "$path: no such file, so the netlist step has not run on this build; run $command"
+    }
+    set recorded [dict create]
+    foreach row [copadscan::read_table $path] {
+        foreach name {role path sha256} {
+            if {![dict exists $row $name]} {
+                copadscan::fail steps "$path: no column $name; run $command"
+            }
+        }
+        dict set recorded [dict get $row role] $row
+    }
+    set files [Source_files $spec]
+    set digests [Source_digests $files]
+    set changed {}
+    dict for {role file} $files {
+        if {![dict exists $recorded $role]} {
+            copadscan::fail steps "$path: no row $role; run $command"
+        }
+        set was [dict get $recorded $role sha256]
+        if {[dict get $digests $role] ne $was} {
+            lappend changed "$file has sha256 [dict get $digests $role], and the netlist step read [dict get $recorded $role path] with sha256 $was"
+        }
+    }
+    if {[llength $changed]} {
+        copadscan::fail steps "the prepared netlist in [file dirname $path] was made from other inputs than the pad spec names now:\n  [join $changed "\n  "]\nrun $command"
+    }
+}
+
+# The pad-wide sensitisation table and drive modes, which only a run of
+# every column writes. A missing one names the corners still to run.
+proc copadscan::steps::require_tables {spec} {
+    set build [copadscan::pad::build $spec]
+    set done {}
+    dict for {column entry} [dict get $spec columns] {
+        if {[file exists [file join $build [dict get $entry process] figures.tsv]]} {
+            lappend done [dict get $entry process]
+        }
+    }
+    set command "bin/copadscan sensitise [dict get $spec file]"
+    foreach name {sensitisation.tsv modes.tsv} {
+        set path [file join $build $name]
+        if {[file exists $path]} {
+            continue
+        }
+        if {[llength $done] == 0} {
+            copadscan::fail steps "$path: no such file, because the sensitiser has not run on this build; run $command"
+        }
+        copadscan::fail steps "$path: no such file; the sensitiser has results at [join $done {, }], but only a run of every corner writes this file, and the corners already run come from the cache: run $command"
     }
 }
 
@@ -137,6 +237,7 @@ proc copadscan::steps::Device {flat name} {
 proc copadscan::steps::sensitise {spec only emit} {
     set started [clock milliseconds]
     set columns [columns $spec $only]
+    Remove_sensitiser_outputs $spec $columns
     set run [sensitiser_runs $spec $columns $emit {} 1]
 
     foreach column $columns {
@@ -161,6 +262,20 @@ proc copadscan::steps::sensitise {spec only emit} {
         [dict get $run contexts $first start] [lmap column $columns {dict get $run results $column}]]
     Write_sensitisation $spec $corner_names $table_columns [copadscan::sensitise::merge $rows]
     Write_modes $spec $corner_names [dict get $run plans $first] [dict get $run found]
+}
+
+# A step that fails must leave no earlier figures that a later step would
+# take for its own, so the outputs of the corners run go first.
+proc copadscan::steps::Remove_sensitiser_outputs {spec columns} {
+    foreach column $columns {
+        set folder [copadscan::pad::build $spec [dict get $spec columns $column process]]
+        foreach name {netlist.sha256 models.spice vectors.tsv holds.tsv figures.tsv} {
+            file delete -force [file join $folder $name]
+        }
+    }
+    if {[complete $spec $columns]} {
+        file delete -force [copadscan::pad::build $spec sensitisation.tsv] [copadscan::pad::build $spec modes.tsv]
+    }
 }
 
 # The sensitiser's runs and figures for the columns given, through the cache.
@@ -287,12 +402,18 @@ proc copadscan::steps::Sessions {spec contexts controls kind name emit {record 1
     set folders [copadscan::spice::run $jobs -emit $emit -progress "sensitise $name"]
     if {$record} {
         Deck_times $spec $folders
+        Record_ngspice $spec
     }
     set result [dict create]
     foreach column $owners folder $folders {
         dict lappend result $column $folder
     }
     return $result
+}
+
+# The ngspice version of the build's runs, for the report, which runs none
+proc copadscan::steps::Record_ngspice {spec} {
+    copadscan::write_file [copadscan::pad::build $spec ngspice.txt] [copadscan::spice::version]\n
 }
 
 # Tagged results of several sessions as one dict tag -> name -> value
@@ -469,9 +590,11 @@ proc copadscan::steps::iv {spec only choice emit} {
     set all_columns [dict keys [dict get $spec columns]]
     set limits [dict create error [copadscan::spec_limit iv_error] window [copadscan::spec_limit iv_window]]
 
+    require_tables $spec
     set modes [copadscan::iv::select [copadscan::iv::read_modes [file join $build modes.tsv]] \
         [dict get $spec sample] $choice]
     set table [copadscan::iv::read_sensitisation [file join $build sensitisation.tsv]]
+    Remove_iv_outputs $spec $columns $modes
 
     # Contexts and ranges over every column of the pad
     set contexts [dict create]
@@ -528,9 +651,12 @@ proc copadscan::steps::iv {spec only choice emit} {
     }
     set folders [copadscan::spice::run $jobs -emit $emit -progress "iv"]
     Deck_times $spec $folders
+    Record_ngspice $spec
 
-    # Sweeps of each corner, checked at VDDIO/2 against the sensitiser
+    # Sweeps of each corner, checked at VDDIO/2 against the sensitiser, and
+    # written only when every check has passed
     set problems {}
+    set written {}
     set index 0
     foreach item $work {
         set column [dict get $item column]
@@ -543,11 +669,14 @@ proc copadscan::steps::iv {spec only choice emit} {
         set strengths [copadscan::iv::corner_strengths [file join $build $corner vectors.tsv] [dict get $item controls]]
         lappend problems {*}[copadscan::iv::half_rail [dict get $mode name] $corner $strengths $sweeps $first \
             [dict get $context vddio] $copadscan::iv::half_rail_tolerance]
-        Write_sweeps [file join $build $corner iv [dict get $mode name].sweeps.tsv] $first $sweeps
-        Write_checks [file join $build $corner iv [dict get $mode name].checks.tsv] $checks
+        lappend written [file join $build $corner iv [dict get $mode name]] $sweeps $checks
     }
     if {[llength $problems]} {
         copadscan::fail iv "the I-V sweeps disagree with the sensitiser at VDDIO/2 by more than [expr {100 * $copadscan::iv::half_rail_tolerance}]%:\n  [join $problems "\n  "]"
+    }
+    foreach {stem sweeps checks} $written {
+        Write_sweeps $stem.sweeps.tsv $first $sweeps
+        Write_checks $stem.checks.tsv $checks
     }
 
     # Tables of each mode from every column that has sweeps
@@ -629,6 +758,28 @@ proc copadscan::steps::iv {spec only choice emit} {
 
     set corner_names [lmap column $columns {dict get $contexts $column corner}]
     log_time $spec iv [join $corner_names ,] [expr {([clock milliseconds] - $started) / 1000.0}]
+}
+
+# Sweeps, tables and statuses of the modes run, at the corners run
+proc copadscan::steps::Remove_iv_outputs {spec columns modes} {
+    set names [lmap mode $modes {dict get $mode name}]
+    foreach name $names {
+        file delete -force [copadscan::pad::build $spec iv $name]
+        foreach column $columns {
+            set stem [copadscan::pad::build $spec [dict get $spec columns $column process] iv $name]
+            file delete -force $stem.sweeps.tsv $stem.checks.tsv
+        }
+    }
+    set path [copadscan::pad::build $spec iv modes.tsv]
+    if {[file exists $path]} {
+        set kept {}
+        foreach row [copadscan::read_table $path] {
+            if {[dict get $row mode] ni $names} {
+                lappend kept $row
+            }
+        }
+        copadscan::write_table $path {mode model_type left_out status} $kept
+    }
 }
 
 # Seconds of earlier runs of each deck, so that the pool starts the longest

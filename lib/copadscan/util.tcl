@@ -18,15 +18,27 @@ proc copadscan::read_file {path} {
     return $text
 }
 
-# Write through a temporary file and a rename, so readers never see half a file.
+# Write through a temporary file and a rename, so readers never see half a
+# file. A failed write, such as on a full disk, leaves no temporary file.
 proc copadscan::write_file {path text} {
-    file mkdir [file dirname $path]
     set temporary $path.tmp[pid]
-    set channel [open $temporary w]
-    fconfigure $channel -encoding utf-8 -translation lf
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $temporary $path
+    set channel ""
+    if {[catch {
+        file mkdir [file dirname $path]
+        set channel [open $temporary w]
+        fconfigure $channel -encoding utf-8 -translation lf
+        puts -nonewline $channel $text
+        close $channel
+        set channel ""
+        file rename -force $temporary $path
+    } message]} {
+        if {$channel ne ""} {
+            catch {close $channel}
+        }
+        catch {file delete -force $temporary}
+        regsub -all {"file[0-9]+"} $message "\"$temporary\"" message
+        fail file "cannot write $path: $message"
+    }
 }
 
 proc copadscan::sha256 {text} {
