@@ -13,7 +13,7 @@ make ibis     # the whole flow on sky130_fd_io__top_gpiov2, every drive mode at 
 make check    # unit tests, the CI sample of the flow, then signoff
 ```
 
-`.ci/run` installs the Debian packages first (tcl, tcllib, make, git, rsync, python3, gnuplot-nox, patch) and then runs `make check`. The CI sample is the three drive modes that the pad spec's `sample` names, at every corner. One step can be run alone, for example `bin/copadscan sensitise pads/sky130_fd_io__top_gpiov2.tcl --corner tt` or `bin/copadscan iv pads/sky130_fd_io__top_gpiov2.tcl --modes sample`. The flow writes only under build/. The results go to build/sky130_fd_io__top_gpiov2/, with a short report of the sensitisation table, the I-V figures and the deck times in its short/ folder. doc/sensitiser.rst and doc/iv.rst describe the steps.
+`.ci/run` installs the Debian packages first (tcl, tcllib, make, git, rsync, python3, gnuplot-nox, patch) and then runs `make check`. The CI sample is the three drive modes that the pad spec's `sample` names, at every corner. The netlist step records the SHA-256 of the kit netlist and the pad spec it read, and every later step fails, naming the file and the command to run, when either has changed since. A step removes its earlier outputs when it starts, so a step that fails leaves nothing that a later step or bench could take for a result. One step can be run alone, for example `bin/copadscan sensitise pads/sky130_fd_io__top_gpiov2.tcl --corner tt` or `bin/copadscan iv pads/sky130_fd_io__top_gpiov2.tcl --modes sample`. The flow writes only under build/. The results go to build/sky130_fd_io__top_gpiov2/, with a short report of the sensitisation table, the I-V figures and the deck times in its short/ folder. doc/sensitiser.rst and doc/iv.rst describe the steps.
 
 The committed copies in reports/ are made by `make reports` (`bin/copadscan reports PADSPEC`), which copies the short report of the last run into reports/. It refuses a report whose run was made from a tree with uncommitted changes or from an unknown commit, and one whose commit differs from HEAD in lib/, decks/, pads/ or bin/, so that a committed report always names the clean commit that made it. The usual order is to commit the sources, run `make ibis`, run `make reports` and commit reports/.
 
@@ -39,10 +39,10 @@ The committed copies in reports/ are made by `make reports` (`bin/copadscan repo
 | decks/ | SPICE deck templates |
 | pads/ | pad specs |
 | signoff/ | signoff configuration, the locked limits and the pending list |
-| tests/ | tcltest files run by tests/all.tcl, with cases/, fixtures/ and faults/ |
+| tests/ | tcltest files run by tests/all.tcl, with cases/, fixtures/ and faults/; bad_inputs.test runs each known bad input on a scratch copy of the project and prints one line per case with its exit status and message, and a new case is one entry in its list |
 | doc/ | design notes and the design review table |
 | reports/ | committed short reports, copied by `make reports` |
 
 ## Simulation runs
 
-Each ngspice run has its own folder under build/runs and, once it has passed every check, is moved into build/cache under a key made from the deck and the contents of every file it includes or sources, so a copied project still finds its runs. A run that fails is never cached. The pool starts the decks that took longest before first. Each run keeps its start and end time and the CPU time of its ngspice. `make bench` runs the netlist step and the sensitiser from an empty cache in build/bench/ and prints, for the holds and the vectors, the ngspice CPU time, the wall time, the cores and the ratio of wall time times cores to CPU time, which is 1.0 when every core is kept busy. It is a benchmark and never fails on a time. `taskset -c 0,1 make bench` gives the figures of a 2-core machine. `bin/copadscan sensitise PADSPEC --emit-jobs FILE` (or `iv`) writes one `bin/copadscan run-deck build/runs/KEY` line for each deck not in the cache, for GNU parallel or a Slurm job array on a shared build folder.
+Each ngspice run has its own folder under build/runs and, once it has passed every check, is moved into build/cache under a key made from the deck and the contents of every file it includes or sources, so a copied project still finds its runs. A run that fails is never cached. Every cache entry carries the SHA-256 of each of its files, and an entry is taken only when those digests and the log and output checks still hold. A damaged entry, such as a log cut short, is removed with a message and its deck runs again. A run folder is locked while a process writes or runs it, so a second copadscan on the same build folder fails naming the process that holds the folder. A lock whose process has ended is taken over. The workers and their ngspice runs end with the process that started them. The pool starts the decks that took longest before first. Each run keeps its start and end time and the CPU time of its ngspice. `make bench` runs the netlist step and the sensitiser from an empty cache in build/bench/ and prints, for the holds and the vectors, the ngspice CPU time, the wall time, the cores and the ratio of wall time times cores to CPU time, which is 1.0 when every core is kept busy. It is a benchmark and never fails on a time. `taskset -c 0,1 make bench` gives the figures of a 2-core machine. `bin/copadscan sensitise PADSPEC --emit-jobs FILE` (or `iv`) writes one `bin/copadscan run-deck build/runs/KEY` line for each deck not in the cache, for GNU parallel or a Slurm job array on a shared build folder.
