@@ -42,4 +42,79 @@ test steps-2.1 {deck times of the build come before the committed copy, which se
     }
 } -result {{{sensitise vectors ff} 374.0 {sensitise vectors tt} 201.0} {{sensitise vectors ff} 374.0 {sensitise vectors tt} 400.5}}
 
+# Outputs of a failed step
+
+# A project root whose build holds every output of the driver case's
+# sensitiser and I-V step, without the netlist step's record of its inputs,
+# so that the next step fails where it reads the corner
+proc stale_root {} {
+    set root [makeDirectory steps_stale]
+    file delete -force $root
+    set cases [file join [file dirname [file normalize [info script]]] cases]
+    set build [file join $root build sky130_test__driver]
+    foreach name {tt/netlist.sha256 tt/models.spice tt/vectors.tsv tt/holds.tsv tt/figures.tsv
+        tt/iv/dm11_slow0.sweeps.tsv tt/iv/dm11_slow0.checks.tsv tt/iv/dm01_slow1.sweeps.tsv
+        iv/dm11_slow0/pulldown.tsv iv/dm01_slow1/pulldown.tsv} {
+        copadscan::write_file [file join $build $name] "from an earlier run\n"
+    }
+    file copy [file join $cases iv modes.tsv] [file join $build modes.tsv]
+    file copy [file join $cases iv sensitisation.tsv] [file join $build sensitisation.tsv]
+    copadscan::write_table [file join $build iv modes.tsv] {mode model_type left_out status} [list \
+        {mode dm11_slow0 model_type I/O left_out - status written} \
+        {mode dm01_slow1 model_type I/O_open_drain left_out - status written}]
+    file mkdir [file join $build netlist]
+    file copy [file join $copadscan::root signoff] [file join $root signoff]
+    return $root
+}
+
+proc in_root {root script} {
+    set saved $copadscan::root
+    set copadscan::root $root
+    try {
+        uplevel 1 $script
+    } finally {
+        set copadscan::root $saved
+    }
+}
+
+proc left {root} {
+    set build [file join $root build sky130_test__driver]
+    set found {}
+    foreach path [lsort [glob -nocomplain -directory $build * */* */*/* */*/*/*]] {
+        if {[file isfile $path]} {
+            lappend found [string range $path [string length $build/] end]
+        }
+    }
+    return $found
+}
+
+set driver_spec [copadscan::pad::read [file join [file dirname [file normalize [info script]]] cases pad driver.tcl]]
+
+test steps-3.1 {a sensitiser run of every column that fails leaves no figures and no pad tables} -body {
+    set root [stale_root]
+    in_root $root {
+        set code [catch {copadscan::steps::sensitise $driver_spec {} {}} message]
+    }
+    list $code [string match "*sources.tsv: no such file, so the netlist step has not run on this build*" $message] [left $root]
+} -result {1 1 {iv/dm01_slow1/pulldown.tsv iv/dm11_slow0/pulldown.tsv iv/modes.tsv tt/iv/dm01_slow1.sweeps.tsv tt/iv/dm11_slow0.checks.tsv tt/iv/dm11_slow0.sweeps.tsv}}
+
+test steps-3.2 {an I-V run that fails leaves no sweeps, tables or statuses of its modes and keeps the others} -body {
+    set root [stale_root]
+    set spec2 [dict merge $driver_spec {sample {{DM[1] 1 DM[0] 1 SLOW 0}}}]
+    in_root $root {
+        set code [catch {copadscan::steps::iv $spec2 {} sample {}} message]
+    }
+    list $code [string match "*sources.tsv: no such file*" $message] [left $root] \
+        [lmap row [copadscan::read_table [file join $root build sky130_test__driver iv modes.tsv]] {dict get $row mode}]
+} -result {1 1 {iv/dm01_slow1/pulldown.tsv iv/modes.tsv modes.tsv sensitisation.tsv tt/figures.tsv tt/holds.tsv tt/iv/dm01_slow1.sweeps.tsv tt/models.spice tt/netlist.sha256 tt/vectors.tsv} dm01_slow1}
+
+test steps-3.3 {a sensitiser run of some columns keeps the pad tables of the last run of every column} -body {
+    set root [stale_root]
+    set spec3 [dict replace $driver_spec columns {typ {process tt condition tt_tt_025C_1v80_3v30} min {process ss condition ss_ss_100C_1v60_3v00}}]
+    in_root $root {
+        catch {copadscan::steps::sensitise $spec3 tt {}}
+    }
+    lmap name {tt/figures.tsv modes.tsv sensitisation.tsv} {file exists [file join $root build sky130_test__driver $name]}
+} -result {0 1 1}
+
 cleanupTests

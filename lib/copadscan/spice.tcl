@@ -540,29 +540,35 @@ proc copadscan::spice::check_log {text tags where} {
 
 # Run folder locks
 
-# A run folder is locked by the file KEY.lock beside it, created only where
-# none exists, which names the owner's host, pid and process start time. A
-# lock whose process has ended on this host is stale and is taken over.
+# A run folder is locked by the file KEY.lock beside it, which names the
+# owner's host, pid and process start time. A lock whose process has ended
+# on this host is stale and is taken over.
 proc copadscan::spice::lock {rundir label} {
     set path $rundir.lock
     set owner [dict create host [info hostname] pid [pid] start [Process_start [pid]] \
         since [clock format [clock seconds] -gmt 1 -format %Y-%m-%dT%H:%M:%SZ] label $label]
-    file mkdir [file dirname $path]
-    for {set attempt 0} {$attempt < 2} {incr attempt} {
-        if {![catch {open $path {WRONLY CREAT EXCL}} channel options]} {
-            puts $channel $owner
-            close $channel
-            return
+
+    # The lock is a hard link to a file already written, so that it appears
+    # whole or not at all and only where no lock exists.
+    set written $path.[pid]
+    copadscan::write_file $written $owner\n
+    try {
+        for {set attempt 0} {$attempt < 2} {incr attempt} {
+            if {![catch {file link -hard $path $written} message options]} {
+                return
+            }
+            if {[lrange [dict get $options -errorcode] 0 1] ne {POSIX EEXIST}} {
+                copadscan::fail lock "cannot lock $rundir: $message"
+            }
+            set held [Lock_owner $path]
+            if {[Alive $held]} {
+                set what [expr {[dict get $held label] eq "" ? "" : " ([dict get $held label])"}]
+                copadscan::fail busy "$rundir$what is in use by process [dict get $held pid] on [dict get $held host] since [dict get $held since]; another copadscan is running decks in this build folder, so run this step again when it has ended"
+            }
+            file delete -force $path
         }
-        if {[lrange [dict get $options -errorcode] 0 1] ne {POSIX EEXIST}} {
-            copadscan::fail lock "cannot lock $rundir: $channel"
-        }
-        set held [Lock_owner $path]
-        if {[Alive $held]} {
-            set what [expr {[dict get $held label] eq "" ? "" : " ([dict get $held label])"}]
-            copadscan::fail busy "$rundir$what is in use by process [dict get $held pid] on [dict get $held host] since [dict get $held since]; another copadscan is running decks in this build folder, so run this step again when it has ended"
-        }
-        file delete -force $path
+    } finally {
+        file delete -force $written
     }
     copadscan::fail lock "cannot lock $rundir: $path came back after its stale owner was removed"
 }
@@ -705,14 +711,7 @@ proc copadscan::spice::cached {cachedir label} {
 # Logs are read with line feeds alone ending lines, so that line numbers
 # match the file. DC sweeps print their progress after carriage returns.
 proc copadscan::spice::read_log {path} {
-    if {![file isfile $path]} {
-        copadscan::fail file "$path: no such file"
-    }
-    set channel [open $path r]
-    fconfigure $channel -encoding utf-8 -translation lf
-    set text [read $channel]
-    close $channel
-    return $text
+    return [copadscan::read_file $path lf]
 }
 
 # Lines of a log as {number part}, a part for each carriage return

@@ -7,12 +7,12 @@ proc copadscan::fail {what message} {
     return -code error -errorcode [list COPADSCAN $what] $message
 }
 
-proc copadscan::read_file {path} {
+proc copadscan::read_file {path {translation auto}} {
     if {![file exists $path]} {
         fail file "$path: no such file"
     }
     set channel [open $path r]
-    fconfigure $channel -encoding utf-8
+    fconfigure $channel -encoding utf-8 -translation $translation
     set text [read $channel]
     close $channel
     return $text
