@@ -13,7 +13,7 @@ make ibis     # the whole flow on sky130_fd_io__top_gpiov2, every drive mode at 
 make check    # unit tests, the CI sample of the flow, then signoff
 ```
 
-`.ci/run` installs the Debian packages first (tcl, tcllib, make, git, rsync, python3, gnuplot-nox, patch) and then runs `make check`. The CI sample is the three drive modes that the pad spec's `sample` names, at every corner. The netlist step records the SHA-256 of the kit netlist and the pad spec it read, and every later step fails, naming the file and the command to run, when either has changed since. A step removes its earlier outputs when it starts, so a step that fails leaves nothing that a later step or bench could take for a result. One step can be run alone, for example `bin/copadscan sensitise pads/sky130_fd_io__top_gpiov2.tcl --corner tt` or `bin/copadscan iv pads/sky130_fd_io__top_gpiov2.tcl --modes sample`. The flow writes only under build/. The results go to build/sky130_fd_io__top_gpiov2/, with a short report of the sensitisation table, the I-V figures and the deck times in its short/ folder. doc/sensitiser.rst and doc/iv.rst describe the steps.
+`.ci/run` installs the Debian packages first (tcl, tcllib, make, git, rsync, python3, coreutils, util-linux, gnuplot-nox, patch) and then runs `make check`. The CI sample is the three drive modes that the pad spec's `sample` names, at every corner. The netlist step records the SHA-256 of the kit netlist and the pad spec it read, and every later step fails, naming the file and the command to run, when either has changed since. A step removes its earlier outputs when it starts, so a step that fails leaves nothing that a later step or bench could take for a result. One step can be run alone, for example `bin/copadscan sensitise pads/sky130_fd_io__top_gpiov2.tcl --corner tt` or `bin/copadscan iv pads/sky130_fd_io__top_gpiov2.tcl --modes sample`. The flow writes only under build/. The results go to build/sky130_fd_io__top_gpiov2/, with a short report of the sensitisation table, the I-V figures and the deck times in its short/ folder. doc/sensitiser.rst and doc/iv.rst describe the steps.
 
 The committed copies in reports/ are made by `make reports` (`bin/copadscan reports PADSPEC`), which copies the short report of the last run into reports/. It refuses a report whose run was made from a tree with uncommitted changes or from an unknown commit, and one whose commit differs from HEAD in lib/, decks/, pads/ or bin/, so that a committed report always names the clean commit that made it. The usual order is to commit the sources, run `make ibis`, run `make reports` and commit reports/.
 
@@ -26,6 +26,7 @@ The committed copies in reports/ are made by `make reports` (`bin/copadscan repo
 | the sky130A kit in $PDK_ROOT | pad netlist, device models and Liberty files, read in place |
 | python3 (3.11 or later, for tomllib) | reads the limits of signoff/copadscan.limits.toml for the I-V step and one unit test |
 | gnuplot | the report's plots of each I-V table against its sweep |
+| coreutils and util-linux | sha256sum for cache keys and digests, and setpriv, which ends a step's workers and ngspice runs with the step |
 | signoff | the project's sign-off |
 
 `signoff run signoff/copadscan.toml` judges the figures that our benches print. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which lists the parts, pads and faults of the design not built yet and the drive modes and columns that the I-V step left out, so no release is made while it holds a row. `bin/copadscan check-pending signoff/pending` fails when an accuracy figure stands on that list or when a mode or column that the last run left out is missing from it.
