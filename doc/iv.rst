@@ -140,12 +140,25 @@ netlist. This compares two simulations at one point, so a factor of 2, a sign
 or a pull-up referenced to the wrong rail fails.
 
 Off-grid check. A second session per corner and mode solves the three control
-settings at fresh pad voltages off the grid, 3.7 mV above a grid point: 20
-points over each table's range and 20 more between 0 and VDDIO. The pad
-voltage is a ``pwl()`` table of a swept index, so one DC sweep visits all
-points, with filler points that keep every step within 0.1 V. The written
-tables are compared with the unfitted transistor difference at each point.
-This is the measurement that the iv bench makes on signoff's netlist.
+settings at fresh pad voltages off the 10 mV grid. The pad voltages lie 3.7 mV
+above every grid point of each table's whole range, the same set for every
+table, corner and mode, so a rail-referenced table sees them 3.7 mV below a
+grid point. Each table also gets a point in the first and the last 10 mV
+interval of its range and 20 points between 0 and VDDIO. A fitted stretch
+therefore cannot lie between two points, as it could when each range had
+only 20 points (about 0.8 V apart for gpiov2). The pad voltage is a ``pwl()``
+table of a swept index, so one DC sweep visits all points, each starting from
+the previous one. The written tables are compared with the unfitted
+transistor difference at each point. This is the measurement that the iv
+bench makes on signoff's netlist.
+
+The points are 10 mV apart, as in the sweeps, because a coarser pitch lost
+points. At a 50 mV pitch Newton failed on the step from 0.3037 V to 0.3537 V
+of DM = 110 at ff in all three settings, gmin and source stepping failed, and
+ngspice's transient operating point then solved the disabled pad at 1.27 mA,
+where the same point reached in 10 mV steps gives 0.35 nA. A single 40 mV
+step to 0.3437 V converged. The runner fails such a run, and the check
+costs about as much as the three sweeps.
 
 Left-out modes and columns. A column whose monotone fit moves a point by more
 than either limit, or whose off-grid error passes either limit, is written as
@@ -257,6 +270,97 @@ VDDIO, although the off-grid error of the fitted column is 1.78%. The
 written set is therefore the two open-drain modes with all three columns and
 the four modes with a strong pull-up with typ and max.
 
+Why the weak modes are left out
+-------------------------------
+
+The weak driver and the slow driver of gpiov2 reach the pad through one 250 Ohm
+resistor, Xresd_q0 (a res250only_small) in sky130_fd_io__gpiov2_odrvr_sub, and
+their currents do not add. The probe doc/probes/weak_branches.tcl shows this.
+It writes a copy of the prepared netlist with a 0 V source in series with each
+branch of the pad net and runs the onhigh and disabled sweeps of the built deck
+of DM = 111, SLOW = 0 at tt on the copy, from -8 V to 11 V in 50 mV steps, one
+ngspice session per sweep. The deck is
+``build/cache/015241b31b025cf009389aaadf543bda2469d48ec51052f4f3de640863f18989/deck.sp``.
+The run below was made on Mon Dec 21 01:31:21 UTC 2026 with ``tclsh
+doc/probes/weak_branches.tcl OUT``, OUT being a folder outside the repository,
+and its two sessions took 16.4 s and 18.0 s of CPU time.
+
+At every point the pad current equals the sum of the branch currents on the pad
+within 0.01 pA, and each branch equals the branches behind it within 1 pA. The
+run's pad difference matches that of the built 10 mV sweeps at the shared
+points within 124 pA between 0 and VDDIO and within 46 uA over the sweep, and
+both give -0.7515 mA at -0.6 V and -0.3530 mA at -8 V. The table gives each
+branch's on-high minus disabled current, into the pad.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - Largest change
+     - Largest change between 0 and VDDIO
+   * - weak driver, behind com_res_weak and the shared resistor
+     - -0.834 mA at -2.75 V
+     - -0.689 mA at 0 V, the drive itself
+   * - slow driver, behind com_res_strong_slow and the shared resistor
+     - 0.475 mA at -4.80 V
+     - 3.9 pA
+   * - strong pull-up, 28 legs
+     - -75 uA at 4.30 V
+     - 0.35 pA
+   * - strong pull-down, 28 legs
+     - -39 uA at -0.80 V
+     - 0.02 pA
+   * - analog mux pull-up and pull-down
+     - -2.5 uA at 4.30 V
+     - 0.14 pA
+   * - analog mux pass gates
+     - 0.26 uA at 6.15 V
+     - 0.69 pA
+   * - input path: its own 250 Ohm resistor, two grounded-gate clamps, receiver
+     - -31 nA at -0.80 V
+     - below 0.01 pA
+   * - resistors to PAD_A_ESD_0_H, PAD_A_ESD_1_H and PAD_A_NOESD_H
+     - 0
+     - 0
+
+The changes of the strong legs, the analog mux and the input path lie at
+isolated points, the largest where the clamps turn on. Each is at most 9.8e-4
+of the branch's own current, inside ngspice's RELTOL of 1e-3, so it is solver
+tolerance and not circuit behaviour. These points still move the pad difference
+by up to 77 uA (at 4.30 V), about a tenth of the weak drive.
+
+Below ground the slow driver's off pull-down FET conducts as a clamp, 16.35 mA
+at -8 V in the disabled sweep. With the weak pull-up on, its current through
+the shared resistor lifts the node behind it, and the slow clamp carries up to
+0.475 mA less (at -4.80 V, and 0.473 mA less at -8 V). Above VDDIO the slow
+driver's off pull-up FET loses up to 0.090 mA in the same way, at 8 V. The pad
+difference therefore falls in size from 0.7515 mA at -0.6 V to 0.3530 mA at
+-8 V, while the weak branch alone gives 0.8011 mA and 0.8261 mA there.
+
+The weak branch does not add up within itself either. Its off pull-down FET
+clamps 0.706 mA at -8 V in the disabled sweep and less than 30 pA in the
+on-high sweep, where the pull-up holds their shared node high. The current of
+the pull-up FETs rises monotonically with the pad voltage, from -1.532 mA at
+-8 V to -0.689 mA at 0 V. The branch's difference, that current less the lost
+clamp, is -0.826 mA at -8 V and -0.834 mA at -2.75 V. It steps against its sign
+105 times between -8 V and -2.75 V and 73 times between 7.35 V and 11 V, by at
+most 0.11 uA a step.
+
+Between 0 and VDDIO neither clamp conducts. There the pad difference equals the
+weak branch's within 3.9 pA (at 0 V) and the sum of the weak and slow branches
+within 1.2 pA. A nondecreasing least-squares fit of the 50 mV curves moves the
+pad difference by 0.367 mA at -0.50 V, 46.7% of its 0.787 mA peak, where the
+step's fit on the 10 mV grid gives 46.4%. The same fit moves the weak branch's
+difference by 5.2 uA, 0.62% of its peak. The move thus comes from the slow
+driver's clamp, not from the weak driver.
+
+An earlier probe, not made with this script, found the same cause but gave the
+weak driver's own current as monotonic and about 0.83 mA at -8 V, and every
+other branch as unchanged. Here 0.83 mA at -8 V is the weak branch's
+difference, which is not monotonic, while the current of its pull-up is
+1.532 mA there. The other branches change only at isolated points and within
+RELTOL, as above.
+
 Known weaknesses
 ----------------
 
@@ -264,9 +368,8 @@ Known weaknesses
   do not where the clamps conduct, and the weak modes cannot be written under
   the fit rule. A table per region, or a driver current measured at an internal
   node, would be needed to model them.
-- The off-grid points are 20 per curve and 20 in the window, so a fitted
-  stretch between points is bounded by the fit-change rule, not by the
-  off-grid figure.
+- The off-grid points are 10 mV apart, so an error narrower than that can
+  still lie between two of them.
 - In the off-grid session ngspice's dynamic gmin stepping fails at some points
   near 0 V of the disabled pad and true gmin stepping then solves them. The
   runner accepts that sequence of messages and no other, because such a point

@@ -61,6 +61,15 @@ proc edit {path from to} {
     copadscan::write_file $path [string replace $text $at [expr {$at + [string length $from] - 1}] $to]
 }
 
+# Drive modes and the sensitisation table of gpiov2 in a scratch build,
+# after the netlist step of the pad spec copy
+proc built_tables {root} {
+    attempt $root [copadscan_command netlist pads/copy.tcl]
+    set build [file join $root build $::cell]
+    file copy [file join $::bad_cases gpiov2_modes.tsv] [file join $build modes.tsv]
+    file copy [file join $copadscan::root reports $::cell.sensitisation.tsv] [file join $build sensitisation.tsv]
+}
+
 # The job script of the cases, on the divider deck
 proc job_command {root action} {
     return [list $::tclsh [file join $::bad_cases job.tcl] $root [file join $::bad_cases divider.sp] op $action]
@@ -210,6 +219,54 @@ pending:2: x:IV.ERROR_PCT  open}
             start [copadscan::spice::Process_start [pid]] since 2026-12-21T00:00:00Z label {divider case}]\n
     } {copadscan_command run-deck [glob -type d [file join $root build runs *]]} 1
     {copadscan run-deck: */build/runs/* (divider case) is in use by process * on * since 2026-12-21T00:00:00Z; another copadscan is running decks in this build folder, so run this step again when it has ended}
+    {}
+
+    sample_entry_without_slow {
+        set spec [file join $root pads copy.tcl]
+        set text [copadscan::read_file $spec]
+        regsub {sample \{.*\}\n?$} $text "sample {\n    {DM\[2\] 1 DM\[1\] 1 DM\[0\] 0}\n}\n" text
+        copadscan::write_file $spec $text
+        built_tables $root
+    } {copadscan_command iv pads/copy.tcl --modes sample} 1
+    {copadscan iv: pads/copy.tcl: sample entry {DM\[2\] 1 DM\[1\] 1 DM\[0\] 0} gives no level for SLOW}
+    {}
+
+    limit_inf {
+        edit [file join $root signoff copadscan.limits.toml] "figure = \"iv.error_pct\"\nmax = 5" "figure = \"iv.error_pct\"\nmax = inf"
+    } {copadscan_command iv pads/copy.tcl --modes sample} 1
+    {copadscan iv: */signoff/copadscan.limits.toml: spec row iv_error has max = inf, not a finite number greater than zero}
+    {}
+
+    limit_nan {
+        edit [file join $root signoff copadscan.limits.toml] "figure = \"iv.window_error_pct\"\nmax = 5" "figure = \"iv.window_error_pct\"\nmax = nan"
+    } {copadscan_command iv pads/copy.tcl --modes sample} 1
+    {copadscan iv: */signoff/copadscan.limits.toml: spec row iv_window has max = nan, not a finite number greater than zero}
+    {}
+
+    limit_negative {
+        edit [file join $root signoff copadscan.limits.toml] "figure = \"iv.error_pct\"\nmax = 5" "figure = \"iv.error_pct\"\nmax = -1"
+    } {copadscan_command iv pads/copy.tcl --modes sample} 1
+    {copadscan iv: */signoff/copadscan.limits.toml: spec row iv_error has max = -1, not a finite number greater than zero}
+    {}
+
+    limits_garbled {
+        edit [file join $root signoff copadscan.limits.toml] "figure = \"iv.error_pct\"\nmax = 5" "figure = \"iv.error_pct\"\nmax = = 5"
+    } {copadscan_command iv pads/copy.tcl --modes sample} 1
+    {copadscan iv: */signoff/copadscan.limits.toml: not valid TOML: * (at line *, column *)}
+    {}
+
+    pending_key_before_no_break_space {
+        copadscan::write_file [file join $root pending] "copadscan:spec:iv_error\u00a0open at ss\n"
+    } {copadscan_command check-pending pending} 1
+    {copadscan check-pending: an accuracy figure stands on the pending list:
+pending:1: copadscan:spec:iv_error*open at ss}
+    {}
+
+    iv_after_one_corner {
+        attempt $root [copadscan_command netlist pads/sky130_fd_io__top_gpiov2.tcl]
+        copadscan::write_file [file join $root build $::cell tt figures.tsv] "polarity_mismatches\t0\n"
+    } {copadscan_command iv pads/sky130_fd_io__top_gpiov2.tcl --modes sample} 1
+    {copadscan iv: */build/sky130_fd_io__top_gpiov2/sensitisation.tsv: no such file; the sensitiser has results at tt, but only a run of every corner writes this file, and the corners already run come from the cache: run bin/copadscan sensitise pads/sky130_fd_io__top_gpiov2.tcl}
     {}
 
     report_after_one_corner {

@@ -670,7 +670,7 @@ test iv-10.4 {check points carry the pad voltage of rail-referenced tables and t
         lappend result $table [llength $here] [llength $inside] $wrong
     }
     set result
-} -result {pulldown 38 23 0 pullup 38 23 0 gnd_clamp 35 22 0 power_clamp 20 0 0}
+} -result {pulldown 120 30 0 pullup 142 50 0 gnd_clamp 80 30 0 power_clamp 42 0 0}
 
 test iv-10.5 {check voltages hold VDDIO/2, VDDIO and every pad voltage once, ascending} -body {
     set points [copadscan::iv::check_points $ranges 0.3]
@@ -683,11 +683,50 @@ test iv-10.5 {check voltages hold VDDIO/2, VDDIO and every pad voltage once, asc
     }
     list [expr {"0.1500" in $voltages}] [expr {"0.3000" in $voltages}] $missing \
         [expr {$voltages eq [lsort -real -unique $voltages]}] [lindex $voltages 0] [lindex $voltages end]
-} -result {1 1 0 1 -0.4937 0.7937}
+} -result {1 1 0 1 -0.4963 0.7937}
 
 test iv-10.6 {filler points keep every step within 0.1 V, a step of exactly 0.1 V gets none} -body {
     copadscan::iv::check_voltages {{pad 1.0000} {pad 1.2002}} 1.1
 } -result {0.5500 0.6400 0.7300 0.8200 0.9100 1.0000 1.1000 1.1501 1.2002}
+
+test iv-10.7 {check points lie at most the pitch apart over each whole range, ends included} -body {
+    set wide [copadscan::iv::ranges {3.0 3.3 5.5}]
+    set result {}
+    foreach table {pulldown pullup} {
+        set xs [lmap point [lsearch -all -inline [copadscan::iv::check_points $wide 3.3] "table $table *"] {dict get $point voltage}]
+        set gap 0.0
+        foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+            set gap [expr {max($gap, $b - $a)}]
+        }
+        lappend result $table [format %.4f [lindex $xs 0]] [format %.4f [lindex $xs end]] [expr {$gap <= $copadscan::iv::pitch + 1e-9}]
+    }
+    set result
+} -result {pulldown -5.4963 10.9937 1 pullup -5.4963 10.9963 1}
+
+# A written pull-down 1 A/V over -0.4..0.8 V and a transistor difference
+# that follows it but for a bump 20 mV wide that the fit would hide
+proc bumped {pad} {
+    set value [expr {$pad}]
+    if {$pad > 0.55 && $pad < 0.57} {
+        set value [expr {$value + 0.5}]
+    }
+    return $value
+}
+
+test iv-10.8 {a narrow error between two of the old 20 points is found} -body {
+    set points [copadscan::iv::check_points $ranges 0.3]
+    set voltages [copadscan::iv::check_voltages $points 0.3]
+    set currents [dict create]
+    foreach v $voltages {
+        dict set currents onhigh $v 0.0
+        dict set currents onlow $v [bumped $v]
+        dict set currents disabled $v 0.0
+    }
+    set tables [dict create pulldown [dict create voltages {-0.4 0.8} columns {typ {-0.4 0.8}}]]
+    set compared [copadscan::iv::compare dm100_slow0 typ 0.3 $points $currents $tables]
+    set old [lmap x [copadscan::iv::offgrid -40 80] {expr {$x > 0.55 && $x < 0.57}}]
+    list [expr {1 in $old}] [format %.1f [dict get [copadscan::iv::figures $compared] error_pct]]
+} -result {0 47.0}
 
 # Modes
 
@@ -721,7 +760,7 @@ test iv-11.5 {select gives all modes or the named sample} -body {
 
 test iv-11.6 {a sample mode that is not found fails} -body {
     copadscan::iv::select [case_modes] {{DM[1] 1 DM[0] 1 SLOW 0} {DM[1] 0 DM[0] 0 SLOW 0}} sample
-} -returnCodes error -result {sample mode dm00_slow0 is not a drive mode of the sensitisation}
+} -returnCodes error -result {sample entry {DM[1] 0 DM[0] 0 SLOW 0} is not a drive mode of the sensitisation}
 
 test iv-11.7 {an unknown choice fails} -body {
     copadscan::iv::select [case_modes] {} some
@@ -780,6 +819,60 @@ test iv-11.16 {a mode whose enable has no sense fails} -body {
     copadscan::iv::read_modes $path
 } -returnCodes error -match glob -result {*row 1: enable 'none' is neither Active-Low nor Active-High}
 
+# Sample entries against three DM bits, where DM = 110 comes first and a
+# name made from an entry's own order would pick it for DM = 011
+proc bus_modes {} {
+    set header "DM\[2\]\tDM\[1\]\tDM\[0\]\tSLOW\tmodel_type\tpolarity\tenable\tenable_pin\treleased\tout_1\tout_0\n"
+    set rest "I/O\tNon-Inverting\tActive-Low\tOE_N\t0\tpull-up\tpull-down\n"
+    set path [makeFile "$header[join {1 1 0 0} \t]\t$rest[join {0 1 1 0} \t]\t$rest[join {1 0 0 0} \t]\t$rest" modes_bus.tsv]
+    copadscan::iv::read_modes $path
+}
+
+proc sample_of {sample} {
+    lmap mode [copadscan::iv::select [bus_modes] $sample sample] {
+        list [dict get $mode name] [dict get $mode setting]
+    }
+}
+
+test iv-11.17 {an entry listed from DM[0] up selects DM = 011, not 110} -body {
+    sample_of {{DM[0] 1 DM[1] 1 DM[2] 0 SLOW 0}}
+} -result {{dm011_slow0 {{DM[2]} 0 {DM[1]} 1 {DM[0]} 1 SLOW 0}}}
+
+test iv-11.18 {the same entry in the modes' order selects the same mode, and 110 stays apart} -body {
+    sample_of {{DM[2] 0 DM[1] 1 DM[0] 1 SLOW 0} {SLOW 0 DM[2] 1 DM[0] 0 DM[1] 1}}
+} -result {{dm011_slow0 {{DM[2]} 0 {DM[1]} 1 {DM[0]} 1 SLOW 0}} {dm110_slow0 {{DM[2]} 1 {DM[1]} 1 {DM[0]} 0 SLOW 0}}}
+
+test iv-11.19 {an entry without SLOW fails naming SLOW} -body {
+    sample_of {{DM[2] 1 DM[1] 1 DM[0] 0}}
+} -returnCodes error -result {sample entry {DM[2] 1 DM[1] 1 DM[0] 0} gives no level for SLOW}
+
+test iv-11.20 {an entry with a pin the modes do not have fails} -body {
+    sample_of {{DM[2] 1 DM[1] 1 DM[0] 0 SLOW 0 VTRIP_SEL 0}}
+} -returnCodes error -result {sample entry {DM[2] 1 DM[1] 1 DM[0] 0 SLOW 0 VTRIP_SEL 0} names VTRIP_SEL, which is not a pin of the drive modes}
+
+test iv-11.21 {a level of 2 or 01 fails} -body {
+    list [catch {sample_of {{DM[2] 1 DM[1] 1 DM[0] 2 SLOW 0}}} message] $message \
+        [catch {sample_of {{DM[2] 1 DM[1] 1 DM[0] 01 SLOW 0}}} message] $message
+} -result {1 {sample entry {DM[2] 1 DM[1] 1 DM[0] 2 SLOW 0} gives DM[0] level '2', not 0 or 1} 1 {sample entry {DM[2] 1 DM[1] 1 DM[0] 01 SLOW 0} gives DM[0] level '01', not 0 or 1}}
+
+test iv-11.22 {a pin given twice fails, with a level that differs or the same} -body {
+    list [catch {sample_of {{DM[0] 1 DM[1] 1 DM[2] 0 SLOW 0 DM[0] 0}}} message] $message \
+        [catch {sample_of {{DM[0] 1 DM[1] 1 DM[0] 1 DM[2] 0 SLOW 0}}} message] $message
+} -result {1 {sample entry {DM[0] 1 DM[1] 1 DM[2] 0 SLOW 0 DM[0] 0} gives DM[0] twice} 1 {sample entry {DM[0] 1 DM[1] 1 DM[0] 1 DM[2] 0 SLOW 0} gives DM[0] twice}}
+
+test iv-11.23 {an entry with a pin and no level fails} -body {
+    sample_of {{DM[2] 1 DM[1] 1 DM[0] 0 SLOW}}
+} -returnCodes error -result {sample entry {DM[2] 1 DM[1] 1 DM[0] 0 SLOW} is not a list of pins and levels}
+
+test iv-11.24 {a whole entry that matches no mode fails with the entry shown} -body {
+    sample_of {{DM[2] 1 DM[1] 1 DM[0] 0 SLOW 0} {DM[0] 1 DM[1] 1 DM[2] 1 SLOW 0}}
+} -returnCodes error -result {sample entry {DM[0] 1 DM[1] 1 DM[2] 1 SLOW 0} is not a drive mode of the sensitisation}
+
+test iv-11.25 {a garbled entry or sample fails} -body {
+    list [catch {sample_of {{DM[2] 1 "DM[1]" 1 DM[0] "0 SLOW 0}}} message] $message \
+        [catch {sample_of "\{DM\[2\] 1 DM\[1\] 1 DM\[0\] 0 SLOW 0"} message] $message
+} -result {1 {sample entry {DM[2] 1 "DM[1]" 1 DM[0] "0 SLOW 0} is not a list of pins and levels} 1 {the pad spec's sample is not a list of entries}}
+
 # Half-rail check
 
 # Sweeps around VDDIO/2 = 0.15 V: 0.2 mA released, the drive on top, and far
@@ -820,5 +913,27 @@ test iv-12.6 {a garbled or zero resistance fails} -body {
     list [catch {copadscan::iv::half_rail dm11 tt {up 300 down 15O} [half_sweeps 1e-3 5e-4] 14 0.3 0.005} message] $message \
         [catch {copadscan::iv::half_rail dm11 tt {up 0 down 150} [half_sweeps 1e-3 5e-4] 14 0.3 0.005} message] $message
 } -result {1 {dm11 at tt: R_down is '15O', not a resistance} 1 {dm11 at tt: R_up is '0', not a resistance}}
+
+# Written, written without a column, or left out
+
+test iv-18.1 {a mode with no column that misses is written whole} -body {
+    copadscan::iv::decision {typ min max} {}
+} -result {status written left_out - dropped {}}
+
+test iv-18.2 {a min or max column that misses is left out, named in column order whichever came first} -body {
+    list [copadscan::iv::decision {typ min max} {min {{fit 6%}}}] \
+        [copadscan::iv::decision {typ min max} {max {{error 7%}} min {{fit 6%} {window 8%}}}]
+} -result {{status {written without min: fit 6%} left_out min dropped min} {status {written without min and max: fit 6%; window 8%; error 7%} left_out min,max dropped {min max}}}
+
+test iv-18.3 {a typical column that misses leaves the mode out, in both orders} -body {
+    list [copadscan::iv::decision {typ min max} {typ {{fit 41%}}}] \
+        [copadscan::iv::decision {typ min max} {max {{error 7%}} typ {{fit 41%}}}]
+} -result {{status {left out: fit 41%} left_out all dropped typ} {status {left out: fit 41%; error 7%} left_out all dropped {typ max}}}
+
+test iv-18.4 {a column not of the pad, a column without a reason and no columns fail} -body {
+    list [catch {copadscan::iv::decision {typ min max} {nokit {{fit 1%}}}} a] $a \
+        [catch {copadscan::iv::decision {typ min max} {min {}}} b] $b \
+        [catch {copadscan::iv::decision {} {}} c] $c
+} -result {1 {decision: column nokit is not one of typ, min, max} 1 {decision: column min misses with no reason given} 1 {decision: no columns given}}
 
 cleanupTests

@@ -119,6 +119,22 @@ test liberty-4.3 {arcs of a missing pin fail} -body {
     copadscan::liberty::arcs $good case_pad NOPIN
 } -returnCodes error -result "[case good.lib]:25: cell case_pad has no pin NOPIN"
 
+test liberty-4.4 {a bus's timing group is an arc of every bit, before the bit's own} -body {
+    set bus [copadscan::liberty::read [case bus_timing.lib]]
+    lmap pin {{Y[1]} {Y[0]}} {
+        lmap arc [copadscan::liberty::arcs $bus case_bus $pin] {
+            list [dict get $arc related_pin] [dict get $arc timing_type] [dict get $arc line]
+        }
+    }
+} -result {{{EN three_state_enable 30} {A combinational 36}} {{EN three_state_enable 30}}}
+
+test liberty-4.5 {the related pin filter finds a bus arc and a bit arc} -body {
+    set bus [copadscan::liberty::read [case bus_timing.lib]]
+    list [lmap arc [copadscan::liberty::arcs $bus case_bus {Y[1]} EN] {dict get $arc line}] \
+        [lmap arc [copadscan::liberty::arcs $bus case_bus {Y[1]} A] {dict get $arc line}] \
+        [copadscan::liberty::arcs $bus case_bus {Y[0]} A]
+} -result {30 36 {}}
+
 # When conditions
 test liberty-5.1 {a conjunction of pins} -body {
     copadscan::liberty::when_settings "(  !OE_N & DM\[2\] & !DM\[1\] & DM\[0\] & !SLOW )"

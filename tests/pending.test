@@ -18,11 +18,11 @@ test pending-1.7 {the window row of the I-V bench is found by its spec name} -bo
     llength [copadscan::pending::accuracy_rows [makeFile "copadscan:spec:iv_window  6% at ss\n" pending.e]]
 } -result 1
 
-test pending-1.8 {a pattern or a bare spec key that covers an accuracy row is found} -body {
-    lmap text {"copadscan:spec:iv_*  open" "copadscan:spec  open" "*:spec:*  open" "copadscan:spec:iv_monotonic  open"} {
+test pending-1.8 {a pattern, a bare spec key or an empty item that covers an accuracy row is found} -body {
+    lmap text {"copadscan:spec:iv_*  open" "copadscan:spec  open" "*:spec:*  open" "copadscan:spec:iv_monotonic  open" "copadscan:spec:  open"} {
         llength [copadscan::pending::accuracy_rows [makeFile "$text\n" pending.f]]
     }
-} -result {1 1 1 0}
+} -result {1 1 1 0 1}
 
 test pending-1.9 {spec rows and figure names are found in any case} -body {
     lmap text {
@@ -95,5 +95,62 @@ test pending-2.3 {a garbled modes table fails} -body {
     copadscan::write_file [file join $build pad iv modes.tsv] "mode\tmodel_type\tleft_out\tstatus\ndm111\tI/O\n"
     copadscan::pending::unlisted_modes [makeFile "design:part:vt  not built\n" pending.k] $build
 } -returnCodes error -match glob -result {*modes.tsv:2: 2 fields, the header has 4}
+
+# Rows with other whitespace. The files are written as UTF-8 whatever the
+# system encoding, and the rows are spelled with \u escapes.
+proc pending_file {name text} {
+    set path [makeFile "" $name]
+    copadscan::write_file $path $text
+    return $path
+}
+
+test pending-3.1 {a key that ends at a no-break space is read as signoff reads it} -body {
+    copadscan::pending::accuracy_rows [pending_file pending.nbsp "# rows\ncopadscan:spec:iv_error\u00a0open at ss\n"]
+} -result [list "[file join [temporaryDirectory] pending.nbsp]:2: copadscan:spec:iv_error\u00a0open at ss"]
+
+test pending-3.2 {check fails on a no-break-space row, naming the file and line} -body {
+    copadscan::pending::check [pending_file pending.nbsp_check "design:part:vt  not built\ncopadscan:spec:iv_error\u00a0open at ss\n"] [makeDirectory pending_empty_build]
+} -returnCodes error -match glob -result {an accuracy figure stands on the pending list:*pending.nbsp_check:2: copadscan:spec:iv_error*}
+
+test pending-3.3 {every other whitespace character of signoff ends the key} -body {
+    set separators [list \u000b \f \u001c \u001d \u001e \u001f \u0085 \u1680 \
+        \u2000 \u2001 \u2002 \u2003 \u2004 \u2005 \u2006 \u2007 \u2008 \u2009 \u200a \
+        \u2028 \u2029 \u202f \u205f \u3000]
+    lmap separator $separators {
+        llength [copadscan::pending::accuracy_rows [pending_file pending.space "copadscan:spec:iv_error${separator}open\n"]]
+    }
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+
+test pending-3.4 {whitespace before the key or after it is trimmed as signoff trims it} -body {
+    lmap text [list "\u001ccopadscan:spec:iv_error open" "\u3000copadscan:spec:iv_window\u00a0" "\u00a0\u001fcopadscan:spec:iv_error\u2028\u001f"] {
+        llength [copadscan::pending::accuracy_rows [pending_file pending.trim "$text\n"]]
+    }
+} -result {1 1 1}
+
+test pending-3.5 {comments and blank lines behind whitespace of any kind are skipped} -body {
+    copadscan::pending::accuracy_rows [pending_file pending.comment "\u001c# copadscan:spec:iv_error\n\u3000# copadscan:spec:iv_window\n\u00a0\u001d\n"]
+} -result {}
+
+test pending-3.6 {ordinary rows with a tab after the key pass} -body {
+    copadscan::pending::check [pending_file pending.tab "design:part:vt\tnot built\ncopadscan:spec:iv_monotonic\topen\n"] [makeDirectory pending_tab_build]
+} -result {}
+
+test pending-3.7 {a key holding a character that Tcl calls space and signoff does not fails, naming the file and line} -body {
+    lmap character [list \u180e \u200b \u2060 \ufeff] {
+        catch {copadscan::pending::accuracy_rows [pending_file pending.hidden "# rows\ncopadscan:spec:iv_error${character}x open\n"]} message
+        string map [list [file join [temporaryDirectory] pending.hidden] FILE $character ""] $message
+    }
+} -result [lmap code {180E 200B 2060 FEFF} {
+    string cat "FILE:2: the key 'copadscan:spec:iv_errorx' holds U+$code, which signoff does not read as a space"
+}]
+
+test pending-3.8 {left-out modes are found by keys that end at a tab or another whitespace character} -body {
+    set build [makeDirectory pending_space_build]
+    file mkdir [file join $build pad iv]
+    copadscan::write_file [file join $build pad iv modes.tsv] "mode\tmodel_type\tleft_out\tstatus\ndm110\tI/O\tmin\twritten without min\ndm111\tI/O\tall\tleft out\n"
+    lmap rows [list "design:iv_left_out:dm111\u00a045%\ndesign:iv_left_out:dm110.min\t5.7%" "design:iv_left_out:dm111\u200945%\ndesign:iv_left_out:dm110.min\u001f5.7%"] {
+        copadscan::pending::unlisted_modes [pending_file pending.modes "$rows\n"] $build
+    }
+} -result {{} {}}
 
 cleanupTests

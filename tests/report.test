@@ -436,4 +436,76 @@ test report-8.4 {the report gives the recorded ngspice version and runs no ngspi
     set copadscan::spice::ngspice $saved
 } -result 1
 
+# Tables
+
+# Message of report::write on a fresh case root with strings of one build
+# file replaced, or the report if it is written
+proc report_garbled {file replacements} {
+    set root [case_root]
+    set path [case_build $root {*}[file split $file]]
+    set text [copadscan::read_file $path]
+    foreach {from to} $replacements {
+        if {[string first $from $text] < 0} {
+            error "$path has no '$from'"
+        }
+    }
+    copadscan::write_file $path [string map $replacements $text]
+    if {[catch {report_write $root} message]} {
+        return [string map [list [case_build $root]/ BUILD/] $message]
+    }
+    return [copadscan::read_file [case_build $root report.md]]
+}
+
+test report-9.1 {a row one field short fails naming the table and the row} -body {
+    copadscan::report::Table {Pin {Run a} {Run b}} {{OE_N high-Z high-Z} {HLD_H_N pull-up}}
+} -returnCodes error -result {table 'Pin': the row 'HLD_H_N | pull-up' has 2 fields, the header has 3}
+
+test report-9.2 {a row one field long fails naming the table and the row} -body {
+    copadscan::report::Table {Pin {Run a} {Run b}} {{OE_N high-Z high-Z 0} {HLD_H_N pull-up pull-down}}
+} -returnCodes error -result {table 'Pin': the row 'OE_N | high-Z | high-Z | 0' has 4 fields, the header has 3}
+
+test report-9.3 {rows with a field under each heading make the table} -body {
+    copadscan::report::Table {Pin {Run a}} {{OE_N high-Z} {HLD_H_N {}}}
+} -result "| Pin | Run a |\n|---|---|\n| OE_N | high-Z |\n| HLD_H_N |  |\n"
+
+test report-9.4 {the holds table gives all nine columns of the file under their headings} -body {
+    set root [case_root]
+    report_write $root
+    set text [copadscan::read_file [case_build $root report.md]]
+    list [string match "*\n| Pin | Run a | Run b | Hold | Enable | IN, pad low, run a (V) | IN, pad high, run a (V) | IN, pad low, run b (V) | IN, pad high, run b (V) |\n|---|---|---|---|---|---|---|---|---|\n| HLD_H_N | pull-up | pull-down | 1 | 0 | 0.000121 | 1.79991 | 0.000122 | 1.79992 |\n| OE_N | high-Z | high-Z | 0 | 1 | 0.000118 | 1.79993 | 0.000119 | 1.79994 |\n\n*" $text]
+} -result 1
+
+test report-9.5 {a holds row one field short or one long fails with the file and line} -body {
+    list [report_garbled tt/holds.tsv [list "\t1.79994\n" "\n"]] \
+        [report_garbled tt/holds.tsv [list "\t1.79992\n" "\t1.79992\t1.8\n"]]
+} -result {{BUILD/tt/holds.tsv:3: 8 fields, the header has 9} {BUILD/tt/holds.tsv:2: 10 fields, the header has 9}}
+
+test report-9.6 {a holds column without a heading is shown under its own name} -body {
+    set text [report_garbled tt/holds.tsv [list "inhigh_b\n" "inhigh_b\tinmid_a\n" \
+        "1.79992\n" "1.79992\t0.9\n" "1.79994\n" "1.79994\t0.8\n"]]
+    list [string match "*| IN, pad high, run b (V) | inmid_a |\n|---|---|---|---|---|---|---|---|---|---|\n| HLD_H_N | pull-up | pull-down | 1 | 0 | 0.000121 | 1.79991 | 0.000122 | 1.79992 | 0.9 |\n| OE_N | high-Z | high-Z | 0 | 1 | 0.000118 | 1.79993 | 0.000119 | 1.79994 | 0.8 |\n*" $text]
+} -result 1
+
+test report-9.7 {a missing holds file fails with its path, an empty one as having no header} -body {
+    set root [case_root tt/holds.tsv]
+    catch {report_write $root} missing
+    set root [case_root]
+    copadscan::write_file [case_build $root tt holds.tsv] ""
+    catch {report_write $root} empty
+    list [string map [list [case_build $root]/ BUILD/] $missing] [string map [list [case_build $root]/ BUILD/] $empty]
+} -result {{BUILD/tt/holds.tsv: no such file} {BUILD/tt/holds.tsv: no header line}}
+
+test report-9.8 {a row of the wrong length in any other file of a report table fails with the file and line} -body {
+    lmap {file from to} {
+        netlist/cone.tsv "OE_N\tcore\tVCCHIB\tVCCHIB\n" "OE_N\tcore\tVCCHIB\n"
+        netlist/substitutions.tsv "\t0.6\n" "\t0.6\t1\n"
+        modes.tsv "\t-\t100\n" "\t100\n"
+        tt/figures.tsv "flip_changes\t0\n" "flip_changes\t0\t1\n"
+        deck_times.tsv "sensitise holds tt\t115.4\n" "sensitise holds tt\n"
+        times.tsv "netlist\t-\t3.1\t" "netlist\t3.1\t"
+    } {
+        report_garbled $file [list $from $to]
+    }
+} -result {{BUILD/netlist/cone.tsv:5: 3 fields, the header has 4} {BUILD/netlist/substitutions.tsv:2: 6 fields, the header has 5} {BUILD/modes.tsv:4: 11 fields, the header has 12} {BUILD/tt/figures.tsv:5: 3 fields, expected a figure name and its value} {BUILD/deck_times.tsv:5: 1 fields, expected a deck label and its seconds} {BUILD/times.tsv:1: expected a step, its corners, seconds, end time, commit and tree state}}
+
 cleanupTests

@@ -2,6 +2,8 @@ package require tcltest 2.5
 namespace import -force tcltest::*
 package require copadscan
 
+set limits [file join [file dirname [file normalize [info script]]] cases limits]
+
 test util-1.1 {SPICE numbers with and without a scale} -body {
     lmap {text value} {1.5k 1500 10u 1e-5 3meg 3e6 2.5 2.5 -4e-3 -0.004 7mil 1.778e-4 1f 1e-15} {
         expr {abs([copadscan::spice_number $text] / $value - 1.0) < 1e-12}
@@ -80,5 +82,82 @@ test util-2.1 {a table reads back as dicts} -setup {
 test util-2.2 {an empty table file fails} -body {
     copadscan::read_table [makeFile "" empty.tsv]
 } -returnCodes error -match glob -result {*empty.tsv:1: no header line}
+
+test util-2.3 {a table of only a header line has no rows} -body {
+    copadscan::read_table [makeFile "pin\tlevel" header_only.tsv]
+} -result {}
+
+test util-2.4 {a comment line before the header is skipped} -body {
+    copadscan::read_table [makeFile "# levels\npin\tlevel" commented.tsv]
+} -result {}
+
+test util-2.5 {a line after a comment and the header is counted from the top of the file} -body {
+    copadscan::read_table [makeFile "# levels\npin\tlevel\nOUT" commented_short.tsv]
+} -returnCodes error -match glob -result {*commented_short.tsv:3: 1 fields, the header has 2}
+
+# Limits files
+test util-3.1 {the locked limits give the I-V bounds} -body {
+    list [copadscan::spec_limit iv_error] [copadscan::spec_limit iv_window]
+} -result {5 5}
+
+test util-3.2 {a small positive max is taken} -body {
+    expr {[copadscan::spec_limit iv_error [file join $limits small.toml]] == 1e-9}
+} -result 1
+
+test util-3.3 {an infinite max fails naming the file, row and value} -body {
+    copadscan::spec_limit iv_error [file join $limits inf.toml]
+} -returnCodes error -match glob -result {*/limits/inf.toml: spec row iv_error has max = inf, not a finite number greater than zero}
+
+test util-3.4 {a max of minus infinity fails} -body {
+    copadscan::spec_limit iv_error [file join $limits minus_inf.toml]
+} -returnCodes error -match glob -result {*/limits/minus_inf.toml: spec row iv_error has max = -inf, not a finite number greater than zero}
+
+test util-3.5 {a max of nan fails} -body {
+    copadscan::spec_limit iv_error [file join $limits nan.toml]
+} -returnCodes error -match glob -result {*/limits/nan.toml: spec row iv_error has max = nan, not a finite number greater than zero}
+
+test util-3.6 {a negative max fails} -body {
+    copadscan::spec_limit iv_error [file join $limits negative.toml]
+} -returnCodes error -match glob -result {*/limits/negative.toml: spec row iv_error has max = -1, not a finite number greater than zero}
+
+test util-3.7 {a max of zero fails} -body {
+    copadscan::spec_limit iv_error [file join $limits zero.toml]
+} -returnCodes error -match glob -result {*/limits/zero.toml: spec row iv_error has max = 0, not a finite number greater than zero}
+
+test util-3.8 {a string, a boolean or an array as max fails} -body {
+    lmap file {string.toml boolean.toml array.toml} {
+        catch {copadscan::spec_limit iv_error [file join $limits $file]} message
+        string range $message [string length $limits] end
+    }
+} -result {{/string.toml: spec row iv_error has max = "5", not a finite number greater than zero} {/boolean.toml: spec row iv_error has max = true, not a finite number greater than zero} {/array.toml: spec row iv_error has max = [5], not a finite number greater than zero}}
+
+test util-3.9 {a garbled limits file fails naming the file, line and column} -body {
+    copadscan::spec_limit iv_error [file join $limits garbled.toml]
+} -returnCodes error -match glob -result {*/limits/garbled.toml: not valid TOML: * (at line 4, column 9)}
+
+test util-3.10 {a garbled limits file gives no Python traceback} -body {
+    catch {copadscan::spec_limit iv_error [file join $limits garbled.toml]} message
+    string match *Traceback* $message
+} -result 0
+
+test util-3.11 {a missing limits file fails naming it} -body {
+    copadscan::spec_limit iv_error [file join $limits no_such.toml]
+} -returnCodes error -match glob -result {*/limits/no_such.toml: no such file}
+
+test util-3.12 {a limits file without the row fails} -body {
+    copadscan::spec_limit iv_error [file join $limits no_row.toml]
+} -returnCodes error -match glob -result {*/limits/no_row.toml: no spec row is named iv_error}
+
+test util-3.13 {a limits file with the row twice fails} -body {
+    copadscan::spec_limit iv_error [file join $limits two_rows.toml]
+} -returnCodes error -match glob -result {*/limits/two_rows.toml: 2 spec rows are named iv_error}
+
+test util-3.14 {a row without max fails} -body {
+    copadscan::spec_limit iv_error [file join $limits no_max.toml]
+} -returnCodes error -match glob -result {*/limits/no_max.toml: spec row iv_error has no max}
+
+test util-3.15 {spec that is not an array of tables fails} -body {
+    copadscan::spec_limit iv_error [file join $limits not_tables.toml]
+} -returnCodes error -match glob -result {*/limits/not_tables.toml: spec is not an array of tables}
 
 cleanupTests

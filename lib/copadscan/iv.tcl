@@ -10,6 +10,7 @@ namespace eval copadscan::iv {
     variable step 0.01
     variable offset 0.0037
     variable points 20
+    variable pitch 0.01
     variable max_rows 100
     variable step_floor 1e-12
     variable reduction_share 0.1
@@ -590,26 +591,76 @@ proc copadscan::iv::read_modes {path} {
 }
 
 # All modes, or the pad spec's sample, which must name modes that were found
-proc copadscan::iv::select {modes sample choice} {
+proc copadscan::iv::select {modes sample choice {spec_file ""}} {
     switch -- $choice {
         all { return $modes }
         sample {}
         default { copadscan::fail iv "--modes takes sample or all, not '$choice'" }
     }
-    if {[llength $sample] == 0} {
-        copadscan::fail iv "the pad spec names no sample of modes"
+    set where [expr {$spec_file eq "" ? "" : "$spec_file: "}]
+    if {![string is list $sample]} {
+        copadscan::fail iv "${where}the pad spec's sample is not a list of entries"
     }
+    if {[llength $sample] == 0} {
+        copadscan::fail iv "${where}the pad spec names no sample of modes"
+    }
+    set pins {}
+    foreach mode $modes {
+        foreach pin [dict keys [dict get $mode setting]] {
+            if {$pin ni $pins} {
+                lappend pins $pin
+            }
+        }
+    }
+
+    # Entries are matched by level on each pin, in whatever order the pins
+    # are listed. The entry is read as a list, since a dict would drop a pin
+    # given twice.
     set chosen {}
-    foreach setting $sample {
-        set name [mode_name $setting]
+    foreach entry $sample {
+        set shown "${where}sample entry {[string trim $entry]}"
+        if {![string is list $entry] || [llength $entry] % 2 != 0} {
+            copadscan::fail iv "$shown is not a list of pins and levels"
+        }
+        set levels [dict create]
+        foreach {pin level} $entry {
+            if {$pin ni $pins} {
+                copadscan::fail iv "$shown names $pin, which is not a pin of the drive modes"
+            }
+            if {$level ni {0 1}} {
+                copadscan::fail iv "$shown gives $pin level '$level', not 0 or 1"
+            }
+            if {[dict exists $levels $pin]} {
+                copadscan::fail iv "$shown gives $pin twice"
+            }
+            dict set levels $pin $level
+        }
+        foreach pin $pins {
+            if {![dict exists $levels $pin]} {
+                copadscan::fail iv "$shown gives no level for $pin"
+            }
+        }
+
         set found {}
         foreach mode $modes {
-            if {[dict get $mode name] eq $name} {
+            set setting [dict get $mode setting]
+            if {[dict size $setting] != [dict size $levels]} {
+                continue
+            }
+            set same 1
+            dict for {pin level} $setting {
+                if {[dict get $levels $pin] ne $level} {
+                    set same 0
+                    break
+                }
+            }
+            if {$same} {
                 set found $mode
+                break
             }
         }
         if {$found eq ""} {
-            copadscan::fail iv "sample mode $name is not a drive mode of the sensitisation"
+            copadscan::fail iv "$shown is not a drive mode of the sensitisation"
         }
         lappend chosen $found
     }
@@ -748,8 +799,15 @@ proc copadscan::iv::sweep_deck {context mode controls sweep} {
 
 # Off-grid points of one column: the points of every table that ranges
 # names, over its range and between 0 and VDDIO, each with its pad voltage
+# Off-grid points of every table: pad voltages at a fixed pitch over the
+# table's whole range, shared by all tables, corners and modes, with the first
+# and last 10 mV intervals of the range and 20 points between 0 and VDDIO.
+# The pitch is the sweep's own 10 mV. At 50 mV Newton lost the point 0.3537 V
+# of DM = 110 at ff, and ngspice's transient op then solved it on another
+# branch (1.27 mA disabled where small steps give 0.35 nA).
 proc copadscan::iv::check_points {ranges vddio} {
     variable tables
+    variable step
     set v [Steps $vddio VDDIO]
     set points {}
     foreach table [dict keys $tables] {
@@ -757,23 +815,43 @@ proc copadscan::iv::check_points {ranges vddio} {
             continue
         }
         lassign [dict get $ranges $table] lo hi
-        set voltages [offgrid $lo $hi]
+        set referenced [expr {$table in {pullup power_clamp}}]
+        set ends [offgrid $lo $hi]
+        set voltages [dict create]
+        foreach x [list [lindex $ends 0] [lindex $ends end]] {
+            dict set voltages [format %.4f $x] 1
+        }
+        foreach pad [Pitch_pads [expr {$referenced ? $vddio - $hi * $step : $lo * $step}] \
+                [expr {$referenced ? $vddio - $lo * $step : $hi * $step}]] {
+            dict set voltages [format %.4f [expr {$referenced ? $vddio - $pad : $pad}]] 1
+        }
         set window_lo [expr {max($lo, 0)}]
         set window_hi [expr {min($hi, $v)}]
         if {$window_hi > $window_lo} {
             foreach x [offgrid $window_lo $window_hi] {
-                if {$x ni $voltages} {
-                    lappend voltages $x
-                }
+                dict set voltages [format %.4f $x] 1
             }
         }
-        foreach x [lsort -real $voltages] {
-            set pad [expr {$table in {pullup power_clamp} ? $vddio - $x : $x}]
-            lappend points [dict create table $table voltage $x pad [format %.4f $pad] \
+        foreach x [lsort -real [dict keys $voltages]] {
+            set pad [expr {$referenced ? $vddio - $x : $x}]
+            lappend points [dict create table $table voltage [expr {double($x)}] pad [format %.4f $pad] \
                 window [expr {$x >= 0 && $x <= $vddio}]]
         }
     }
     return $points
+}
+
+# Pad voltages k times the pitch plus the offset strictly inside a..b
+proc copadscan::iv::Pitch_pads {a b} {
+    variable pitch
+    variable offset
+    set first [expr {int(ceil(($a - $offset) / $pitch + 1e-9))}]
+    set last [expr {int(floor(($b - $offset) / $pitch - 1e-9))}]
+    set pads {}
+    for {set k $first} {$k <= $last} {incr k} {
+        lappend pads [expr {$k * $pitch + $offset}]
+    }
+    return $pads
 }
 
 # Pad voltages that the off-grid session visits, ascending. Newton from the
@@ -914,6 +992,40 @@ proc copadscan::iv::compare {mode column vddio points currents tables} {
         }
     }
     return [lmap point $compared {dict set point peak [dict get $peaks [dict get $point table]]}]
+}
+
+# What is written of a mode, from the reasons of each column that misses. A
+# column that misses is left out, and the mode is left out with its typical
+# column, the first, which IBIS requires. Columns are named in the order given.
+proc copadscan::iv::decision {columns column_reasons} {
+    if {[llength $columns] == 0} {
+        copadscan::fail iv "decision: no columns given"
+    }
+    set dropped {}
+    set reasons {}
+    dict for {column found} $column_reasons {
+        if {$column ni $columns} {
+            copadscan::fail iv "decision: column $column is not one of [join $columns {, }]"
+        }
+        if {[llength $found] == 0} {
+            copadscan::fail iv "decision: column $column misses with no reason given"
+        }
+    }
+    foreach column $columns {
+        if {[dict exists $column_reasons $column]} {
+            lappend dropped $column
+            lappend reasons {*}[dict get $column_reasons $column]
+        }
+    }
+    set reason [join $reasons "; "]
+    if {[lindex $columns 0] in $dropped} {
+        return [dict create status "left out: $reason" left_out all dropped $dropped]
+    }
+    if {[llength $dropped] == 0} {
+        return [dict create status written left_out - dropped {}]
+    }
+    return [dict create status "written without [join $dropped { and }]: $reason" \
+        left_out [join $dropped ,] dropped $dropped]
 }
 
 # Monotonicity of the driver tables as read back

@@ -11,6 +11,18 @@ namespace eval copadscan::report {
 
     # Folders whose files a run's results depend on
     variable sources {lib decks pads bin}
+
+    # Headings of the netlist and holds tables. A column of the file that is
+    # not named here is shown under its own name.
+    variable headings {
+        cone {pin Pin domain Domain first_rail {First stage rail} related_power_pin related_power_pin}
+        substitutions {name Device from From to To w W l L}
+        holds {
+            pin Pin a {Run a} b {Run b} hold Hold enable Enable
+            inlow_a {IN, pad low, run a (V)} inhigh_a {IN, pad high, run a (V)}
+            inlow_b {IN, pad low, run b (V)} inhigh_b {IN, pad high, run b (V)}
+        }
+    }
 }
 
 proc copadscan::report::Git {args} {
@@ -38,7 +50,14 @@ proc copadscan::report::short_files {spec} {
     return [list $cell.md $cell.sensitisation.tsv $cell.deck_times.tsv]
 }
 
+# A row whose field count differs from the header's fails, since Markdown
+# would shift its fields under the wrong headings.
 proc copadscan::report::Table {header rows} {
+    foreach row $rows {
+        if {[llength $row] != [llength $header]} {
+            copadscan::fail report "table '[lindex $header 0]': the row '[join $row { | }]' has [llength $row] fields, the header has [llength $header]"
+        }
+    }
     set text "| [join $header { | }] |\n|[string repeat ---| [llength $header]]\n"
     foreach row $rows {
         append text "| [join $row { | }] |\n"
@@ -46,13 +65,54 @@ proc copadscan::report::Table {header rows} {
     return $text
 }
 
-proc copadscan::report::Tsv {path} {
-    set rows {}
-    foreach line [split [string trim [copadscan::read_file $path]] \n] {
-        if {[string index $line 0] eq "#"} {
-            continue
+# Line numbers and fields of a tab-separated file, comment lines left out
+proc copadscan::report::Lines {path} {
+    set lines {}
+    set number 0
+    foreach line [split [string trimright [copadscan::read_file $path] \n] \n] {
+        incr number
+        if {[string index $line 0] ne "#"} {
+            lappend lines $number [split $line \t]
         }
-        lappend rows [split $line \t]
+    }
+    return $lines
+}
+
+# Header and rows of a tab-separated file with a header line. Each row must
+# have a field for every column, and the header comes back with the headings
+# of the table named.
+proc copadscan::report::Tsv_table {path {table ""}} {
+    variable headings
+    set lines [Lines $path]
+    set header [lindex $lines 1]
+    if {[llength $header] == 0} {
+        copadscan::fail report "$path: no header line"
+    }
+    set rows {}
+    foreach {number fields} [lrange $lines 2 end] {
+        if {[llength $fields] != [llength $header]} {
+            copadscan::fail report "$path:$number: [llength $fields] fields, the header has [llength $header]"
+        }
+        lappend rows $fields
+    }
+    set names {}
+    if {$table ne ""} {
+        set names [dict get $headings $table]
+    }
+    set header [lmap name $header {
+        expr {[dict exists $names $name] ? [dict get $names $name] : $name}
+    }]
+    return [list $header $rows]
+}
+
+# Rows of a tab-separated file without a header, each of count fields
+proc copadscan::report::Fields {path count what} {
+    set rows {}
+    foreach {number fields} [Lines $path] {
+        if {[llength $fields] != $count} {
+            copadscan::fail report "$path:$number: [llength $fields] fields, expected $what"
+        }
+        lappend rows $fields
     }
     return $rows
 }
@@ -61,7 +121,10 @@ proc copadscan::report::Tsv {path} {
 proc copadscan::report::Times {spec} {
     set path [copadscan::pad::build $spec times.tsv]
     set last [dict create]
-    foreach row [Tsv $path] {
+    foreach {number row} [Lines $path] {
+        if {[llength $row] ni {4 6}} {
+            copadscan::fail report "$path:$number: expected a step, its corners, seconds, end time, commit and tree state"
+        }
         lassign $row step corner seconds when commit tree
         if {$commit eq ""} {
             set commit unknown
@@ -150,28 +213,27 @@ proc copadscan::report::write {spec} {
     set decks [file join $build deck_times.tsv]
     if {[file exists $decks]} {
         append text "\nngspice time of each deck, as measured when it ran:\n\n"
-        append text [Table {Deck Seconds} [Tsv $decks]]
+        append text [Table {Deck Seconds} [Fields $decks 2 "a deck label and its seconds"]]
     }
     set middle ""
 
     append middle "\n## Netlist\n\n"
-    set substitutions [lrange [Tsv [file join $build netlist substitutions.tsv]] 1 end]
     append middle "The pad's hierarchy is read from [dict get $spec netlist] and flattened. "
     append middle "These devices fit no model bin and are replaced by the pad spec:\n\n"
-    append middle [Table {Device From To W L} $substitutions]
+    append middle [Table {*}[Tsv_table [file join $build netlist substitutions.tsv] substitutions]]
     append middle "\nThe pins [join [dict get $spec tie] {, }] are tied to VSSA through 1 GOhm, so that every node has a DC path.\n\n"
     append middle "Control cone, with the domain of each pin's first stage and the Liberty's related_power_pin:\n\n"
-    append middle [Table {Pin Domain {First stage rail} related_power_pin} [lrange [Tsv [file join $build netlist cone.tsv]] 1 end]]
+    append middle [Table {*}[Tsv_table [file join $build netlist cone.tsv] cone]]
 
     foreach corner $corners {
         set process [lindex $corner 1]
         append middle "\n## Corner $process\n\n"
-        append middle "Holds and enables, from the write, flip and change transients (pad state at the end of runs a and b):\n\n"
-        append middle [Table {Pin {Run a} {Run b} Hold Enable} [lrange [Tsv [file join $build $process holds.tsv]] 1 end]]
+        append middle "Holds and enables, from the write, flip and change transients (pad state at the end of runs a and b, and IN with the pad driven low and high):\n\n"
+        append middle [Table {*}[Tsv_table [file join $build $process holds.tsv] holds]]
         append middle "\n"
         set figures {}
         set notes {}
-        foreach row [Tsv [file join $build $process figures.tsv]] {
+        foreach row [Fields [file join $build $process figures.tsv] 2 "a figure name and its value"] {
             lassign $row name value
             if {[string match *_note $name]} {
                 lappend notes "- $value"
@@ -186,8 +248,7 @@ proc copadscan::report::write {spec} {
     }
 
     append middle "\n## Drive modes\n\n"
-    set modes [Tsv [file join $build modes.tsv]]
-    append middle [Table [lindex $modes 0] [lrange $modes 1 end]]
+    append middle [Table {*}[Tsv_table [file join $build modes.tsv]]]
     append middle "\nThe whole sensitisation table is build/$cell/sensitisation.tsv, which `bin/copadscan reports` copies to reports/.\n"
 
     set vddios [dict create]

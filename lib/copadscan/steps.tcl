@@ -592,7 +592,7 @@ proc copadscan::steps::iv {spec only choice emit} {
 
     require_tables $spec
     set modes [copadscan::iv::select [copadscan::iv::read_modes [file join $build modes.tsv]] \
-        [dict get $spec sample] $choice]
+        [dict get $spec sample] $choice [dict get $spec file]]
     set table [copadscan::iv::read_sensitisation [file join $build sensitisation.tsv]]
     Remove_iv_outputs $spec $columns $modes
 
@@ -679,8 +679,10 @@ proc copadscan::steps::iv {spec only choice emit} {
         Write_checks $stem.checks.tsv $checks
     }
 
-    # Tables of each mode from every column that has sweeps
-    set statuses {}
+    # Tables and off-grid figures of each mode from every column that has
+    # sweeps. Every input is read and checked before any table is written,
+    # so that a damaged file leaves no mode half rewritten.
+    set outcomes {}
     foreach mode $modes {
         set name [dict get $mode name]
         set column_sweeps [dict create]
@@ -691,16 +693,8 @@ proc copadscan::steps::iv {spec only choice emit} {
             }
         }
         set result [copadscan::iv::mode_tables $mode $column_sweeps $vddios $ranges $limits]
-        set folder [file join $build iv $name]
-        file delete -force $folder
-        Write_controls [file join $folder controls.tsv] [dict get $result tables] [dict get $mode model_type] \
-            [dict get [lindex $work [lsearch -exact [lmap item $work {dict get $item mode name}] $name]] controls]
-        copadscan::write_table [file join $folder summary.tsv] \
-            {table column raw_steps raw_largest_a raw_from_v raw_to_v fit_change_a fit_change_pct fit_window_pct peak_a rows} \
-            [dict get $result summary]
-
-        # Off-grid error of the written tables at every corner that has points
         set figures {}
+        set compared_columns [dict create]
         set column_reasons [dict get $result column_reasons]
         foreach column $all_columns {
             set corner [dict get $contexts $column corner]
@@ -713,7 +707,7 @@ proc copadscan::steps::iv {spec only choice emit} {
             set compared [copadscan::iv::compare $name $column $vddio $points [Read_checks $path] \
                 [dict get $result tables]]
             set measured [copadscan::iv::figures $compared]
-            Write_compared [file join $folder offgrid.$corner.tsv] $compared
+            dict set compared_columns $corner $compared
             lappend figures [dict create column $column corner $corner \
                 error_pct [format %.4g [dict get $measured error_pct]] \
                 window_error_pct [format %.4g [dict get $measured window_error_pct]]]
@@ -725,34 +719,40 @@ proc copadscan::steps::iv {spec only choice emit} {
                 }
             }
         }
-        copadscan::write_table [file join $folder figures.tsv] {column corner error_pct window_error_pct} $figures
+        lappend outcomes [dict create mode $mode result $result figures $figures compared $compared_columns \
+            decision [copadscan::iv::decision $all_columns $column_reasons]]
+    }
 
-        # A column that misses is left out. The mode is left out with its
-        # typical column, which IBIS requires.
-        set dropped [dict keys $column_reasons]
-        set reason [join [concat {*}[dict values $column_reasons]] "; "]
-        set typical [lindex $all_columns 0]
-        if {$typical in $dropped} {
-            set status "left out: $reason"
-            set left_out all
-        } else {
-            set tables [copadscan::iv::drop_columns [dict get $result tables] $dropped]
+    # Files of each mode
+    set statuses {}
+    foreach outcome $outcomes {
+        set mode [dict get $outcome mode]
+        set name [dict get $mode name]
+        set result [dict get $outcome result]
+        set decision [dict get $outcome decision]
+        set folder [file join $build iv $name]
+        file delete -force $folder
+        Write_controls [file join $folder controls.tsv] [dict get $result tables] [dict get $mode model_type] \
+            [dict get [lindex $work [lsearch -exact [lmap item $work {dict get $item mode name}] $name]] controls]
+        copadscan::write_table [file join $folder summary.tsv] \
+            {table column raw_steps raw_largest_a raw_from_v raw_to_v fit_change_a fit_change_pct fit_window_pct peak_a rows} \
+            [dict get $result summary]
+        dict for {corner compared} [dict get $outcome compared] {
+            Write_compared [file join $folder offgrid.$corner.tsv] $compared
+        }
+        copadscan::write_table [file join $folder figures.tsv] {column corner error_pct window_error_pct} \
+            [dict get $outcome figures]
+        if {[dict get $decision left_out] ne "all"} {
+            set tables [copadscan::iv::drop_columns [dict get $result tables] [dict get $decision dropped]]
             dict for {table written} $tables {
                 copadscan::iv::write_table [file join $folder $table.tsv] \
                     "[dict get $copadscan::iv::tables $table keyword] of [dict get $spec cell] mode $name, written by bin/copadscan iv" \
                     [dict get $written voltages] [dict get $written columns]
             }
-            if {[llength $dropped] == 0} {
-                set status written
-                set left_out -
-            } else {
-                set status "written without [join $dropped { and }]: $reason"
-                set left_out [join $dropped ,]
-            }
         }
         lappend statuses [dict create mode $name model_type [dict get $mode model_type] \
-            left_out $left_out status $status]
-        puts "iv $name: $status"
+            left_out [dict get $decision left_out] status [dict get $decision status]]
+        puts "iv $name: [dict get $decision status]"
     }
     Write_statuses [file join $build iv modes.tsv] $statuses
 

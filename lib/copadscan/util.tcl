@@ -115,7 +115,8 @@ proc copadscan::write_table {path header rows} {
 }
 
 # Largest value a spec row of the locked limits file allows. python3's tomllib
-# reads the file, since tcllib has no TOML reader.
+# reads the file, since tcllib has no TOML reader. The script prints the max
+# or exits with a message, to which the file name is added here.
 proc copadscan::spec_limit {name {path ""}} {
     if {$path eq ""} {
         set path [file join $copadscan::root signoff copadscan.limits.toml]
@@ -124,21 +125,52 @@ proc copadscan::spec_limit {name {path ""}} {
         fail limits "$path: no such file"
     }
     set script {
-import sys, tomllib
-with open(sys.argv[1], "rb") as handle:
-    data = tomllib.load(handle)
-rows = [row for row in data.get("spec", []) if row.get("name") == sys.argv[2]]
-if len(rows) != 1 or "max" not in rows[0]:
-    sys.exit("%s: expected one spec row %s with a max, found %d rows" % (sys.argv[1], sys.argv[2], len(rows)))
-print(rows[0]["max"])
+import json, math, sys, tomllib
+
+def shown(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return json.dumps(value)
+    if isinstance(value, list):
+        return "[%s]" % ", ".join(shown(item) for item in value)
+    return str(value)
+
+path, name = sys.argv[1:3]
+try:
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+except tomllib.TOMLDecodeError as error:
+    sys.exit("not valid TOML: %s" % error)
+except (OSError, UnicodeDecodeError) as error:
+    sys.exit("cannot be read: %s" % error)
+
+spec = data.get("spec", [])
+if not isinstance(spec, list) or not all(isinstance(row, dict) for row in spec):
+    sys.exit("spec is not an array of tables")
+rows = [row for row in spec if row.get("name") == name]
+if not rows:
+    sys.exit("no spec row is named %s" % name)
+if len(rows) > 1:
+    sys.exit("%d spec rows are named %s" % (len(rows), name))
+if "max" not in rows[0]:
+    sys.exit("spec row %s has no max" % name)
+
+# bool is a kind of int in Python. An int is always finite, and math.isfinite
+# would overflow on a large one, so only floats go through it.
+value = rows[0]["max"]
+number = isinstance(value, int) and not isinstance(value, bool) or isinstance(value, float) and math.isfinite(value)
+if not number or value <= 0:
+    sys.exit("spec row %s has max = %s, not a finite number greater than zero" % (name, shown(value)))
+print(value)
 }
     if {[catch {exec python3 -c $script $path $name 2>@1} output]} {
         regsub {\n?child process exited abnormally$} $output "" output
-        fail limits "cannot read spec row $name: $output"
+        fail limits "$path: [string trim $output]"
     }
     set value [string trim $output]
     if {![string is double -strict $value]} {
-        fail limits "$path: spec row $name has max '$value', not a number"
+        fail limits "$path: spec row $name gave '$value' from python3, not a number"
     }
     return $value
 }

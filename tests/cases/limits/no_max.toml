@@ -1,0 +1,4 @@
+[[spec]]
+name = "iv_error"
+figure = "iv.error_pct"
+about = "worst off-grid error of the I-V tables, in percent of the peak current"

@@ -1,0 +1,2 @@
+# spec is a key here, not an array of tables
+spec = "iv_error"

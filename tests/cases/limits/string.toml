@@ -1,0 +1,5 @@
+[[spec]]
+name = "iv_error"
+figure = "iv.error_pct"
+max = "5"
+about = "worst off-grid error of the I-V tables, in percent of the peak current"

@@ -13,7 +13,7 @@ make ibis     # the whole flow on sky130_fd_io__top_gpiov2, every drive mode at 
 make check    # unit tests, the CI sample of the flow, then signoff
 ```
 
-`.ci/run` installs the Debian packages first (tcl, tcllib, make, git, rsync, python3, coreutils, util-linux, gnuplot-nox, patch) and then runs `make check`. The CI sample is the three drive modes that the pad spec's `sample` names, at every corner. The netlist step records the SHA-256 of the kit netlist and the pad spec it read, and every later step fails, naming the file and the command to run, when either has changed since. A step removes its earlier outputs when it starts, so a step that fails leaves nothing that a later step or bench could take for a result. One step can be run alone, for example `bin/copadscan sensitise pads/sky130_fd_io__top_gpiov2.tcl --corner tt` or `bin/copadscan iv pads/sky130_fd_io__top_gpiov2.tcl --modes sample`. The flow writes only under build/. The results go to build/sky130_fd_io__top_gpiov2/, with a short report of the sensitisation table, the I-V figures and the deck times in its short/ folder. doc/sensitiser.rst and doc/iv.rst describe the steps.
+`.ci/run` installs the Debian packages first (tcl, tcllib, make, git, rsync, python3, coreutils, util-linux, gnuplot-nox, patch) and then runs `make check`. The CI sample is the two drive modes that the pad spec's `sample` names (DM = 110 and DM = 100, both with SLOW = 0), at every corner. The netlist step records the SHA-256 of the kit netlist and the pad spec it read, and every later step fails, naming the file and the command to run, when either has changed since. A step removes its earlier outputs when it starts, so a step that fails leaves nothing that a later step or bench could take for a result. One step can be run alone, for example `bin/copadscan sensitise pads/sky130_fd_io__top_gpiov2.tcl --corner tt` or `bin/copadscan iv pads/sky130_fd_io__top_gpiov2.tcl --modes sample`. The flow writes only under build/. The results go to build/sky130_fd_io__top_gpiov2/, with a short report of the sensitisation table, the I-V figures and the deck times in its short/ folder. doc/sensitiser.rst and doc/iv.rst describe the steps.
 
 The committed copies in reports/ are made by `make reports` (`bin/copadscan reports PADSPEC`), which copies the short report of the last run into reports/. It refuses a report whose run was made from a tree with uncommitted changes or from an unknown commit, and one whose commit differs from HEAD in lib/, decks/, pads/ or bin/, so that a committed report always names the clean commit that made it. The usual order is to commit the sources, run `make ibis`, run `make reports` and commit reports/.
 
