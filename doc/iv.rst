@@ -55,11 +55,14 @@ Each session loads the prepared netlist with ``ngbehavior=hsa``, which keeps
 the kit's load at a few seconds, and then unsets it and sources
 decks/compatibility_reset.sp. Without that reset ngspice 45 solves every sweep
 point from zero with gmin stepping, and a 991-point sweep of the pad took
-894 s instead of 23 s. In the run of all modes recorded in
-reports/sky130_fd_io__top_gpiov2.md, with five sessions at once on six cores,
-a session of three sweeps took 140 to 172 s at tt and ss and 291 to 366 s at
-ff, and an off-grid session 36 to 73 s. The step's ngspice time was 2486 s at
-tt, 2276 s at ss and 4732 s at ff for the twelve modes.
+894 s instead of 23 s. In the run of all modes at commit c0ad40e, with eight
+sessions at once on eight cores, a session of three sweeps took 151 to 203 s
+at tt, 123 to 179 s at ss and 284 to 356 s at ff, and an off-grid session 152
+to 176 s, 121 to 139 s and 243 to 277 s. The step's ngspice time was 4097 s at
+tt, 3340 s at ss and 6746 s at ff for the twelve modes, and the step took
+1486 s. The committed report of that commit was written after a second run
+that found every deck in the cache, so its step times are those of the
+second run, while its deck times are those of the first.
 
 Tables
 ------
@@ -217,9 +220,12 @@ Results
 -------
 
 The figures below are the step's own off-grid figures from the run of all
-twelve modes at tt, ss and ff recorded in reports/sky130_fd_io__top_gpiov2.md.
-SLOW = 1 gives the same figures as SLOW = 0 within 0.03 points of percent, so
-each row stands for both.
+twelve modes at tt, ss and ff at commit c0ad40e, recorded in
+reports/sky130_fd_io__top_gpiov2.md. SLOW = 1 gives the same figures as
+SLOW = 0 within 0.03 points of percent, so each row stands for both. The run
+before the 10 mV off-grid pitch, with 20 points per table, gave 1.28, 1.78 and
+0.52 for the strong pull-up's error_pct and 0.43, 0.44 and 0.45 for the open
+drain's.
 
 .. list-table::
    :header-rows: 1
@@ -232,33 +238,33 @@ each row stands for both.
    * - 100
      - I/O_open_drain
      - written
-     - 0.43, 0.44, 0.45
-     - 0.23, 0.35 to 0.38, 0.28
+     - 0.45, 0.57, 0.46 to 0.47
+     - 0.23, 0.36 to 0.38, 0.30
    * - 101
      - I/O_open_source
      - written without min
-     - 1.28, 1.78, 0.52 to 0.53
-     - 0.21 to 0.22, 0.20 to 0.21, 0.38 to 0.41
+     - 3.71, 5.77, 2.24
+     - 0.21 to 0.23, 0.21 to 0.22, 0.42 to 0.44
    * - 110
      - I/O
      - written without min
-     - 1.28, 1.78, 0.52 to 0.53
-     - 0.46, 0.47, 0.38 to 0.40
+     - 3.71, 5.77, 2.24
+     - 0.48, 0.50, 0.49 to 0.50
    * - 010
      - I/O
      - left out
-     - 38.7, 40.1, 40.6
-     - 77.2 to 77.3, 72.3, 74.8
+     - 46.4, 45.1, 41.4
+     - 77.3 to 77.4, 72.5, 74.9
    * - 011
      - I/O
      - left out
-     - 40.5, 36.3, 39.1
+     - 45.1, 42.1, 40.9
      - 71.7, 64.4, 71.7
    * - 111
      - I/O
      - left out
-     - 40.5, 40.1, 40.6
-     - 77.2 to 77.3, 72.3, 74.7 to 74.8
+     - 46.4, 45.1, 41.4
+     - 77.4, 72.5, 74.8 to 74.9
 
 Every mode with a weak side (about 5 kOhm, 0.8 mA at most) is left out at
 every corner. Above VDDIO the clamp-subtracted weak pull-down of DM = 111
@@ -266,9 +272,12 @@ falls from 0.79 mA to 0.37 mA at tt, and below ground the weak pull-up falls
 by about half, so the monotone fit moves those tables by 41 to 46% of their
 peaks. The ss column of the strong pull-up (DM = 101 and 110) is left out
 because the fit moves it by 5.73% of its 0.105 A peak, all of it outside 0 to
-VDDIO, although the off-grid error of the fitted column is 1.78%. The
-written set is therefore the two open-drain modes with all three columns and
-the four modes with a strong pull-up with typ and max.
+VDDIO, and its off-grid error is 5.77% (at -1.0037 V of table voltage, 20.2 mA
+in the table against 26.3 mA in the transistor). The 20 points per table of
+the earlier check had put that error at 1.78%. The typ column of the same
+table is 3.71% off at tt, the figure that an independent deck of 50 mV steps
+had found. The written set is therefore the two open-drain modes with all
+three columns and the four modes with a strong pull-up with typ and max.
 
 Why the weak modes are left out
 -------------------------------

@@ -6,9 +6,9 @@ This report was written by `bin/copadscan report` from the files of the last run
 
 | Item | Value |
 |---|---|
-| Commit | 7a7ccd0ad50fc750dec8644c15d433cabb0684b4 |
+| Commit | c0ad40e08076484c4714dfdbb2daa8a73418c102 |
 | Working tree | clean |
-| Date | 2026-12-20 19:27 UTC |
+| Date | 2026-12-21 02:08 UTC |
 | Corners | tt, ss, ff |
 | Cores | 8 |
 | ngspice | ngspice-45 : Circuit level simulation program |
@@ -27,9 +27,9 @@ Each line is the last run of that step. A run that found every deck in the cache
 
 | Step | Corners | Seconds | Ended (UTC) |
 |---|---|---|---|
-| netlist | - | 3.2 | 2026-12-20T19:00:57Z |
-| sensitise | tt,ss,ff | 285.1 | 2026-12-20T19:05:42Z |
-| iv | tt,ss,ff | 1335.8 | 2026-12-20T19:27:59Z |
+| netlist | - | 4.9 | 2026-12-21T02:07:43Z |
+| sensitise | tt,ss,ff | 14.5 | 2026-12-21T02:07:58Z |
+| iv | tt,ss,ff | 37.6 | 2026-12-21T02:08:37Z |
 
 ## Netlist
 
@@ -64,10 +64,10 @@ Control cone, with the domain of each pin's first stage and the Liberty's relate
 
 ## Corner tt
 
-Holds and enables, from the write, flip and change transients (pad state at the end of runs a and b):
+Holds and enables, from the write, flip and change transients (pad state at the end of runs a and b, and IN with the pad driven low and high):
 
-| Pin | Run a | Run b | Hold | Enable |
-|---|---|---|---|---|
+| Pin | Run a | Run b | Hold | Enable | IN, pad low, run a (V) | IN, pad high, run a (V) | IN, pad low, run b (V) | IN, pad high, run b (V) |
+|---|---|---|---|---|---|---|---|---|
 | ANALOG_EN | pull-up | pull-up | 0 | 0 | 0.000118753 | 1.79993 | 0.000118753 | 1.79993 |
 | ANALOG_POL | pull-up | pull-up | 0 | 0 | 0.000118883 | 1.79993 | 0.000118882 | 1.79993 |
 | ANALOG_SEL | pull-up | pull-up | 0 | 0 | 0.000118883 | 1.79993 | 0.000118882 | 1.79993 |
@@ -121,10 +121,10 @@ Holds and enables, from the write, flip and change transients (pad state at the 
 
 ## Corner ss
 
-Holds and enables, from the write, flip and change transients (pad state at the end of runs a and b):
+Holds and enables, from the write, flip and change transients (pad state at the end of runs a and b, and IN with the pad driven low and high):
 
-| Pin | Run a | Run b | Hold | Enable |
-|---|---|---|---|---|
+| Pin | Run a | Run b | Hold | Enable | IN, pad low, run a (V) | IN, pad high, run a (V) | IN, pad low, run b (V) | IN, pad high, run b (V) |
+|---|---|---|---|---|---|---|---|---|
 | ANALOG_EN | pull-up | pull-up | 0 | 0 | 0.00024248 | 1.59998 | 0.000242483 | 1.59998 |
 | ANALOG_POL | pull-up | pull-up | 0 | 0 | 0.00024248 | 1.59998 | 0.000242483 | 1.59998 |
 | ANALOG_SEL | pull-up | pull-up | 0 | 0 | 0.00024248 | 1.59998 | 0.000242483 | 1.59998 |
@@ -178,10 +178,10 @@ Holds and enables, from the write, flip and change transients (pad state at the 
 
 ## Corner ff
 
-Holds and enables, from the write, flip and change transients (pad state at the end of runs a and b):
+Holds and enables, from the write, flip and change transients (pad state at the end of runs a and b, and IN with the pad driven low and high):
 
-| Pin | Run a | Run b | Hold | Enable |
-|---|---|---|---|---|
+| Pin | Run a | Run b | Hold | Enable | IN, pad low, run a (V) | IN, pad high, run a (V) | IN, pad low, run b (V) | IN, pad high, run b (V) |
+|---|---|---|---|---|---|---|---|---|
 | ANALOG_EN | pull-up | pull-up | 0 | 0 | 4.19057E-08 | 1.94999 | 3.92503E-07 | 1.95001 |
 | ANALOG_POL | pull-up | pull-up | 0 | 0 | -3.1723E-08 | 1.95001 | -3.1723E-08 | 1.95001 |
 | ANALOG_SEL | pull-up | pull-up | 0 | 0 | -3.1723E-08 | 1.95001 | -3.17229E-08 | 1.95001 |
@@ -258,70 +258,70 @@ The I-V step writes the tables of the modes that pass to build/sky130_fd_io__top
 
 | Mode | Model type | Status |
 |---|---|---|
-| dm110_slow0 | I/O | written without min |
-| dm111_slow0 | I/O | left out |
-| dm100_slow0 | I/O_open_drain | written |
 | dm010_slow0 | I/O | left out |
 | dm010_slow1 | I/O | left out |
 | dm011_slow0 | I/O | left out |
 | dm011_slow1 | I/O | left out |
+| dm100_slow0 | I/O_open_drain | written |
 | dm100_slow1 | I/O_open_drain | written |
 | dm101_slow0 | I/O_open_source | written without min |
 | dm101_slow1 | I/O_open_source | written without min |
+| dm110_slow0 | I/O | written without min |
 | dm110_slow1 | I/O | written without min |
+| dm111_slow0 | I/O | left out |
 | dm111_slow1 | I/O | left out |
 
-- dm110_slow0 is written without min: [Pullup] min: the monotone fit moves a point by 5.73% of the peak and 0% of the weakest drive
-- dm111_slow0 is left out: [Pulldown] typ: the monotone fit moves a point by 45.1% of the peak and 72.9% of the weakest drive; [Pullup] typ: the monotone fit moves a point by 46.4% of the peak and 77.6% of the weakest drive; error_pct 40.5% at tt (dm111_slow0 pulldown typ at 4.0537 V: table 0.000445945 A, transistor 0.000749855 A); window_error_pct 77.2% at tt (dm111_slow0 pullup typ at 3.2937 V: table -0.000421718 A, transistor -0.000687987 A); [Pulldown] min: the monotone fit moves a point by 42.1% of the peak and 65.6% of the weakest drive; [Pullup] min: the monotone fit moves a point by 45.1% of the peak and 72.8% of the weakest drive; error_pct 40.1% at ss (dm111_slow0 pullup min at 3.1837 V: table -0.000358695 A, transistor -0.000598489 A); window_error_pct 72.3% at ss (dm111_slow0 pullup min at 2.9937 V: table -0.000358695 A, transistor -0.000562825 A); [Pulldown] max: the monotone fit moves a point by 40.9% of the peak and 72.4% of the weakest drive; [Pullup] max: the monotone fit moves a point by 41.4% of the peak and 75% of the weakest drive; error_pct 40.6% at ff (dm111_slow0 pullup max at 5.7837 V: table -0.000789653 A, transistor -0.00132852 A); window_error_pct 74.8% at ff (dm111_slow0 pullup max at 5.4937 V: table -0.000789653 A, transistor -0.00126197 A)
-- dm010_slow0 is left out: [Pullup] typ: the monotone fit moves a point by 46.4% of the peak and 77.6% of the weakest drive; error_pct 38.7% at tt (dm010_slow0 pullup typ at 3.2937 V: table -0.00042186 A, transistor -0.000687987 A); window_error_pct 77.2% at tt (dm010_slow0 pullup typ at 3.2937 V: table -0.00042186 A, transistor -0.000687987 A); [Pullup] min: the monotone fit moves a point by 45.1% of the peak and 72.8% of the weakest drive; error_pct 40.1% at ss (dm010_slow0 pullup min at 3.1837 V: table -0.000358695 A, transistor -0.000598489 A); window_error_pct 72.3% at ss (dm010_slow0 pullup min at 2.9937 V: table -0.000358695 A, transistor -0.000562825 A); [Pullup] max: the monotone fit moves a point by 41.4% of the peak and 75% of the weakest drive; error_pct 40.6% at ff (dm010_slow0 pullup max at 5.7837 V: table -0.000789548 A, transistor -0.00132852 A); window_error_pct 74.8% at ff (dm010_slow0 pullup max at 5.4937 V: table -0.000789548 A, transistor -0.00126197 A)
-- dm010_slow1 is left out: [Pullup] typ: the monotone fit moves a point by 46.4% of the peak and 77.6% of the weakest drive; error_pct 38.7% at tt (dm010_slow1 pullup typ at 3.2937 V: table -0.000421575 A, transistor -0.000687987 A); window_error_pct 77.3% at tt (dm010_slow1 pullup typ at 3.2937 V: table -0.000421575 A, transistor -0.000687987 A); [Pullup] min: the monotone fit moves a point by 45.1% of the peak and 72.8% of the weakest drive; error_pct 40.1% at ss (dm010_slow1 pullup min at 3.1837 V: table -0.000358695 A, transistor -0.000598489 A); window_error_pct 72.3% at ss (dm010_slow1 pullup min at 2.9937 V: table -0.000358695 A, transistor -0.000562825 A); [Pullup] max: the monotone fit moves a point by 41.4% of the peak and 75% of the weakest drive; error_pct 40.6% at ff (dm010_slow1 pullup max at 5.7837 V: table -0.000789665 A, transistor -0.00132852 A); window_error_pct 74.8% at ff (dm010_slow1 pullup max at 5.4937 V: table -0.000789665 A, transistor -0.00126197 A)
-- dm011_slow0 is left out: [Pulldown] typ: the monotone fit moves a point by 45.1% of the peak and 72.1% of the weakest drive; error_pct 40.5% at tt (dm011_slow0 pulldown typ at 4.0537 V: table 0.000445902 A, transistor 0.00074978 A); window_error_pct 71.7% at tt (dm011_slow0 pulldown typ at 3.2937 V: table 0.000445902 A, transistor 0.000695973 A); [Pulldown] min: the monotone fit moves a point by 42.1% of the peak and 64.8% of the weakest drive; [Pullup] min: the monotone fit moves a point by 5.73% of the peak and 0% of the weakest drive; error_pct 36.3% at ss (dm011_slow0 pulldown min at 3.1837 V: table 0.000386207 A, transistor 0.000606277 A); window_error_pct 64.4% at ss (dm011_slow0 pulldown min at 2.9937 V: table 0.000386207 A, transistor 0.000570127 A); [Pulldown] max: the monotone fit moves a point by 40.9% of the peak and 72% of the weakest drive; error_pct 39.1% at ff (dm011_slow0 pulldown max at 5.7837 V: table 0.000814081 A, transistor 0.0013374 A); window_error_pct 71.7% at ff (dm011_slow0 pulldown max at 5.4937 V: table 0.000814081 A, transistor 0.00127036 A)
-- dm011_slow1 is left out: [Pulldown] typ: the monotone fit moves a point by 45.1% of the peak and 72.1% of the weakest drive; error_pct 40.5% at tt (dm011_slow1 pulldown typ at 4.0537 V: table 0.000445897 A, transistor 0.000749784 A); window_error_pct 71.7% at tt (dm011_slow1 pulldown typ at 3.2937 V: table 0.000445897 A, transistor 0.000695973 A); [Pulldown] min: the monotone fit moves a point by 42.1% of the peak and 64.8% of the weakest drive; [Pullup] min: the monotone fit moves a point by 5.73% of the peak and 0% of the weakest drive; error_pct 36.3% at ss (dm011_slow1 pulldown min at 3.1837 V: table 0.000386207 A, transistor 0.000606277 A); window_error_pct 64.4% at ss (dm011_slow1 pulldown min at 2.9937 V: table 0.000386207 A, transistor 0.000570127 A); [Pulldown] max: the monotone fit moves a point by 40.9% of the peak and 72% of the weakest drive; error_pct 39.1% at ff (dm011_slow1 pulldown max at 5.7837 V: table 0.000814105 A, transistor 0.0013374 A); window_error_pct 71.7% at ff (dm011_slow1 pulldown max at 5.4937 V: table 0.000814105 A, transistor 0.00127036 A)
-- dm101_slow0 is written without min: [Pullup] min: the monotone fit moves a point by 5.73% of the peak and 0% of the weakest drive
-- dm101_slow1 is written without min: [Pullup] min: the monotone fit moves a point by 5.73% of the peak and 0% of the weakest drive
-- dm110_slow1 is written without min: [Pullup] min: the monotone fit moves a point by 5.73% of the peak and 0% of the weakest drive
-- dm111_slow1 is left out: [Pulldown] typ: the monotone fit moves a point by 45.1% of the peak and 72.9% of the weakest drive; [Pullup] typ: the monotone fit moves a point by 46.4% of the peak and 77.7% of the weakest drive; error_pct 40.5% at tt (dm111_slow1 pulldown typ at 4.0537 V: table 0.000445883 A, transistor 0.000749709 A); window_error_pct 77.3% at tt (dm111_slow1 pullup typ at 3.2937 V: table -0.000421522 A, transistor -0.000687987 A); [Pulldown] min: the monotone fit moves a point by 42.1% of the peak and 65.6% of the weakest drive; [Pullup] min: the monotone fit moves a point by 45.1% of the peak and 72.8% of the weakest drive; error_pct 40.1% at ss (dm111_slow1 pullup min at 3.1837 V: table -0.000358695 A, transistor -0.000598489 A); window_error_pct 72.3% at ss (dm111_slow1 pullup min at 2.9937 V: table -0.000358695 A, transistor -0.000562825 A); [Pulldown] max: the monotone fit moves a point by 40.9% of the peak and 72.4% of the weakest drive; [Pullup] max: the monotone fit moves a point by 41.4% of the peak and 75% of the weakest drive; error_pct 40.5% at ff (dm111_slow1 pullup max at 5.7837 V: table -0.000789807 A, transistor -0.00132852 A); window_error_pct 74.7% at ff (dm111_slow1 pullup max at 5.4937 V: table -0.000789807 A, transistor -0.00126197 A)
+- dm010_slow0 is left out: [Pullup] typ: the monotone fit moves a point by 46.4% of the peak and 77.6% of the weakest drive; error_pct 46.4% at tt (dm010_slow0 pullup typ at 3.8063 V: table -0.00042186 A, transistor -0.000786828 A); window_error_pct 77.3% at tt (dm010_slow0 pullup typ at 3.2963 V: table -0.00042186 A, transistor -0.00068853 A); [Pullup] min: the monotone fit moves a point by 45.1% of the peak and 72.8% of the weakest drive; error_pct 45.1% at ss (dm010_slow0 pullup min at 3.5363 V: table -0.000358695 A, transistor -0.000653113 A); window_error_pct 72.5% at ss (dm010_slow0 pullup min at 2.9963 V: table -0.000358695 A, transistor -0.000563313 A); [Pullup] max: the monotone fit moves a point by 41.4% of the peak and 75% of the weakest drive; error_pct 41.4% at ff (dm010_slow0 pullup max at 5.8963 V: table -0.000789548 A, transistor -0.00134823 A); window_error_pct 74.9% at ff (dm010_slow0 pullup max at 5.4963 V: table -0.000789548 A, transistor -0.00126257 A)
+- dm010_slow1 is left out: [Pullup] typ: the monotone fit moves a point by 46.4% of the peak and 77.6% of the weakest drive; error_pct 46.4% at tt (dm010_slow1 pullup typ at 3.8063 V: table -0.000421575 A, transistor -0.000786828 A); window_error_pct 77.4% at tt (dm010_slow1 pullup typ at 3.2963 V: table -0.000421575 A, transistor -0.00068853 A); [Pullup] min: the monotone fit moves a point by 45.1% of the peak and 72.8% of the weakest drive; error_pct 45.1% at ss (dm010_slow1 pullup min at 3.5363 V: table -0.000358695 A, transistor -0.000653113 A); window_error_pct 72.5% at ss (dm010_slow1 pullup min at 2.9963 V: table -0.000358695 A, transistor -0.000563313 A); [Pullup] max: the monotone fit moves a point by 41.4% of the peak and 75% of the weakest drive; error_pct 41.4% at ff (dm010_slow1 pullup max at 5.8963 V: table -0.000789665 A, transistor -0.00134823 A); window_error_pct 74.8% at ff (dm010_slow1 pullup max at 5.4963 V: table -0.000789665 A, transistor -0.00126257 A)
+- dm011_slow0 is left out: [Pulldown] typ: the monotone fit moves a point by 45.1% of the peak and 72.1% of the weakest drive; error_pct 45.1% at tt (dm011_slow0 pulldown typ at 3.8937 V: table 0.000445902 A, transistor 0.000812624 A); window_error_pct 71.7% at tt (dm011_slow0 pulldown typ at 3.2937 V: table 0.000445902 A, transistor 0.000695973 A); [Pulldown] min: the monotone fit moves a point by 42.1% of the peak and 64.8% of the weakest drive; [Pullup] min: the monotone fit moves a point by 5.73% of the peak and 0% of the weakest drive; error_pct 42.1% at ss (dm011_slow0 pulldown min at 3.5737 V: table 0.000386207 A, transistor 0.000666766 A); window_error_pct 64.4% at ss (dm011_slow0 pulldown min at 2.9937 V: table 0.000386207 A, transistor 0.000570127 A); [Pulldown] max: the monotone fit moves a point by 40.9% of the peak and 72% of the weakest drive; error_pct 40.9% at ff (dm011_slow0 pulldown max at 5.9937 V: table 0.000814081 A, transistor 0.00137783 A); window_error_pct 71.7% at ff (dm011_slow0 pulldown max at 5.4937 V: table 0.000814081 A, transistor 0.00127036 A)
+- dm011_slow1 is left out: [Pulldown] typ: the monotone fit moves a point by 45.1% of the peak and 72.1% of the weakest drive; error_pct 45.1% at tt (dm011_slow1 pulldown typ at 3.8937 V: table 0.000445897 A, transistor 0.000812624 A); window_error_pct 71.7% at tt (dm011_slow1 pulldown typ at 3.2937 V: table 0.000445897 A, transistor 0.000695973 A); [Pulldown] min: the monotone fit moves a point by 42.1% of the peak and 64.8% of the weakest drive; [Pullup] min: the monotone fit moves a point by 5.73% of the peak and 0% of the weakest drive; error_pct 42.1% at ss (dm011_slow1 pulldown min at 3.5737 V: table 0.000386207 A, transistor 0.000666766 A); window_error_pct 64.4% at ss (dm011_slow1 pulldown min at 2.9937 V: table 0.000386207 A, transistor 0.000570127 A); [Pulldown] max: the monotone fit moves a point by 40.9% of the peak and 72% of the weakest drive; error_pct 40.9% at ff (dm011_slow1 pulldown max at 5.9937 V: table 0.000814105 A, transistor 0.00137783 A); window_error_pct 71.7% at ff (dm011_slow1 pulldown max at 5.4937 V: table 0.000814105 A, transistor 0.00127036 A)
+- dm101_slow0 is written without min: [Pullup] min: the monotone fit moves a point by 5.73% of the peak and 0% of the weakest drive; error_pct 5.77% at ss (dm101_slow0 pullup min at -1.0037 V: table 0.0202371 A, transistor 0.0262911 A)
+- dm101_slow1 is written without min: [Pullup] min: the monotone fit moves a point by 5.73% of the peak and 0% of the weakest drive; error_pct 5.77% at ss (dm101_slow1 pullup min at -1.0037 V: table 0.0202371 A, transistor 0.0262911 A)
+- dm110_slow0 is written without min: [Pullup] min: the monotone fit moves a point by 5.73% of the peak and 0% of the weakest drive; error_pct 5.77% at ss (dm110_slow0 pullup min at -1.0037 V: table 0.0202371 A, transistor 0.0262911 A)
+- dm110_slow1 is written without min: [Pullup] min: the monotone fit moves a point by 5.73% of the peak and 0% of the weakest drive; error_pct 5.77% at ss (dm110_slow1 pullup min at -1.0037 V: table 0.0202371 A, transistor 0.0262911 A)
+- dm111_slow0 is left out: [Pulldown] typ: the monotone fit moves a point by 45.1% of the peak and 72.9% of the weakest drive; [Pullup] typ: the monotone fit moves a point by 46.4% of the peak and 77.6% of the weakest drive; error_pct 46.4% at tt (dm111_slow0 pullup typ at 3.8063 V: table -0.000421718 A, transistor -0.000786828 A); window_error_pct 77.4% at tt (dm111_slow0 pullup typ at 3.2963 V: table -0.000421718 A, transistor -0.00068853 A); [Pulldown] min: the monotone fit moves a point by 42.1% of the peak and 65.6% of the weakest drive; [Pullup] min: the monotone fit moves a point by 45.1% of the peak and 72.8% of the weakest drive; error_pct 45.1% at ss (dm111_slow0 pullup min at 3.5363 V: table -0.000358695 A, transistor -0.000653113 A); window_error_pct 72.5% at ss (dm111_slow0 pullup min at 2.9963 V: table -0.000358695 A, transistor -0.000563313 A); [Pulldown] max: the monotone fit moves a point by 40.9% of the peak and 72.4% of the weakest drive; [Pullup] max: the monotone fit moves a point by 41.4% of the peak and 75% of the weakest drive; error_pct 41.4% at ff (dm111_slow0 pullup max at 5.8963 V: table -0.000789653 A, transistor -0.00134823 A); window_error_pct 74.9% at ff (dm111_slow0 pullup max at 5.4963 V: table -0.000789653 A, transistor -0.00126257 A)
+- dm111_slow1 is left out: [Pulldown] typ: the monotone fit moves a point by 45.1% of the peak and 72.9% of the weakest drive; [Pullup] typ: the monotone fit moves a point by 46.4% of the peak and 77.7% of the weakest drive; error_pct 46.4% at tt (dm111_slow1 pullup typ at 3.8063 V: table -0.000421522 A, transistor -0.000786828 A); window_error_pct 77.4% at tt (dm111_slow1 pullup typ at 3.2963 V: table -0.000421522 A, transistor -0.00068853 A); [Pulldown] min: the monotone fit moves a point by 42.1% of the peak and 65.6% of the weakest drive; [Pullup] min: the monotone fit moves a point by 45.1% of the peak and 72.8% of the weakest drive; error_pct 45.1% at ss (dm111_slow1 pullup min at 3.5363 V: table -0.000358695 A, transistor -0.000653113 A); window_error_pct 72.5% at ss (dm111_slow1 pullup min at 2.9963 V: table -0.000358695 A, transistor -0.000563313 A); [Pulldown] max: the monotone fit moves a point by 40.9% of the peak and 72.4% of the weakest drive; [Pullup] max: the monotone fit moves a point by 41.4% of the peak and 75% of the weakest drive; error_pct 41.4% at ff (dm111_slow1 pullup max at 5.8963 V: table -0.000789807 A, transistor -0.00134823 A); window_error_pct 74.8% at ff (dm111_slow1 pullup max at 5.4963 V: table -0.000789807 A, transistor -0.00126257 A)
 
 Off-grid errors of each mode's fitted tables, whether written or left out, in percent of the curve's peak over the whole range and of the weakest drive between 0 and VDDIO:
 
 | Mode | Corner | Column | error_pct | window_error_pct |
 |---|---|---|---|---|
-| dm110_slow0 | tt | typ | 1.276 | 0.4612 |
-| dm110_slow0 | ss | min | 1.778 | 0.4695 |
-| dm110_slow0 | ff | max | 0.5255 | 0.3991 |
-| dm111_slow0 | tt | typ | 40.53 | 77.23 |
-| dm111_slow0 | ss | min | 40.07 | 72.34 |
-| dm111_slow0 | ff | max | 40.56 | 74.76 |
-| dm100_slow0 | tt | typ | 0.429 | 0.231 |
-| dm100_slow0 | ss | min | 0.4449 | 0.3545 |
-| dm100_slow0 | ff | max | 0.4464 | 0.2843 |
-| dm010_slow0 | tt | typ | 38.68 | 77.18 |
-| dm010_slow0 | ss | min | 40.07 | 72.34 |
-| dm010_slow0 | ff | max | 40.57 | 74.77 |
-| dm010_slow1 | tt | typ | 38.72 | 77.27 |
-| dm010_slow1 | ss | min | 40.07 | 72.34 |
-| dm010_slow1 | ff | max | 40.56 | 74.76 |
-| dm011_slow0 | tt | typ | 40.53 | 71.71 |
-| dm011_slow0 | ss | min | 36.3 | 64.36 |
-| dm011_slow0 | ff | max | 39.13 | 71.74 |
-| dm011_slow1 | tt | typ | 40.53 | 71.71 |
-| dm011_slow1 | ss | min | 36.3 | 64.36 |
-| dm011_slow1 | ff | max | 39.13 | 71.74 |
-| dm100_slow1 | tt | typ | 0.429 | 0.2306 |
-| dm100_slow1 | ss | min | 0.4449 | 0.3793 |
-| dm100_slow1 | ff | max | 0.446 | 0.2829 |
-| dm101_slow0 | tt | typ | 1.277 | 0.2051 |
-| dm101_slow0 | ss | min | 1.778 | 0.197 |
-| dm101_slow0 | ff | max | 0.5239 | 0.3834 |
-| dm101_slow1 | tt | typ | 1.278 | 0.22 |
-| dm101_slow1 | ss | min | 1.778 | 0.212 |
-| dm101_slow1 | ff | max | 0.5257 | 0.4062 |
-| dm110_slow1 | tt | typ | 1.276 | 0.4612 |
-| dm110_slow1 | ss | min | 1.778 | 0.4695 |
-| dm110_slow1 | ff | max | 0.5247 | 0.3828 |
-| dm111_slow1 | tt | typ | 40.53 | 77.28 |
-| dm111_slow1 | ss | min | 40.07 | 72.34 |
-| dm111_slow1 | ff | max | 40.55 | 74.73 |
+| dm010_slow0 | tt | typ | 46.38 | 77.34 |
+| dm010_slow0 | ss | min | 45.08 | 72.51 |
+| dm010_slow0 | ff | max | 41.44 | 74.87 |
+| dm010_slow1 | tt | typ | 46.42 | 77.42 |
+| dm010_slow1 | ss | min | 45.08 | 72.51 |
+| dm010_slow1 | ff | max | 41.43 | 74.85 |
+| dm011_slow0 | tt | typ | 45.13 | 71.71 |
+| dm011_slow0 | ss | min | 42.08 | 64.36 |
+| dm011_slow0 | ff | max | 40.92 | 71.74 |
+| dm011_slow1 | tt | typ | 45.13 | 71.71 |
+| dm011_slow1 | ss | min | 42.08 | 64.36 |
+| dm011_slow1 | ff | max | 40.91 | 71.74 |
+| dm100_slow0 | tt | typ | 0.4483 | 0.2335 |
+| dm100_slow0 | ss | min | 0.5706 | 0.3574 |
+| dm100_slow0 | ff | max | 0.465 | 0.297 |
+| dm100_slow1 | tt | typ | 0.4483 | 0.2335 |
+| dm100_slow1 | ss | min | 0.5729 | 0.3828 |
+| dm100_slow1 | ff | max | 0.4649 | 0.2956 |
+| dm101_slow0 | tt | typ | 3.708 | 0.2136 |
+| dm101_slow0 | ss | min | 5.766 | 0.2059 |
+| dm101_slow0 | ff | max | 2.242 | 0.4206 |
+| dm101_slow1 | tt | typ | 3.707 | 0.2322 |
+| dm101_slow1 | ss | min | 5.766 | 0.2243 |
+| dm101_slow1 | ff | max | 2.242 | 0.4378 |
+| dm110_slow0 | tt | typ | 3.707 | 0.4808 |
+| dm110_slow0 | ss | min | 5.766 | 0.4955 |
+| dm110_slow0 | ff | max | 2.243 | 0.4959 |
+| dm110_slow1 | tt | typ | 3.708 | 0.4808 |
+| dm110_slow1 | ss | min | 5.766 | 0.4955 |
+| dm110_slow1 | ff | max | 2.242 | 0.4935 |
+| dm111_slow0 | tt | typ | 46.4 | 77.38 |
+| dm111_slow0 | ss | min | 45.08 | 72.51 |
+| dm111_slow0 | ff | max | 41.43 | 74.85 |
+| dm111_slow1 | tt | typ | 46.43 | 77.44 |
+| dm111_slow1 | ss | min | 45.08 | 72.51 |
+| dm111_slow1 | ff | max | 41.42 | 74.83 |
 
 ### I-V step time
 
@@ -329,8 +329,8 @@ The ngspice seconds of each corner's I-V decks, as measured when they ran:
 
 | Corner | Decks | ngspice seconds |
 |---|---|---|
-| tt | 24 | 2757.1 |
-| ss | 24 | 2417.1 |
-| ff | 24 | 5235.6 |
+| tt | 24 | 4097.4 |
+| ss | 24 | 3339.9 |
+| ff | 24 | 6746.2 |
 
-The last I-V step ran at tt, ss, ff and took 1335.8 s of wall time, ending at 2026-12-20T19:27:59Z. A step that finds every deck in the cache takes seconds.
+The last I-V step ran at tt, ss, ff and took 37.6 s of wall time, ending at 2026-12-21T02:08:37Z. A step that finds every deck in the cache takes seconds.
