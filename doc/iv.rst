@@ -57,12 +57,11 @@ decks/compatibility_reset.sp. Without that reset ngspice 45 solves every sweep
 point from zero with gmin stepping, and a 991-point sweep of the pad took
 894 s instead of 23 s. In the run of all modes at commit c0ad40e, with eight
 sessions at once on eight cores, a session of three sweeps took 151 to 203 s
-at tt, 123 to 179 s at ss and 284 to 356 s at ff, and an off-grid session 152
-to 176 s, 121 to 139 s and 243 to 277 s. The step's ngspice time was 4097 s at
-tt, 3340 s at ss and 6746 s at ff for the twelve modes, and the step took
-1486 s. The committed report of that commit was written after a second run
-that found every deck in the cache, so its step times are those of the
-second run, while its deck times are those of the first.
+at tt, 123 to 179 s at ss and 284 to 356 s at ff. The off-grid sessions at the
+20 mV pitch, run again with six at once on six cores, took 101 to 111 s, 72 to
+87 s and 170 to 194 s. The committed report was written by a run that found
+every deck in the cache, so its step times are seconds, while its deck times
+are those of the runs that made the decks.
 
 Tables
 ------
@@ -144,9 +143,9 @@ or a pull-up referenced to the wrong rail fails.
 
 Off-grid check. A second session per corner and mode solves the three control
 settings at fresh pad voltages off the 10 mV grid. The pad voltages lie 3.7 mV
-above every grid point of each table's whole range, the same set for every
-table, corner and mode, so a rail-referenced table sees them 3.7 mV below a
-grid point. Each table also gets a point in the first and the last 10 mV
+above every second grid point of each table's whole range, 20 mV apart, the
+same set for every table, corner and mode, so a rail-referenced table sees
+them 3.7 mV below a grid point. Each table also gets a point in the first and the last 10 mV
 interval of its range and 20 points between 0 and VDDIO. A fitted stretch
 therefore cannot lie between two points, as it could when each range had
 only 20 points (about 0.8 V apart for gpiov2). The pad voltage is a ``pwl()``
@@ -155,13 +154,14 @@ the previous one. The written tables are compared with the unfitted
 transistor difference at each point. This is the measurement that the iv
 bench makes on signoff's netlist.
 
-The points are 10 mV apart, as in the sweeps, because a coarser pitch lost
-points. At a 50 mV pitch Newton failed on the step from 0.3037 V to 0.3537 V
-of DM = 110 at ff in all three settings, gmin and source stepping failed, and
-ngspice's transient operating point then solved the disabled pad at 1.27 mA,
-where the same point reached in 10 mV steps gives 0.35 nA. A single 40 mV
-step to 0.3437 V converged. The runner fails such a run, and the check
-costs about as much as the three sweeps.
+The pitch is 20 mV because a coarser one lost points. At a 50 mV pitch Newton
+failed on the step from 0.3037 V to 0.3537 V of DM = 110 at ff in all three
+settings, gmin and source stepping failed, and ngspice's transient operating
+point then solved the disabled pad at 1.27 mA, where the same point reached
+in 10 mV steps gives 0.35 nA. A single 40 mV step to 0.3437 V converged. The
+runner fails such a run. At a 10 mV pitch the check cost as much as the three
+sweeps, and the CI run on two cores took 57.7 minutes, so the pitch was set to
+20 mV.
 
 Left-out modes and columns. A column whose monotone fit moves a point by more
 than either limit, or whose off-grid error passes either limit, is written as
@@ -220,8 +220,8 @@ Results
 -------
 
 The figures below are the step's own off-grid figures from the run of all
-twelve modes at tt, ss and ff at commit c0ad40e, recorded in
-reports/sky130_fd_io__top_gpiov2.md. SLOW = 1 gives the same figures as
+twelve modes at tt, ss and ff recorded in reports/sky130_fd_io__top_gpiov2.md,
+with the 20 mV pitch. SLOW = 1 gives the same figures as
 SLOW = 0 within 0.03 points of percent, so each row stands for both. The run
 before the 10 mV off-grid pitch, with 20 points per table, gave 1.28, 1.78 and
 0.52 for the strong pull-up's error_pct and 0.43, 0.44 and 0.45 for the open
@@ -238,18 +238,18 @@ drain's.
    * - 100
      - I/O_open_drain
      - written
-     - 0.45, 0.57, 0.46 to 0.47
+     - 0.45, 0.56 to 0.57, 0.47
      - 0.23, 0.36 to 0.38, 0.30
    * - 101
      - I/O_open_source
      - written without min
      - 3.71, 5.77, 2.24
-     - 0.21 to 0.23, 0.21 to 0.22, 0.42 to 0.44
+     - 0.22 to 0.24, 0.21 to 0.23, 0.43 to 0.44
    * - 110
      - I/O
      - written without min
      - 3.71, 5.77, 2.24
-     - 0.48, 0.50, 0.49 to 0.50
+     - 0.48, 0.49, 0.49 to 0.50
    * - 010
      - I/O
      - left out
@@ -377,7 +377,7 @@ Known weaknesses
   do not where the clamps conduct, and the weak modes cannot be written under
   the fit rule. A table per region, or a driver current measured at an internal
   node, would be needed to model them.
-- The off-grid points are 10 mV apart, so an error narrower than that can
+- The off-grid points are 20 mV apart, so an error narrower than that can
   still lie between two of them.
 - In the off-grid session ngspice's dynamic gmin stepping fails at some points
   near 0 V of the disabled pad and true gmin stepping then solves them. The

@@ -670,7 +670,7 @@ test iv-10.4 {check points carry the pad voltage of rail-referenced tables and t
         lappend result $table [llength $here] [llength $inside] $wrong
     }
     set result
-} -result {pulldown 120 30 0 pullup 142 50 0 gnd_clamp 80 30 0 power_clamp 42 0 0}
+} -result {pulldown 71 25 0 pullup 82 35 0 gnd_clamp 51 25 0 power_clamp 22 0 0}
 
 test iv-10.5 {check voltages hold VDDIO/2, VDDIO and every pad voltage once, ascending} -body {
     set points [copadscan::iv::check_points $ranges 0.3]

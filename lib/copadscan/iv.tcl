@@ -10,7 +10,7 @@ namespace eval copadscan::iv {
     variable step 0.01
     variable offset 0.0037
     variable points 20
-    variable pitch 0.01
+    variable pitch 0.02
     variable max_rows 100
     variable step_floor 1e-12
     variable reduction_share 0.1
@@ -802,9 +802,9 @@ proc copadscan::iv::sweep_deck {context mode controls sweep} {
 # Off-grid points of every table: pad voltages at a fixed pitch over the
 # table's whole range, shared by all tables, corners and modes, with the first
 # and last 10 mV intervals of the range and 20 points between 0 and VDDIO.
-# The pitch is the sweep's own 10 mV. At 50 mV Newton lost the point 0.3537 V
-# of DM = 110 at ff, and ngspice's transient op then solved it on another
-# branch (1.27 mA disabled where small steps give 0.35 nA).
+# The pitch is two grid steps. At 50 mV Newton lost the point 0.3537 V of
+# DM = 110 at ff, and ngspice's transient op then solved it on another branch
+# (1.27 mA disabled where 10 mV steps give 0.35 nA).
 proc copadscan::iv::check_points {ranges vddio} {
     variable tables
     variable step
