@@ -6,9 +6,9 @@ This report was written by `bin/copadscan report` from the files of the last run
 
 | Item | Value |
 |---|---|
-| Commit | c0ad40e08076484c4714dfdbb2daa8a73418c102 |
+| Commit | 4bedc022048cb11ba21a2bc61d15a4cda9a177ce |
 | Working tree | clean |
-| Date | 2026-12-21 02:08 UTC |
+| Date | 2026-12-21 03:51 UTC |
 | Corners | tt, ss, ff |
 | Cores | 8 |
 | ngspice | ngspice-45 : Circuit level simulation program |
@@ -27,9 +27,9 @@ Each line is the last run of that step. A run that found every deck in the cache
 
 | Step | Corners | Seconds | Ended (UTC) |
 |---|---|---|---|
-| netlist | - | 4.9 | 2026-12-21T02:07:43Z |
-| sensitise | tt,ss,ff | 14.5 | 2026-12-21T02:07:58Z |
-| iv | tt,ss,ff | 37.6 | 2026-12-21T02:08:37Z |
+| netlist | - | 4.2 | 2026-12-21T03:50:28Z |
+| sensitise | tt,ss,ff | 13.5 | 2026-12-21T03:50:41Z |
+| iv | tt,ss,ff | 28.7 | 2026-12-21T03:51:11Z |
 
 ## Netlist
 
@@ -271,55 +271,55 @@ The I-V step writes the tables of the modes that pass to build/sky130_fd_io__top
 | dm111_slow0 | I/O | left out |
 | dm111_slow1 | I/O | left out |
 
-- dm010_slow0 is left out: [Pullup] typ: the monotone fit moves a point by 46.4% of the peak and 77.6% of the weakest drive; error_pct 46.4% at tt (dm010_slow0 pullup typ at 3.8063 V: table -0.00042186 A, transistor -0.000786828 A); window_error_pct 77.3% at tt (dm010_slow0 pullup typ at 3.2963 V: table -0.00042186 A, transistor -0.00068853 A); [Pullup] min: the monotone fit moves a point by 45.1% of the peak and 72.8% of the weakest drive; error_pct 45.1% at ss (dm010_slow0 pullup min at 3.5363 V: table -0.000358695 A, transistor -0.000653113 A); window_error_pct 72.5% at ss (dm010_slow0 pullup min at 2.9963 V: table -0.000358695 A, transistor -0.000563313 A); [Pullup] max: the monotone fit moves a point by 41.4% of the peak and 75% of the weakest drive; error_pct 41.4% at ff (dm010_slow0 pullup max at 5.8963 V: table -0.000789548 A, transistor -0.00134823 A); window_error_pct 74.9% at ff (dm010_slow0 pullup max at 5.4963 V: table -0.000789548 A, transistor -0.00126257 A)
-- dm010_slow1 is left out: [Pullup] typ: the monotone fit moves a point by 46.4% of the peak and 77.6% of the weakest drive; error_pct 46.4% at tt (dm010_slow1 pullup typ at 3.8063 V: table -0.000421575 A, transistor -0.000786828 A); window_error_pct 77.4% at tt (dm010_slow1 pullup typ at 3.2963 V: table -0.000421575 A, transistor -0.00068853 A); [Pullup] min: the monotone fit moves a point by 45.1% of the peak and 72.8% of the weakest drive; error_pct 45.1% at ss (dm010_slow1 pullup min at 3.5363 V: table -0.000358695 A, transistor -0.000653113 A); window_error_pct 72.5% at ss (dm010_slow1 pullup min at 2.9963 V: table -0.000358695 A, transistor -0.000563313 A); [Pullup] max: the monotone fit moves a point by 41.4% of the peak and 75% of the weakest drive; error_pct 41.4% at ff (dm010_slow1 pullup max at 5.8963 V: table -0.000789665 A, transistor -0.00134823 A); window_error_pct 74.8% at ff (dm010_slow1 pullup max at 5.4963 V: table -0.000789665 A, transistor -0.00126257 A)
-- dm011_slow0 is left out: [Pulldown] typ: the monotone fit moves a point by 45.1% of the peak and 72.1% of the weakest drive; error_pct 45.1% at tt (dm011_slow0 pulldown typ at 3.8937 V: table 0.000445902 A, transistor 0.000812624 A); window_error_pct 71.7% at tt (dm011_slow0 pulldown typ at 3.2937 V: table 0.000445902 A, transistor 0.000695973 A); [Pulldown] min: the monotone fit moves a point by 42.1% of the peak and 64.8% of the weakest drive; [Pullup] min: the monotone fit moves a point by 5.73% of the peak and 0% of the weakest drive; error_pct 42.1% at ss (dm011_slow0 pulldown min at 3.5737 V: table 0.000386207 A, transistor 0.000666766 A); window_error_pct 64.4% at ss (dm011_slow0 pulldown min at 2.9937 V: table 0.000386207 A, transistor 0.000570127 A); [Pulldown] max: the monotone fit moves a point by 40.9% of the peak and 72% of the weakest drive; error_pct 40.9% at ff (dm011_slow0 pulldown max at 5.9937 V: table 0.000814081 A, transistor 0.00137783 A); window_error_pct 71.7% at ff (dm011_slow0 pulldown max at 5.4937 V: table 0.000814081 A, transistor 0.00127036 A)
-- dm011_slow1 is left out: [Pulldown] typ: the monotone fit moves a point by 45.1% of the peak and 72.1% of the weakest drive; error_pct 45.1% at tt (dm011_slow1 pulldown typ at 3.8937 V: table 0.000445897 A, transistor 0.000812624 A); window_error_pct 71.7% at tt (dm011_slow1 pulldown typ at 3.2937 V: table 0.000445897 A, transistor 0.000695973 A); [Pulldown] min: the monotone fit moves a point by 42.1% of the peak and 64.8% of the weakest drive; [Pullup] min: the monotone fit moves a point by 5.73% of the peak and 0% of the weakest drive; error_pct 42.1% at ss (dm011_slow1 pulldown min at 3.5737 V: table 0.000386207 A, transistor 0.000666766 A); window_error_pct 64.4% at ss (dm011_slow1 pulldown min at 2.9937 V: table 0.000386207 A, transistor 0.000570127 A); [Pulldown] max: the monotone fit moves a point by 40.9% of the peak and 72% of the weakest drive; error_pct 40.9% at ff (dm011_slow1 pulldown max at 5.9937 V: table 0.000814105 A, transistor 0.00137783 A); window_error_pct 71.7% at ff (dm011_slow1 pulldown max at 5.4937 V: table 0.000814105 A, transistor 0.00127036 A)
-- dm101_slow0 is written without min: [Pullup] min: the monotone fit moves a point by 5.73% of the peak and 0% of the weakest drive; error_pct 5.77% at ss (dm101_slow0 pullup min at -1.0037 V: table 0.0202371 A, transistor 0.0262911 A)
-- dm101_slow1 is written without min: [Pullup] min: the monotone fit moves a point by 5.73% of the peak and 0% of the weakest drive; error_pct 5.77% at ss (dm101_slow1 pullup min at -1.0037 V: table 0.0202371 A, transistor 0.0262911 A)
-- dm110_slow0 is written without min: [Pullup] min: the monotone fit moves a point by 5.73% of the peak and 0% of the weakest drive; error_pct 5.77% at ss (dm110_slow0 pullup min at -1.0037 V: table 0.0202371 A, transistor 0.0262911 A)
-- dm110_slow1 is written without min: [Pullup] min: the monotone fit moves a point by 5.73% of the peak and 0% of the weakest drive; error_pct 5.77% at ss (dm110_slow1 pullup min at -1.0037 V: table 0.0202371 A, transistor 0.0262911 A)
-- dm111_slow0 is left out: [Pulldown] typ: the monotone fit moves a point by 45.1% of the peak and 72.9% of the weakest drive; [Pullup] typ: the monotone fit moves a point by 46.4% of the peak and 77.6% of the weakest drive; error_pct 46.4% at tt (dm111_slow0 pullup typ at 3.8063 V: table -0.000421718 A, transistor -0.000786828 A); window_error_pct 77.4% at tt (dm111_slow0 pullup typ at 3.2963 V: table -0.000421718 A, transistor -0.00068853 A); [Pulldown] min: the monotone fit moves a point by 42.1% of the peak and 65.6% of the weakest drive; [Pullup] min: the monotone fit moves a point by 45.1% of the peak and 72.8% of the weakest drive; error_pct 45.1% at ss (dm111_slow0 pullup min at 3.5363 V: table -0.000358695 A, transistor -0.000653113 A); window_error_pct 72.5% at ss (dm111_slow0 pullup min at 2.9963 V: table -0.000358695 A, transistor -0.000563313 A); [Pulldown] max: the monotone fit moves a point by 40.9% of the peak and 72.4% of the weakest drive; [Pullup] max: the monotone fit moves a point by 41.4% of the peak and 75% of the weakest drive; error_pct 41.4% at ff (dm111_slow0 pullup max at 5.8963 V: table -0.000789653 A, transistor -0.00134823 A); window_error_pct 74.9% at ff (dm111_slow0 pullup max at 5.4963 V: table -0.000789653 A, transistor -0.00126257 A)
-- dm111_slow1 is left out: [Pulldown] typ: the monotone fit moves a point by 45.1% of the peak and 72.9% of the weakest drive; [Pullup] typ: the monotone fit moves a point by 46.4% of the peak and 77.7% of the weakest drive; error_pct 46.4% at tt (dm111_slow1 pullup typ at 3.8063 V: table -0.000421522 A, transistor -0.000786828 A); window_error_pct 77.4% at tt (dm111_slow1 pullup typ at 3.2963 V: table -0.000421522 A, transistor -0.00068853 A); [Pulldown] min: the monotone fit moves a point by 42.1% of the peak and 65.6% of the weakest drive; [Pullup] min: the monotone fit moves a point by 45.1% of the peak and 72.8% of the weakest drive; error_pct 45.1% at ss (dm111_slow1 pullup min at 3.5363 V: table -0.000358695 A, transistor -0.000653113 A); window_error_pct 72.5% at ss (dm111_slow1 pullup min at 2.9963 V: table -0.000358695 A, transistor -0.000563313 A); [Pulldown] max: the monotone fit moves a point by 40.9% of the peak and 72.4% of the weakest drive; [Pullup] max: the monotone fit moves a point by 41.4% of the peak and 75% of the weakest drive; error_pct 41.4% at ff (dm111_slow1 pullup max at 5.8963 V: table -0.000789807 A, transistor -0.00134823 A); window_error_pct 74.8% at ff (dm111_slow1 pullup max at 5.4963 V: table -0.000789807 A, transistor -0.00126257 A)
+- dm010_slow0 is left out: [Pullup] typ: the monotone fit moves a point by 46.4% of the peak and 77.6% of the weakest drive; error_pct 46.4% at tt (dm010_slow0 pullup typ at 3.7963 V: table -0.00042186 A, transistor -0.000786608 A); window_error_pct 77.3% at tt (dm010_slow0 pullup typ at 3.2963 V: table -0.00042186 A, transistor -0.00068853 A); [Pullup] min: the monotone fit moves a point by 45.1% of the peak and 72.8% of the weakest drive; error_pct 45.1% at ss (dm010_slow0 pullup min at 3.5363 V: table -0.000358695 A, transistor -0.000653113 A); window_error_pct 72.5% at ss (dm010_slow0 pullup min at 2.9963 V: table -0.000358695 A, transistor -0.000563313 A); [Pullup] max: the monotone fit moves a point by 41.4% of the peak and 75% of the weakest drive; error_pct 41.4% at ff (dm010_slow0 pullup max at 5.8963 V: table -0.000789548 A, transistor -0.00134823 A); window_error_pct 74.9% at ff (dm010_slow0 pullup max at 5.4963 V: table -0.000789548 A, transistor -0.00126257 A)
+- dm010_slow1 is left out: [Pullup] typ: the monotone fit moves a point by 46.4% of the peak and 77.6% of the weakest drive; error_pct 46.4% at tt (dm010_slow1 pullup typ at 3.7963 V: table -0.000421575 A, transistor -0.000786618 A); window_error_pct 77.4% at tt (dm010_slow1 pullup typ at 3.2963 V: table -0.000421575 A, transistor -0.00068853 A); [Pullup] min: the monotone fit moves a point by 45.1% of the peak and 72.8% of the weakest drive; error_pct 45.1% at ss (dm010_slow1 pullup min at 3.5363 V: table -0.000358695 A, transistor -0.000653113 A); window_error_pct 72.5% at ss (dm010_slow1 pullup min at 2.9963 V: table -0.000358695 A, transistor -0.000563313 A); [Pullup] max: the monotone fit moves a point by 41.4% of the peak and 75% of the weakest drive; error_pct 41.4% at ff (dm010_slow1 pullup max at 5.8963 V: table -0.000789665 A, transistor -0.00134823 A); window_error_pct 74.8% at ff (dm010_slow1 pullup max at 5.4963 V: table -0.000789665 A, transistor -0.00126257 A)
+- dm011_slow0 is left out: [Pulldown] typ: the monotone fit moves a point by 45.1% of the peak and 72.1% of the weakest drive; error_pct 45.1% at tt (dm011_slow0 pulldown typ at 3.9037 V: table 0.000445902 A, transistor 0.000812598 A); window_error_pct 71.7% at tt (dm011_slow0 pulldown typ at 3.2937 V: table 0.000445902 A, transistor 0.000695973 A); [Pulldown] min: the monotone fit moves a point by 42.1% of the peak and 64.8% of the weakest drive; [Pullup] min: the monotone fit moves a point by 5.73% of the peak and 0% of the weakest drive; error_pct 42.1% at ss (dm011_slow0 pulldown min at 3.5837 V: table 0.000386207 A, transistor 0.000666669 A); window_error_pct 64.4% at ss (dm011_slow0 pulldown min at 2.9937 V: table 0.000386207 A, transistor 0.000570127 A); [Pulldown] max: the monotone fit moves a point by 40.9% of the peak and 72% of the weakest drive; error_pct 40.9% at ff (dm011_slow0 pulldown max at 5.9837 V: table 0.000814081 A, transistor 0.00137763 A); window_error_pct 71.7% at ff (dm011_slow0 pulldown max at 5.4937 V: table 0.000814081 A, transistor 0.00127036 A)
+- dm011_slow1 is left out: [Pulldown] typ: the monotone fit moves a point by 45.1% of the peak and 72.1% of the weakest drive; error_pct 45.1% at tt (dm011_slow1 pulldown typ at 3.9037 V: table 0.000445897 A, transistor 0.000812598 A); window_error_pct 71.7% at tt (dm011_slow1 pulldown typ at 3.2937 V: table 0.000445897 A, transistor 0.000695973 A); [Pulldown] min: the monotone fit moves a point by 42.1% of the peak and 64.8% of the weakest drive; [Pullup] min: the monotone fit moves a point by 5.73% of the peak and 0% of the weakest drive; error_pct 42.1% at ss (dm011_slow1 pulldown min at 3.5837 V: table 0.000386207 A, transistor 0.000666669 A); window_error_pct 64.4% at ss (dm011_slow1 pulldown min at 2.9937 V: table 0.000386207 A, transistor 0.000570127 A); [Pulldown] max: the monotone fit moves a point by 40.9% of the peak and 72% of the weakest drive; error_pct 40.9% at ff (dm011_slow1 pulldown max at 5.9837 V: table 0.000814105 A, transistor 0.00137763 A); window_error_pct 71.7% at ff (dm011_slow1 pulldown max at 5.4937 V: table 0.000814105 A, transistor 0.00127036 A)
+- dm101_slow0 is written without min: [Pullup] min: the monotone fit moves a point by 5.73% of the peak and 0% of the weakest drive; error_pct 5.77% at ss (dm101_slow0 pullup min at -1.0037 V: table 0.0202371 A, transistor 0.0262914 A)
+- dm101_slow1 is written without min: [Pullup] min: the monotone fit moves a point by 5.73% of the peak and 0% of the weakest drive; error_pct 5.77% at ss (dm101_slow1 pullup min at -1.0037 V: table 0.0202371 A, transistor 0.0262914 A)
+- dm110_slow0 is written without min: [Pullup] min: the monotone fit moves a point by 5.73% of the peak and 0% of the weakest drive; error_pct 5.77% at ss (dm110_slow0 pullup min at -1.0037 V: table 0.0202371 A, transistor 0.0262914 A)
+- dm110_slow1 is written without min: [Pullup] min: the monotone fit moves a point by 5.73% of the peak and 0% of the weakest drive; error_pct 5.77% at ss (dm110_slow1 pullup min at -1.0037 V: table 0.0202371 A, transistor 0.0262914 A)
+- dm111_slow0 is left out: [Pulldown] typ: the monotone fit moves a point by 45.1% of the peak and 72.9% of the weakest drive; [Pullup] typ: the monotone fit moves a point by 46.4% of the peak and 77.6% of the weakest drive; error_pct 46.4% at tt (dm111_slow0 pullup typ at 3.7963 V: table -0.000421718 A, transistor -0.000786618 A); window_error_pct 77.4% at tt (dm111_slow0 pullup typ at 3.2963 V: table -0.000421718 A, transistor -0.00068853 A); [Pulldown] min: the monotone fit moves a point by 42.1% of the peak and 65.6% of the weakest drive; [Pullup] min: the monotone fit moves a point by 45.1% of the peak and 72.8% of the weakest drive; error_pct 45.1% at ss (dm111_slow0 pullup min at 3.5363 V: table -0.000358695 A, transistor -0.000653113 A); window_error_pct 72.5% at ss (dm111_slow0 pullup min at 2.9963 V: table -0.000358695 A, transistor -0.000563313 A); [Pulldown] max: the monotone fit moves a point by 40.9% of the peak and 72.4% of the weakest drive; [Pullup] max: the monotone fit moves a point by 41.4% of the peak and 75% of the weakest drive; error_pct 41.4% at ff (dm111_slow0 pullup max at 5.8963 V: table -0.000789653 A, transistor -0.00134823 A); window_error_pct 74.9% at ff (dm111_slow0 pullup max at 5.4963 V: table -0.000789653 A, transistor -0.00126257 A)
+- dm111_slow1 is left out: [Pulldown] typ: the monotone fit moves a point by 45.1% of the peak and 72.9% of the weakest drive; [Pullup] typ: the monotone fit moves a point by 46.4% of the peak and 77.7% of the weakest drive; error_pct 46.4% at tt (dm111_slow1 pullup typ at 3.7963 V: table -0.000421522 A, transistor -0.000786608 A); window_error_pct 77.4% at tt (dm111_slow1 pullup typ at 3.2963 V: table -0.000421522 A, transistor -0.00068853 A); [Pulldown] min: the monotone fit moves a point by 42.1% of the peak and 65.6% of the weakest drive; [Pullup] min: the monotone fit moves a point by 45.1% of the peak and 72.8% of the weakest drive; error_pct 45.1% at ss (dm111_slow1 pullup min at 3.5363 V: table -0.000358695 A, transistor -0.000653113 A); window_error_pct 72.5% at ss (dm111_slow1 pullup min at 2.9963 V: table -0.000358695 A, transistor -0.000563313 A); [Pulldown] max: the monotone fit moves a point by 40.9% of the peak and 72.4% of the weakest drive; [Pullup] max: the monotone fit moves a point by 41.4% of the peak and 75% of the weakest drive; error_pct 41.4% at ff (dm111_slow1 pullup max at 5.8963 V: table -0.000789807 A, transistor -0.00134823 A); window_error_pct 74.8% at ff (dm111_slow1 pullup max at 5.4963 V: table -0.000789807 A, transistor -0.00126257 A)
 
 Off-grid errors of each mode's fitted tables, whether written or left out, in percent of the curve's peak over the whole range and of the weakest drive between 0 and VDDIO:
 
 | Mode | Corner | Column | error_pct | window_error_pct |
 |---|---|---|---|---|
-| dm010_slow0 | tt | typ | 46.38 | 77.34 |
+| dm010_slow0 | tt | typ | 46.37 | 77.34 |
 | dm010_slow0 | ss | min | 45.08 | 72.51 |
 | dm010_slow0 | ff | max | 41.44 | 74.87 |
-| dm010_slow1 | tt | typ | 46.42 | 77.42 |
+| dm010_slow1 | tt | typ | 46.41 | 77.42 |
 | dm010_slow1 | ss | min | 45.08 | 72.51 |
 | dm010_slow1 | ff | max | 41.43 | 74.85 |
 | dm011_slow0 | tt | typ | 45.13 | 71.71 |
-| dm011_slow0 | ss | min | 42.08 | 64.36 |
-| dm011_slow0 | ff | max | 40.92 | 71.74 |
+| dm011_slow0 | ss | min | 42.07 | 64.36 |
+| dm011_slow0 | ff | max | 40.91 | 71.74 |
 | dm011_slow1 | tt | typ | 45.13 | 71.71 |
-| dm011_slow1 | ss | min | 42.08 | 64.36 |
+| dm011_slow1 | ss | min | 42.07 | 64.36 |
 | dm011_slow1 | ff | max | 40.91 | 71.74 |
-| dm100_slow0 | tt | typ | 0.4483 | 0.2335 |
-| dm100_slow0 | ss | min | 0.5706 | 0.3574 |
-| dm100_slow0 | ff | max | 0.465 | 0.297 |
-| dm100_slow1 | tt | typ | 0.4483 | 0.2335 |
-| dm100_slow1 | ss | min | 0.5729 | 0.3828 |
-| dm100_slow1 | ff | max | 0.4649 | 0.2956 |
-| dm101_slow0 | tt | typ | 3.708 | 0.2136 |
-| dm101_slow0 | ss | min | 5.766 | 0.2059 |
-| dm101_slow0 | ff | max | 2.242 | 0.4206 |
-| dm101_slow1 | tt | typ | 3.707 | 0.2322 |
-| dm101_slow1 | ss | min | 5.766 | 0.2243 |
-| dm101_slow1 | ff | max | 2.242 | 0.4378 |
-| dm110_slow0 | tt | typ | 3.707 | 0.4808 |
-| dm110_slow0 | ss | min | 5.766 | 0.4955 |
+| dm100_slow0 | tt | typ | 0.4474 | 0.2326 |
+| dm100_slow0 | ss | min | 0.5635 | 0.3574 |
+| dm100_slow0 | ff | max | 0.4672 | 0.2969 |
+| dm100_slow1 | tt | typ | 0.4498 | 0.2334 |
+| dm100_slow1 | ss | min | 0.5661 | 0.3828 |
+| dm100_slow1 | ff | max | 0.4668 | 0.2961 |
+| dm101_slow0 | tt | typ | 3.707 | 0.2171 |
+| dm101_slow0 | ss | min | 5.766 | 0.2079 |
+| dm101_slow0 | ff | max | 2.242 | 0.4252 |
+| dm101_slow1 | tt | typ | 3.708 | 0.2369 |
+| dm101_slow1 | ss | min | 5.766 | 0.2277 |
+| dm101_slow1 | ff | max | 2.242 | 0.4396 |
+| dm110_slow0 | tt | typ | 3.708 | 0.4761 |
+| dm110_slow0 | ss | min | 5.766 | 0.4915 |
 | dm110_slow0 | ff | max | 2.243 | 0.4959 |
-| dm110_slow1 | tt | typ | 3.708 | 0.4808 |
-| dm110_slow1 | ss | min | 5.766 | 0.4955 |
+| dm110_slow1 | tt | typ | 3.708 | 0.4761 |
+| dm110_slow1 | ss | min | 5.766 | 0.4915 |
 | dm110_slow1 | ff | max | 2.242 | 0.4935 |
-| dm111_slow0 | tt | typ | 46.4 | 77.38 |
+| dm111_slow0 | tt | typ | 46.39 | 77.38 |
 | dm111_slow0 | ss | min | 45.08 | 72.51 |
 | dm111_slow0 | ff | max | 41.43 | 74.85 |
-| dm111_slow1 | tt | typ | 46.43 | 77.44 |
+| dm111_slow1 | tt | typ | 46.41 | 77.44 |
 | dm111_slow1 | ss | min | 45.08 | 72.51 |
 | dm111_slow1 | ff | max | 41.42 | 74.83 |
 
@@ -329,8 +329,8 @@ The ngspice seconds of each corner's I-V decks, as measured when they ran:
 
 | Corner | Decks | ngspice seconds |
 |---|---|---|
-| tt | 24 | 4097.4 |
-| ss | 24 | 3339.9 |
-| ff | 24 | 6746.2 |
+| tt | 24 | 3352.4 |
+| ss | 24 | 2722.1 |
+| ff | 24 | 5843.5 |
 
-The last I-V step ran at tt, ss, ff and took 37.6 s of wall time, ending at 2026-12-21T02:08:37Z. A step that finds every deck in the cache takes seconds.
+The last I-V step ran at tt, ss, ff and took 28.7 s of wall time, ending at 2026-12-21T03:51:11Z. A step that finds every deck in the cache takes seconds.
