@@ -797,11 +797,10 @@ proc copadscan::iv::sweep_deck {context mode controls sweep} {
     return [Deck decks/iv.sp $context $mode $controls "dc vpad [volts $first] [volts $last] 0.01" "0 0" {}]
 }
 
-# Off-grid points of one column: the points of every table that ranges
-# names, over its range and between 0 and VDDIO, each with its pad voltage
-# Off-grid points of every table: pad voltages at a fixed pitch over the
-# table's whole range, shared by all tables, corners and modes, with the first
-# and last 10 mV intervals of the range and 20 points between 0 and VDDIO.
+# Off-grid points of every table that ranges names, each with its pad
+# voltage: pad voltages at a fixed pitch over the table's whole range, shared
+# by all tables, corners and modes, with the first and last 10 mV intervals of
+# the range and 20 points between 0 and VDDIO.
 # The pitch is two grid steps. At 50 mV Newton lost the point 0.3537 V of
 # DM = 110 at ff, and ngspice's transient op then solved it on another branch
 # (1.27 mA disabled where 10 mV steps give 0.35 nA).

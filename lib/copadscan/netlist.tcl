@@ -7,6 +7,10 @@ namespace eval copadscan::netlist {
     # Instance W and L are in microns because the kit's models set
     # .option scale=1.0u, so bins in metres are compared after this factor.
     variable scale 1e-6
+
+    # A number as spice_number reads it, or a bare name. Most of the kit's
+    # 25,000 parameter values are tested against this alone.
+    variable plain {^(?:[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?[a-z]*|[a-z_][a-z0-9_]*)$}
 }
 
 # Parsing
@@ -213,7 +217,7 @@ proc copadscan::netlist::Element {fields where} {
 
         # An expression with spaces in it was split into fields, so the
         # fields up to its closing brace or quote are joined again.
-        while {[Unclosed $value] && $index + 1 < [llength $fields]} {
+        while {[string index $value 0] in {\{ ' \"} && [Unclosed $value] && $index + 1 < [llength $fields]} {
             incr index
             append value " " [lindex $fields $index]
         }
@@ -296,7 +300,8 @@ proc copadscan::netlist::Unclosed {value} {
 # parentheses balance. The kit's cells pass names such as topography=normal
 # and w=nw, so names are let through to ngspice.
 proc copadscan::netlist::ValueFault {value} {
-    if {[IsNumber $value] || [regexp {^[A-Za-z_][A-Za-z0-9_]*$} $value]} {
+    variable plain
+    if {[regexp -nocase $plain $value]} {
         return ""
     }
     set first [string index $value 0]
