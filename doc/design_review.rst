@@ -29,8 +29,9 @@ First review
      - Fixtures and the playback load by Model_type: open drain to VDDIO, open
        source to VSSIO. One coefficient solved by least squares.
        three_state_disable arcs left out of the kit median.
-     - V-t extractor and playback bench, both not built yet, on DM = 100 in the
-       CI sample.
+     - tests/vt.test vt-2.4 (open-drain loads all to VDDIO, open-source ones
+       to VSSIO) and the V-t step's run of DM = 100 in the CI sample. The
+       playback bench is not built yet.
    * - R2
      - high
      - ENABLE_H = 0 and OE_N = 1 both release the pad and both make it ignore OUT
@@ -48,7 +49,10 @@ First review
        hour per corner.
      - Window of 8 tau from the mode's measured strength, one edge per
        transient, TMAX a two-thousandth of the window after the delay.
-     - V-t extractor, not built yet, on DM = 111 in the CI sample.
+     - tests/vt.test vt-2.7 (the window of a weak fixture is 8 tau) and vt-3.3
+       (one transient with TMAX a two-thousandth of the window). DM = 111 has
+       no I-V tables at any corner, so the V-t step does not run it and no
+       run covers this path on gpiov2.
    * - R4
      - high
      - The kit's tt, ss and ff sections use nominal resistors and capacitors, but
@@ -149,7 +153,11 @@ clamp, current that a [GND Clamp] column ending at 5.5 V would count twice.
      - For push-pull models, [Ramp] comes from its own transients with a
        resistor only, to VSSIO for the rising edge and to VDDIO for the falling
        edge, and is checked against those transients.
-     - V-t extractor, not built yet.
+     - tests/vt.test vt-2.3 (the [Ramp] load of each push-pull edge is a
+       resistor alone to the rail opposite its final state) and vt-6.1
+       ([Ramp] of a rising and a falling waveform by hand). The writer's
+       read-back of [Ramp] against its load's waveform waits for the IBIS
+       writer.
    * - C3
      - high
      - With 3 R of the edge's own driver to VDDIO/2, the weak side of DM = 010 and
@@ -237,3 +245,62 @@ stands on signoff/pending under design:case.
      - tests/sensitise.test sensitise-14.1, on the case netlist holdinput.sp
        (two latches and a third that keeps the receiver's mode pin): the held
        rows read IN as latched before the hold, and are listed, not counted.
+
+Review of the V-t rules
+-----------------------
+
+The V-t rules were rewritten from a probe of our own transients before the
+step was built, and one more review read the change. Its four cases and what
+covers each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - high
+     - With the swap planted in the V-t step, the step's own end-point check
+       would leave both modes out, so the vt bench would fail on a missing
+       table, as on any unrelated error, and not on value.
+     - The step checks its tables in memory before it writes them, and the
+       vt bench computes vt.endpoint_error_mv over every waveform table in the
+       written files.
+     - The fault waveforms_swapped, whose patch swaps the files after the
+       step's own check and whose build prints the figure, caught by
+       spec:vt_endpoint; tests/vt.test vt-12.1 (the figure against a hand
+       calculation) and vt-12.2 (swapped tables miss by the swing).
+   * - V2
+     - high
+     - A sample cut to fit the budget could keep only the open-drain mode,
+       which has no [Pullup] and no Ku and Kd solve.
+     - DM = 110 and DM = 100, both SLOW = 0, are the floor of the sample, and
+       time comes out of the decks.
+     - The pad spec's sample, and the CI times on 2 cores in the closing note
+       of the V-t step.
+   * - V3
+     - high
+     - A 10 ps step until the pad covers 98% of its swing stays fine through
+       the slow tails, 10,000 points and more per transient.
+     - The probe found the DM = 100 falling edge staged, 60 to 110 ns to its
+       80% crossing, so even a fine step that ends there cost 170 to 350 s
+       per transient, and it did not bring the runs within 2 mV of runs at
+       10 ps throughout. Every transient runs under truncation-error control
+       from its start, and the window is settled by measurement.
+     - The probe in doc/vt.rst, with the difference of each falling load at
+       tt from a run at 10 ps throughout (a listed miss of the 2 mV aim on
+       signoff/pending), and the transient times that the report lists.
+   * - V4
+     - medium
+     - A typ I-V column left out made the V-t typ column NA, which IBIS allows
+       only in min and max.
+     - One rule for both steps: a column that misses is NA in min or max, an
+       I-V column that is NA makes the same V-t column NA, and a mode whose
+       typ column misses is left out whole.
+     - tests/vt.test vt-8.4 and vt-8.5 (a mode without its min column, one
+       whose typ column misses, and a V-t reason on a column the I-V step
+       left out), and vt-8.7 (modes the I-V step left out are not run).

@@ -15,8 +15,9 @@ Running the step
 every corner, and ``bin/copadscan run`` runs it after the sensitiser.
 ``--modes sample`` runs only the modes that the pad spec's ``sample`` names,
 and ``--corner tt`` one corner. ``make ibis`` runs all modes, and
-``make check`` runs the sample, which for gpiov2 is DM = 110, 111 and 100,
-each with SLOW = 0.
+``make check`` runs the sample, which for gpiov2 is DM = 110 and 100, both
+with SLOW = 0. The V-t step, which doc/vt.rst describes, runs next on every
+mode whose tables this step wrote and holds its waveforms to these tables.
 
 A run of some corners rebuilds the tables from the sweeps of every corner that
 build/PAD/CORNER/iv/ holds, so that the netlist fault can rerun tt alone.

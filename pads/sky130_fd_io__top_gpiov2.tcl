@@ -41,9 +41,10 @@ receiver_off {
 # pad onto the analog bus. Every leakage state in the Liberty has it low.
 start {ANALOG_EN 0}
 
-# CI sample of drive modes: strong push-pull and open drain. The weak
-# push-pull mode DM = 111 is left out of the tables at every corner, so a full
-# run characterises it and the sample does not.
+# CI sample of drive modes for the I-V and V-t steps: strong push-pull and
+# open drain, which never leave it. The weak push-pull mode DM = 111 is left
+# out of the tables at every corner, so a full run characterises it and the
+# sample does not.
 sample {
     {DM[2] 1 DM[1] 1 DM[0] 0 SLOW 0}
     {DM[2] 1 DM[1] 0 DM[0] 0 SLOW 0}

@@ -81,6 +81,6 @@ test faults-3.1 {every planted patch applies to the sources without offset or fu
         set output [exec patch -p1 --dry-run --fuzz=0 -d $root -i $path 2>@1]
         list [file tail $path] [regexp -nocase {offset|fuzz|failed} $output]
     }
-} -result {{length_doubled.patch 0} {oe_n_polarity_inverted.patch 0}}
+} -result {{length_doubled.patch 0} {oe_n_polarity_inverted.patch 0} {waveforms_swapped.patch 0}}
 
 cleanupTests

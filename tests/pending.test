@@ -87,7 +87,24 @@ test pending-2.1 {a left-out mode or column needs its own row, and a written one
 
 test pending-2.2 {check fails on an unlisted left-out mode, naming the key} -body {
     copadscan::pending::check [makeFile "design:part:vt  not built\n" pending.j] [file join [temporaryDirectory] pending_build]
-} -returnCodes error -match glob -result {a mode left out of the I-V tables has no design:iv_left_out row*design:iv_left_out:dm110.min is missing*design:iv_left_out:dm111 is missing*}
+} -returnCodes error -match glob -result {a mode left out of the I-V or V-t tables has no left-out row*design:iv_left_out:dm110.min is missing*design:iv_left_out:dm111 is missing*}
+
+test pending-2.4 {a column the V-t step left out needs a vt_left_out row; one the I-V step made NA needs none there} -body {
+    set build [makeDirectory pending_vt]
+    file mkdir [file join $build pad vt]
+    copadscan::write_file [file join $build pad vt modes.tsv] [join {
+        "mode\tmodel_type\tna\tleft_out\tstatus"
+        "dm100\tI/O_open_drain\tmax\tmax\twritten without max: unsettled"
+        "dm110\tI/O\tmin\t-\twritten without min: its I-V column is NA"
+        "dm101\tI/O_open_source\ttyp\tall\tleft out: unsettled"
+    } \n]\n
+    lmap rows {
+        "design:iv_left_out:dm110.min  5.7%"
+        "design:vt_left_out:dm100.max  unsettled\ndesign:vt_left_out:dm101  unsettled"
+    } {
+        copadscan::pending::unlisted_modes [makeFile "$rows\n" pending.v] $build
+    }
+} -match glob -result {{*design:vt_left_out:dm100.max is missing*design:vt_left_out:dm101 is missing*} {}}
 
 test pending-2.3 {a garbled modes table fails} -body {
     set build [makeDirectory pending_garbled]

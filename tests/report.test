@@ -74,6 +74,32 @@ test report-3.1 {the section bins, picks the worst point and plots the written m
         [llength $plots] [lsearch -all -inline $plots *dm100*]
 } -result {1 1 1 1 1 1 1 12 {}}
 
+proc vt_text {root} {
+    set saved $copadscan::root
+    set copadscan::root $root
+    try {
+        return [copadscan::report::vt_section $::spec]
+    } finally {
+        set copadscan::root $saved
+    }
+}
+
+test report-3.5 {the V-t section gives the status, each transient, [Ramp], C_comp and a plot of each table} -body {
+    set root [case_root]
+    set text [vt_text $root]
+    set plots [lsort [glob -tails -directory [case_build $root plots] vt.*.png]]
+    list [string match "*| dm110_slow0 | I/O | min | written without min |*" $text] \
+        [string match "*| typ | rising | fixture | VSSIO | 100.0 | 256 | 0 | 0.000 | 0.000 | 1.000 | 2.000 | 1.000 | -2.000 | 3 | 120 | 4.5 |*" $text] \
+        [string match "*| typ | falling | 0.060000 | 6.000000e-10 | 0.1 | 100.0 |*" $text] \
+        [string match "*typ 0.606 pF*" $text] [string match "*| rising fixture | build/sky130_test__pad/plots/vt.dm110_slow0.rising.fixture.png | 256 |*" $text] \
+        [string match "*ran at tt and took 41.5 s of wall time*" $text] [llength $plots]
+} -result {1 1 1 1 1 1 6}
+
+test report-3.6 {a missing V-t mode list or raw waveform fails with its path} -body {
+    list [catch {vt_text [case_root vt/modes.tsv]} first] $first \
+        [catch {vt_text [case_root tt/vt/dm110_slow0.falling.ramp.tsv]} second] $second
+} -match glob -result {1 {*/vt/modes.tsv: no such file} 1 {*/tt/vt/dm110_slow0.falling.ramp.tsv: no such file}}
+
 test report-3.2 {a missing mode list fails with its path} -body {
     section [case_root iv/modes.tsv]
 } -returnCodes error -match glob -result {*/build/sky130_test__pad/iv/modes.tsv: no such file}

@@ -280,3 +280,37 @@ proc copadscan::bench::Controls {path} {
     }
     return $controls
 }
+
+# Invariant bench of the V-t tables: the header must be the flow's corner and
+# the flattened netlist the circuit the V-t step simulated there. Every
+# written waveform table of signoff's column is then held, first and last
+# row, to the DC solution of the same mode's written I-V tables at the
+# table's own fixture.
+proc copadscan::bench::vt {spec} {
+    set corner [Environment SIGNOFF_CORNER]
+    set netlist [Environment SIGNOFF_NETLIST]
+    set header [file normalize [Environment SIGNOFF_HEADER]]
+    set folder [file normalize [Environment SIGNOFF_DIR]]
+    set column [Column $spec $corner]
+    set build [copadscan::pad::build $spec]
+    set recorded_path [file join $build $corner vt netlist.sha256]
+    if {![file isfile $recorded_path]} {
+        copadscan::fail bench "no V-t results for corner $corner: $recorded_path is missing"
+    }
+    set recorded [string trim [copadscan::read_file $recorded_path]]
+    set known [copadscan::read_table [file join $build netlist ports.tsv]]
+    lassign [prepare $spec $netlist [file join $folder vt] $known] prepared ports hash
+    if {$hash ne $recorded} {
+        copadscan::fail bench "the flattened $netlist ($hash) is not the circuit the V-t step simulated at $corner ($recorded in $recorded_path)"
+    }
+    set context [copadscan::sensitise::context $spec $column]
+    check_header [header $header] $context $header
+    set vddio [dict get $context vddio]
+
+    set measured [copadscan::vt::endpoint_figure $build $column $vddio]
+    set entries [dict get $measured entries]
+    set worst [copadscan::vt::worst $entries]
+    puts [format "endpoint_error_mv = %.4f" [expr {1000 * [dict get $worst error]}]]
+    puts "note: worst at [dict get $worst note]"
+    puts "note: [expr {[llength $entries] / 2}] tables of column $column measured, [llength [dict get $measured skipped]] NA"
+}

@@ -2,11 +2,11 @@
 namespace eval copadscan::cli {
     variable usage {usage: copadscan STEP PADSPEC [--corner C[,C]] [--modes sample|all] [--jobs N] [--emit-jobs FILE]
        copadscan run-deck build/runs/KEY
-       copadscan bench sensitise|iv PADSPEC
+       copadscan bench sensitise|iv|vt PADSPEC
        copadscan benchmark PADSPEC [--jobs N]
        copadscan check-pending signoff/pending
        copadscan reports PADSPEC
-steps: run netlist sensitise iv report}
+steps: run netlist sensitise iv vt report}
 }
 
 proc copadscan::cli::main {arguments} {
@@ -132,7 +132,7 @@ proc copadscan::cli::Dispatch {command arguments} {
         }
         bench {
             lassign [Options $arguments] options rest
-            if {[llength $rest] != 2 || [lindex $rest 0] ni {sensitise iv}} {
+            if {[llength $rest] != 2 || [lindex $rest 0] ni {sensitise iv vt}} {
                 copadscan::fail cli $usage
             }
             copadscan::bench::[lindex $rest 0] [copadscan::pad::read [lindex $rest 1]]
@@ -151,12 +151,14 @@ proc copadscan::cli::Dispatch {command arguments} {
         netlist { copadscan::steps::netlist $spec }
         sensitise { copadscan::steps::sensitise $spec $corner $emit }
         iv { copadscan::steps::iv $spec $corner [dict get $options modes] $emit }
+        vt { copadscan::steps::vt $spec $corner [dict get $options modes] $emit }
         report { copadscan::report::write $spec }
         reports { copadscan::report::publish $spec }
         run {
             copadscan::steps::netlist $spec
             copadscan::steps::sensitise $spec $corner $emit
             copadscan::steps::iv $spec $corner [dict get $options modes] $emit
+            copadscan::steps::vt $spec $corner [dict get $options modes] $emit
             copadscan::report::write $spec
         }
         default { copadscan::fail cli "unknown step $command\n$usage" }

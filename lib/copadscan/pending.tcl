@@ -1,5 +1,5 @@
 # The pending list: accuracy figures may never stand on it, and every mode
-# left out of a run's I-V tables must stand on it by name
+# left out of a run's I-V or V-t tables must stand on it by name
 namespace eval copadscan::pending {
     variable figures {
         iv.error_pct iv.window_error_pct
@@ -73,22 +73,26 @@ proc copadscan::pending::accuracy_rows {path} {
     return $found
 }
 
-# Modes and columns that a run left out of its I-V tables and the list does
-# not name, as design:iv_left_out:MODE for a whole mode and
-# design:iv_left_out:MODE.COLUMN for one column
+# Modes and columns that a run left out of its I-V or V-t tables and the
+# list does not name, as design:iv_left_out:MODE for a whole mode and
+# design:iv_left_out:MODE.COLUMN for one column, and the same under
+# design:vt_left_out. The V-t step's left_out holds only the columns it
+# left out itself, not those the I-V step had made NA.
 proc copadscan::pending::unlisted_modes {path build} {
     set keys {}
     foreach {number key text} [entries $path] {
         lappend keys $key
     }
     set missing {}
-    foreach table [lsort [glob -nocomplain -directory $build */iv/modes.tsv]] {
-        foreach row [copadscan::read_table $table] {
-            set mode [dict get $row mode]
-            foreach column [split [dict get $row left_out] ,] {
-                set key [expr {$column eq "all" ? "design:iv_left_out:$mode" : "design:iv_left_out:$mode.$column"}]
-                if {$column ne "-" && $key ni $keys} {
-                    lappend missing "$table: $key is missing; $mode is [dict get $row status]"
+    foreach step {iv vt} {
+        foreach table [lsort [glob -nocomplain -directory $build */$step/modes.tsv]] {
+            foreach row [copadscan::read_table $table] {
+                set mode [dict get $row mode]
+                foreach column [split [dict get $row left_out] ,] {
+                    set key [expr {$column eq "all" ? "design:${step}_left_out:$mode" : "design:${step}_left_out:$mode.$column"}]
+                    if {$column ne "-" && $key ni $keys} {
+                        lappend missing "$table: $key is missing; $mode is [dict get $row status]"
+                    }
                 }
             }
         }
@@ -106,6 +110,6 @@ proc copadscan::pending::check {path {build ""}} {
     }
     set missing [unlisted_modes $path $build]
     if {[llength $missing]} {
-        copadscan::fail pending "a mode left out of the I-V tables has no design:iv_left_out row on $path:\n[join $missing \n]"
+        copadscan::fail pending "a mode left out of the I-V or V-t tables has no left-out row on $path:\n[join $missing \n]"
     }
 }

@@ -256,8 +256,9 @@ proc copadscan::report::write {spec} {
         dict set vddios $column [dict get [copadscan::corners::column $cell $column $entry] vddio]
     }
     set iv [iv_section $spec $vddios]
-    append text $middle [dict get $iv full]
-    append short $middle [dict get $iv short]
+    set vt [vt_section $spec]
+    append text $middle [dict get $iv full] $vt
+    append short $middle [dict get $iv short] $vt
 
     copadscan::write_file [file join $build report.md] $text
     lassign [lmap name [short_files $spec] {file join $build short $name}] report sensitisation deck_times
@@ -430,7 +431,7 @@ proc copadscan::report::Deck_seconds {path} {
 
 # PNG of one table through a data file and a gnuplot script beside it. Each
 # series is a dict of title, style and points (voltage and current pairs).
-proc copadscan::report::plot {folder name title series} {
+proc copadscan::report::plot {folder name title series {labels {{Table voltage (V)} {Current into the pad (A)}}}} {
     variable gnuplot
     set base [file join $folder $name]
     set data ""
@@ -451,8 +452,8 @@ proc copadscan::report::plot {folder name title series} {
     set script "set terminal pngcairo size 960,640 noenhanced\n"
     append script "set output '$base.png'\n"
     append script "set title '$title'\n"
-    append script "set xlabel 'Table voltage (V)'\n"
-    append script "set ylabel 'Current into the pad (A)'\n"
+    append script "set xlabel '[lindex $labels 0]'\n"
+    append script "set ylabel '[lindex $labels 1]'\n"
     append script "set grid\nset key below\nset offsets graph 0.02, graph 0.02, graph 0.05, graph 0.05\n"
     append script "plot [join $lines ", \\\n    "]\n"
     copadscan::write_file $base.gp $script
@@ -702,4 +703,136 @@ proc copadscan::report::iv_section {spec vddios} {
     append text $timing
     append short $timing
     return [dict create full $text short $short]
+}
+
+# V-t section
+
+proc copadscan::report::vt_section {spec} {
+    variable colours
+    set cell [dict get $spec cell]
+    set build [copadscan::pad::build $spec]
+    set path [file join $build vt modes.tsv]
+    set modes [Rows $path {mode model_type na left_out status}]
+    foreach row $modes {
+        set status [dict get $row status]
+        if {$status ne "written" && ![string match "left out: ?*" $status] && ![string match "written without ?*: ?*" $status]} {
+            copadscan::fail report "$path: mode [dict get $row mode] has the status '$status'"
+        }
+    }
+
+    set text "\n## V-t tables\n\n"
+    append text "The V-t step runs each edge of each mode with written I-V tables at three loads, the 50 pF fixture, a second fixture pulling toward the other rail and the \[Ramp\] load, "
+    append text "and writes the reduced waveform tables to build/$cell/vt/MODE/. "
+    append text "A transient runs at a 10 ps step from the ramp until the pad is 80% of the way to its final .op value and 8 tau of its load after that, for at most 2000 steps, then under truncation-error control until the edge has settled. "
+    append text "A session that ngspice could not finish makes its column miss with ngspice's message. "
+    append text "The first window is 256 ns and doubles at most twice. "
+    append text "A column that does not settle, or whose first or last row lies further from the DC solution of the same column's I-V tables at the table's fixture than the specification's vt_endpoint limit, is written as NA, and a mode whose typ column does so is left out.\n\n"
+    append text [Table {Mode {Model type} {NA columns} Status} [lmap row $modes {
+        list [dict get $row mode] [dict get $row model_type] [dict get $row na] [lindex [split [dict get $row status] :] 0]
+    }]]
+    set reasons {}
+    foreach row $modes {
+        if {[dict get $row status] ne "written"} {
+            lappend reasons "- [dict get $row mode] is [dict get $row status]"
+        }
+    }
+    if {[llength $reasons]} {
+        append text "\n[join $reasons \n]\n"
+    }
+    append text "\nIn the tables below, the settle distance is that of the last sample from the final .op value, and the movement is that of the last tenth of the window. "
+    append text "The end-point errors are those of the written table's first and last rows against the I-V tables' DC solution, and the table solution against .op columns give the I-V tables' own error as a voltage at both ends. "
+    append text "A table of 250 ns or more lets an IBIS 4.2 simulator take one edge per table length, so patterns above 2 MHz at 256 ns, and above 0.5 MHz at 1024 ns, are over-clocked for it.\n"
+
+    set fields {column edge load rail ohms window_ns doublings distance_mv moved_mv first_error_mv last_error_mv
+        op_start_v table_start_v op_final_v table_final_v rows points seconds}
+    foreach entry $modes {
+        set mode [dict get $entry mode]
+        set folder [file join $build vt $mode]
+        append text "\n### Mode $mode\n\n"
+        set path [file join $folder summary.tsv]
+        set summary [Rows $path $fields]
+        Numbers $path $summary {window_ns doublings distance_mv moved_mv op_start_v table_start_v op_final_v table_final_v points seconds}
+        Numbers $path $summary {first_error_mv last_error_mv rows} -
+        append text [Table {Column Edge Load Rail R {Window (ns)} Doublings {Settle (mV)} {Moved (mV)} {First row (mV)} {Last row (mV)} {Start, table - .op (mV)} {End, table - .op (mV)} Rows Points {ngspice (s)}} \
+            [lmap row $summary {
+                list [dict get $row column] [dict get $row edge] [dict get $row load] [dict get $row rail] [dict get $row ohms] \
+                    [dict get $row window_ns] [dict get $row doublings] [dict get $row distance_mv] [dict get $row moved_mv] \
+                    [dict get $row first_error_mv] [dict get $row last_error_mv] \
+                    [format %.3f [expr {1000 * ([dict get $row table_start_v] - [dict get $row op_start_v])}]] \
+                    [format %.3f [expr {1000 * ([dict get $row table_final_v] - [dict get $row op_final_v])}]] \
+                    [dict get $row rows] [dict get $row points] [dict get $row seconds]
+            }]]
+        if {[dict get $entry left_out] eq "all"} {
+            continue
+        }
+
+        set path [file join $folder ramp.tsv]
+        set ramps [Numbers $path [Rows $path {column edge dv_v dt_s r_load_ohm}] {dv_v dt_s r_load_ohm}]
+        append text "\n\[Ramp\] from the \[Ramp\] load's waveform, 20% to 80% of the swing from its first row to its settled end:\n\n"
+        append text [Table {Column Edge {dV (V)} {dt (s)} {dV/dt (V/ns)} {R_load (Ohm)}} [lmap row $ramps {
+            list [dict get $row column] [dict get $row edge] [dict get $row dv_v] [dict get $row dt_s] \
+                [format %.4g [expr {1e-9 * [dict get $row dv_v] / [dict get $row dt_s]}]] [dict get $row r_load_ohm]
+        }]]
+        set path [file join $folder c_comp.tsv]
+        set comps [Numbers $path [Rows $path {column c_comp_f}] {c_comp_f}]
+        append text "\nC_comp with the driver off and the pad at VDDIO/2, from an AC analysis at 10 MHz: "
+        append text "[join [lmap row $comps {format "%s %.4g pF" [dict get $row column] [expr {1e12 * [dict get $row c_comp_f]}]}] {, }].\n"
+
+        set plots {}
+        foreach table [lsort [glob -nocomplain -directory $folder {rising.*.tsv} {falling.*.tsv}]] {
+            set name [file rootname [file tail $table]]
+            lassign [split $name .] edge load
+            set written [copadscan::vt::read_waveform_table $table]
+            set lines {}
+            set dots {}
+            dict for {column values} [dict get $written columns] {
+                if {"NA" in $values} {
+                    continue
+                }
+                set corner [dict get $spec columns $column process]
+                set raw [copadscan::vt::read_raw [file join $build $corner vt $mode.$edge.$load.tsv]]
+                set colour [expr {[dict exists $colours $column] ? [dict get $colours $column] : 8}]
+                set points {}
+                foreach t [dict get $raw times] v [dict get $raw values] {
+                    lappend points [format %.6g [expr {1e9 * $t}]] [format %.6f $v]
+                }
+                lappend lines [dict create title "$column ($corner) transient" style "with lines lc $colour" points $points]
+                set points {}
+                foreach t [dict get $written times] v $values {
+                    lappend points [format %.6g [expr {1e9 * $t}]] [format %.6f $v]
+                }
+                lappend dots [dict create title "$column ($corner) table rows" style "with points pt 7 ps 0.6 lc $colour" points $points]
+            }
+            set png [plot [file join $build plots] vt.$mode.$name "$cell $mode $edge waveform, $load load" \
+                [concat $lines $dots] {{Time from the 50% point of OUT (ns)} {Pad voltage (V)}}]
+            lappend plots [list "$edge $load" [string range $png [string length $copadscan::root/] end] \
+                [format %.0f [expr {1e9 * [lindex [dict get $written times] end]}]]]
+        }
+        append text "\nPlots of each table's rows against its transients, with the table's length:\n\n"
+        append text [Table {Table Plot {Length (ns)}} $plots]
+    }
+
+    # Step time
+    set path [file join $build times.tsv]
+    set last {}
+    set number 0
+    foreach line [split [string trimright [copadscan::read_file $path] \n] \n] {
+        incr number
+        set fields [split $line \t]
+        if {[lindex $fields 0] eq "vt"} {
+            if {[llength $fields] ni {4 6}} {
+                copadscan::fail report "$path:$number: expected a step, its corners, seconds, end time, commit and tree state"
+            }
+            copadscan::iv::Number [lindex $fields 2] "$path:$number"
+            set last $fields
+        }
+    }
+    if {$last eq ""} {
+        copadscan::fail report "$path: no time of the vt step"
+    }
+    lassign $last - corners wall ended
+    append text "\n### V-t step time\n\n"
+    append text "The last V-t step ran at [join [split $corners ,] {, }] and took $wall s of wall time, ending at $ended. "
+    append text "Each transient's ngspice seconds are in the tables above, with its .op runs.\n"
+    return $text
 }

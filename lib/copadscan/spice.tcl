@@ -493,11 +493,25 @@ proc copadscan::spice::check_log {text tags where} {
             continue
         }
 
+        # A transient's operating point that gmin and source stepping miss is
+        # solved by ngspice's own transient op. The V-t step checks the
+        # waveform that follows against the .op and the I-V tables.
+        if {[regexp -nocase {^\s*Warning: (Dynamic gmin|True gmin|source) stepping failed\s*$} $line]
+            && [Transient_op_after $messages $index]} {
+            continue
+        }
+
         # ngspice falls back from dynamic to true gmin stepping by itself. A
         # point that the fallback solves is as good as any .op from zero.
         if {[regexp -nocase {^\s*Warning: Dynamic gmin stepping failed\s*$} $line]
             && [regexp -nocase {^\s*Note: Starting true gmin stepping\s*$} [lindex $messages [expr {$index + 3}]]]
             && [regexp -nocase {^\s*Note: True gmin stepping completed\s*$} [lindex $messages [expr {$index + 5}]]]} {
+            continue
+        }
+        # A transient paused by a `stop when` condition, to be resumed, prints
+        # that it was interrupted.
+        if {[regexp -nocase {simulation interrupted\s*$} $line]
+            && [Stop_before $messages $index]} {
             continue
         }
         set exempt 0
@@ -536,6 +550,53 @@ proc copadscan::spice::check_log {text tags where} {
         }
     }
     return $problems
+}
+
+# Whether the stepping messages from index on end in a transient op that
+# finished and is followed by a transient's initial solution. An op command
+# falls back to the same transient op, and there a point it solves may lie on
+# another branch, so that case still fails.
+proc copadscan::spice::Transient_op_after {messages index} {
+    set count [llength $messages]
+    for {set next [expr {$index + 2}]} {$next < $count && $next <= $index + 16} {incr next 2} {
+        set line [lindex $messages [expr {$next + 1}]]
+        if {[regexp -nocase {^\s*Note: Transient op finished successfully\s*$} $line]} {
+            for {set after [expr {$next + 2}]} {$after < $count && $after <= $next + 6} {incr after 2} {
+                set following [string trim [lindex $messages [expr {$after + 1}]]]
+                if {$following eq "Initial Transient Solution"} {
+                    return 1
+                }
+                if {$following ne ""} {
+                    return 0
+                }
+            }
+            return 0
+        }
+        if {![regexp -nocase {^\s*(Note: Starting (true gmin|source) stepping|Warning: (Dynamic gmin|True gmin|source) stepping failed|Note: Transient op started)\s*$} $line]} {
+            return 0
+        }
+    }
+    return 0
+}
+
+# Whether a stop condition and the pause it caused come within the four
+# messages before the one at index. ngspice prints the pause as
+# "doAnalyses:" with the last message it holds, which is "pause requested"
+# or, when a time point had to be retried with a shorter step before the
+# pause, that retry's message.
+proc copadscan::spice::Stop_before {messages index} {
+    set condition 0
+    set pause 0
+    for {set back 2} {$back <= 8 && $index - $back >= 0} {incr back 2} {
+        set line [lindex $messages [expr {$index - $back + 1}]]
+        if {[regexp {^\s*\d+\s*: condition met: stop\s} $line]} {
+            set condition 1
+        }
+        if {[regexp {^\s*doAnalyses: (pause requested|Too many iterations without convergence)\s*$} $line]} {
+            set pause 1
+        }
+    }
+    return [expr {$condition && $pause}]
 }
 
 # Run folder locks
@@ -893,6 +954,7 @@ proc copadscan::spice::cpu_seconds {text where} {
 proc copadscan::spice::run {jobs args} {
     set emit ""
     set prefix ""
+    set failures ""
     if {[llength $args] % 2 != 0} {
         copadscan::fail spice "run: options come in pairs: $args"
     }
@@ -900,8 +962,13 @@ proc copadscan::spice::run {jobs args} {
         switch -- $option {
             -emit { set emit $value }
             -progress { set prefix $value }
+            -failures { set failures $value }
             default { copadscan::fail spice "run: unknown option '$option'" }
         }
+    }
+    if {$failures ne ""} {
+        upvar 1 $failures failed
+        set failed [dict create]
     }
 
     # Uncached runs, each key once, the most costly first
@@ -936,15 +1003,29 @@ proc copadscan::spice::run {jobs args} {
         if {[llength $waiting] > 0} {
             copadscan::fail uncached "[llength $waiting] of [llength $jobs] runs are not cached; run the lines of $emit, then this step again"
         }
-    } else {
+    } elseif {$failures eq ""} {
         pool $waiting $prefix
+    } else {
+        catch {pool $waiting $prefix}
     }
 
+    # With -failures, a run that failed gives an empty folder and its
+    # problems, from the FAILED file of its run folder, under its label.
     set folders {}
     foreach job $jobs {
         set cachedir [dict get $job cachedir]
         if {![file isdirectory $cachedir]} {
-            copadscan::fail run "run: job [dict get $job label] left no cache folder $cachedir"
+            if {$failures eq ""} {
+                copadscan::fail run "run: job [dict get $job label] left no cache folder $cachedir"
+            }
+            set marker [file join [dict get $job rundir] FAILED]
+            set message "the run left no cache folder and no FAILED file in [dict get $job rundir]"
+            if {[file isfile $marker]} {
+                set message "[string trim [copadscan::read_file $marker]] (log [file join [dict get $job rundir] ngspice.log])"
+            }
+            dict set failed [dict get $job label] $message
+            lappend folders ""
+            continue
         }
         lappend folders $cachedir
     }

@@ -760,6 +760,12 @@ proc copadscan::steps::iv {spec only choice emit} {
     log_time $spec iv [join $corner_names ,] [expr {([clock milliseconds] - $started) / 1000.0}]
 }
 
+# Step 4: V-t extractor
+
+proc copadscan::steps::vt {spec only choice emit} {
+    copadscan::vt::step $spec $only $choice $emit
+}
+
 # Sweeps, tables and statuses of the modes run, at the corners run
 proc copadscan::steps::Remove_iv_outputs {spec columns modes} {
     set names [lmap mode $modes {dict get $mode name}]
