@@ -165,3 +165,95 @@ last row against the DC solution, with a note naming the mode, edge, load,
 column and row. The fault waveforms_swapped writes each edge's tables into
 the other edge's files after the step's own check, and the bench must fail
 spec:vt_endpoint on the files. Its build prints the figure.
+
+Probe
+-----
+
+The rules above come from probe runs of 2026-12-21 on the working tree before
+commit 63f9a91, which built the step. The first form of the step kept the
+10 ps step to the 80% crossing, 8 tau of the load's own capacitor after it
+and breakpoint pauses. Its transients of the CI sample, with the window
+reached, its doublings, the points, ngspice's analysis seconds (with the
+load's two ``.op`` runs) and the last sample against the final ``.op``
+value:
+
+============ ======= ====== ======= ======= ========= ====== ======= =========
+Mode         Edge    Corner Load    W (ns)  Doublings Points Seconds Last (mV)
+============ ======= ====== ======= ======= ========= ====== ======= =========
+DM = 110     rising  tt     fixture 256     0         3092   69.7    -0.066
+DM = 110     rising  tt     second  256     0         212    19.1    -0.006
+DM = 110     rising  tt     ramp    256     0         495    15.0    -0.061
+DM = 110     rising  ss     fixture 256     0         3045   87.0    -0.237
+DM = 110     rising  ss     second  256     0         251    15.1    -0.000
+DM = 110     rising  ss     ramp    256     0         605    21.2    -0.209
+DM = 110     rising  ff     fixture 256     0         3324   85.2    -0.017
+DM = 110     rising  ff     second  256     0         181    12.0    -0.003
+DM = 110     rising  ff     ramp    256     0         1089   29.9    -0.016
+DM = 110     falling tt     fixture 256     0         3232   84.8    0.157
+DM = 110     falling tt     second  256     0         212    12.9    0.000
+DM = 110     falling tt     ramp    256     0         989    67.2    0.130
+DM = 110     falling ff     fixture 256     0         3083   84.5    0.001
+DM = 110     falling ff     second  256     0         172    10.1    0.000
+DM = 110     falling ff     ramp    256     0         1524   250.9   0.001
+DM = 100     rising  tt     fixture 256     0         2600   73.5    -0.001
+DM = 100     rising  tt     second  256     0         235    10.4    -0.001
+DM = 100     rising  tt     ramp    256     0         249    17.9    -0.001
+DM = 100     rising  ss     fixture 256     0         2639   76.5    -0.001
+DM = 100     rising  ss     second  256     0         286    15.9    -0.002
+DM = 100     rising  ss     ramp    256     0         272    13.0    -0.001
+DM = 100     rising  ff     fixture 256     0         2557   75.4    -0.001
+DM = 100     rising  ff     second  256     0         192    31.5    -0.002
+DM = 100     rising  ff     ramp    256     0         183    12.1    -0.001
+DM = 100     falling ss     fixture 512     1         13276  354.9   0.128
+DM = 100     falling ss     second  512     1         7900   184.3   0.039
+DM = 100     falling ss     ramp    512     1         11088  273.9   0.121
+============ ======= ====== ======= ======= ========= ====== ======= =========
+
+DM = 110 falling at ss was not run, because its I-V min column is NA. We
+stopped DM = 100 falling at tt and ff, and DM = 110 falling at ss of a second
+sample, after they had run 10 ps steps for over 60 ns, so those are not in
+the table. The DM = 100 falling edge at tt of another form, with no fine tail,
+took 6,665, 4,327 and 6,460 points (187, 133 and 168 s) to settle.
+
+Against runs at 10 ps throughout the window, one load a session, the largest
+difference at any time on the falling edges at tt was:
+
+================================ ============= ============= =============
+Form of the step                 fixture (mV)  second (mV)   ramp (mV)
+================================ ============= ============= =============
+first form, DM = 110             3.09          9.96          6.44
+fine step from 0 s, DM = 110     3.09          10.16         6.29
+no fine tail, DM = 110           8.18          9.96          6.44
+no fine tail, DM = 100           12.43         14.60         12.84
+8 tau of 50 pF on every load,    3.09          0.06          3.10
+DM = 110
+no fine step at all, DM = 110    5.50          10.29         7.25
+no fine step at all, DM = 100    12.43         13.04         12.49
+the committed step, DM = 110     5.81          10.16         5.42
+the committed step, DM = 100     16.76         7.98          11.92
+================================ ============= ============= =============
+
+The 10 ps runs were made by the first form of doc/probes/vt_window.tcl, whose
+decks differ from the committed ones in their control lines only; the last
+two rows compare them with the committed step's transients of the sample
+run at 63f9a91. None of the forms came within 2 mV, the aim the V-t issue
+set, and the largest differences lie in the truncation-controlled tails, or
+just after the 80% crossing on the second load. This miss stands on
+signoff/pending. A tighter reltol (1e-4, 3e-4) or trtol (1) made other
+transients stop with "Timestep too small", and an ``option`` command in the
+control block did not change a transient that was already set up.
+
+At ff the committed step's sessions of DM = 110 rising and falling and of
+DM = 100 falling stopped with "Timestep too small" in the sample run at
+63f9a91, at 74 ns, 5.0 ns and 0.3 ns into the transient, on nodes of the
+input sources and the output path. Those columns are NA, and their rows
+stand on signoff/pending with ngspice's messages.
+
+In the run of all modes at 63f9a91 (``make ibis``, 13 minutes on 8 cores,
+61 minutes of CPU, most of it in the V-t step's 21 new sessions), DM = 101
+was written at tt and ff, its min column being NA from the I-V step, and
+DM = 100 and DM = 110 (both SLOW settings) lost their max column at ff in the
+same way as the sample. The rising session of DM = 110 with SLOW = 1 at ff
+solved its second load's final ``.op`` at 0.73 V instead of VDDIO and then
+crawled at picosecond steps near 283 ns; we stopped it by hand after two
+minutes, and its column is NA.
