@@ -414,6 +414,27 @@ proc copadscan::report::worst {rows} {
     return $found
 }
 
+# Corners, wall seconds and end time of the last run of a step in times.tsv
+proc copadscan::report::Last_step_time {path step} {
+    set last {}
+    set number 0
+    foreach line [split [string trimright [copadscan::read_file $path] \n] \n] {
+        incr number
+        set fields [split $line \t]
+        if {[lindex $fields 0] eq $step} {
+            if {[llength $fields] ni {4 6}} {
+                copadscan::fail report "$path:$number: expected a step, its corners, seconds, end time, commit and tree state"
+            }
+            copadscan::iv::Number [lindex $fields 2] "$path:$number"
+            set last $fields
+        }
+    }
+    if {$last eq ""} {
+        copadscan::fail report "$path: no time of the $step step"
+    }
+    return [lrange $last 1 3]
+}
+
 # ngspice seconds of each deck label
 proc copadscan::report::Deck_seconds {path} {
     set seconds [dict create]
@@ -680,24 +701,7 @@ proc copadscan::report::iv_section {spec vddios} {
     }
     append timing "The ngspice seconds of each corner's I-V decks, as measured when they ran:\n\n"
     append timing [Table {Corner Decks {ngspice seconds}} $rows]
-    set path [file join $build times.tsv]
-    set last {}
-    set number 0
-    foreach line [split [string trimright [copadscan::read_file $path] \n] \n] {
-        incr number
-        set fields [split $line \t]
-        if {[lindex $fields 0] eq "iv"} {
-            if {[llength $fields] ni {4 6}} {
-                copadscan::fail report "$path:$number: expected a step, its corners, seconds, end time, commit and tree state"
-            }
-            copadscan::iv::Number [lindex $fields 2] "$path:$number"
-            set last $fields
-        }
-    }
-    if {$last eq ""} {
-        copadscan::fail report "$path: no time of the iv step"
-    }
-    lassign $last - corners wall ended
+    lassign [Last_step_time [file join $build times.tsv] iv] corners wall ended
     append timing "\nThe last I-V step ran at [join [split $corners ,] {, }] and took $wall s of wall time, ending at $ended. "
     append timing "A step that finds every deck in the cache takes seconds.\n"
     append text $timing
@@ -813,24 +817,7 @@ proc copadscan::report::vt_section {spec} {
     }
 
     # Step time
-    set path [file join $build times.tsv]
-    set last {}
-    set number 0
-    foreach line [split [string trimright [copadscan::read_file $path] \n] \n] {
-        incr number
-        set fields [split $line \t]
-        if {[lindex $fields 0] eq "vt"} {
-            if {[llength $fields] ni {4 6}} {
-                copadscan::fail report "$path:$number: expected a step, its corners, seconds, end time, commit and tree state"
-            }
-            copadscan::iv::Number [lindex $fields 2] "$path:$number"
-            set last $fields
-        }
-    }
-    if {$last eq ""} {
-        copadscan::fail report "$path: no time of the vt step"
-    }
-    lassign $last - corners wall ended
+    lassign [Last_step_time [file join $build times.tsv] vt] corners wall ended
     append text "\n### V-t step time\n\n"
     append text "The last V-t step ran at [join [split $corners ,] {, }] and took $wall s of wall time, ending at $ended. "
     append text "Each transient's ngspice seconds are in the tables above, with its .op runs.\n"

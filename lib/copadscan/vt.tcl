@@ -258,11 +258,11 @@ proc copadscan::vt::Transient {load edge levels out ic window weak} {
         # fine step, since a lifted limit there stopped the open-drain
         # falling edge at ff with "Timestep too small". Nothing moves after
         # that before the edge, so the limit is lifted until just before the
-        # ramp. The fine step then runs to the 80% crossing
-        # and 8 tau of the load after it, for at most fine_steps steps, since
-        # the open-drain falling edge takes 60 to 110 ns to come 80% of the
-        # way. Without the fine step the loads without a capacitor stopped
-        # with "Timestep too small" at the ramp at ff.
+        # ramp. The fine step then runs to the 80% crossing and 8 tau of the
+        # load after it, for at most fine_steps steps, since the open-drain
+        # falling edge takes 60 to 110 ns to come 80% of the way. Without the
+        # fine step the loads without a capacitor stopped with "Timestep too
+        # small" at the ramp at ff.
         set cap [Seconds [expr {$edge_start + $fine_steps * $fine_step}]]
         set release [Seconds [expr {$ic_release + 0.1e-9}]]
         set tail [expr {$tau_count * [dict get $load ohms] * [dict get $load farads]}]
