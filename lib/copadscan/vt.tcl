@@ -255,14 +255,14 @@ proc copadscan::vt::Transient {load edge levels out ic window weak} {
         lappend lines "stop when time > [Seconds [expr {$t0 + $window}]]" "tran $tmax $stop 0 $tmax"
     } else {
         # The pad is released from its starting voltage at 0.2 ns under the
-        # fine step, since a lifted limit there stopped the open-drain
-        # falling edge at ff with "Timestep too small". Nothing moves after
+        # fine step, since a lifted limit there stopped the open-drain falling
+        # edge at ff with "Timestep too small" under KLU. Nothing moves after
         # that before the edge, so the limit is lifted until just before the
         # ramp. The fine step then runs to the 80% crossing and 8 tau of the
         # load after it, for at most fine_steps steps, since the open-drain
         # falling edge takes 60 to 110 ns to come 80% of the way. Without the
         # fine step the loads without a capacitor stopped with "Timestep too
-        # small" at the ramp at ff.
+        # small" at the ramp at ff under KLU.
         set cap [Seconds [expr {$edge_start + $fine_steps * $fine_step}]]
         set release [Seconds [expr {$ic_release + 0.1e-9}]]
         set tail [expr {$tau_count * [dict get $load ohms] * [dict get $load farads]}]
