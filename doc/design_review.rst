@@ -289,8 +289,9 @@ covers each are below.
      - The probe found the DM = 100 falling edge staged, 60 to 110 ns to its
        80% crossing, so even a fine step that ends there cost 170 to 350 s
        per transient, and it did not bring the runs within 2 mV of runs at
-       10 ps throughout. Every transient runs under truncation-error control
-       from its start, and the window is settled by measurement.
+       10 ps throughout. The 10 ps step ends at the 80% crossing and 8 tau of
+       the load, after 2000 steps at most, truncation-error control runs the
+       tail, and the window is settled by measurement.
      - The probe in doc/vt.rst, with the difference of each falling load at
        tt from a run at 10 ps throughout (a listed miss of the 2 mV aim on
        signoff/pending), and the transient times that the report lists.

@@ -76,8 +76,9 @@ Window and step
 
 1. The pad is released from its starting voltage at 0.2 ns under the 10 ps
    step, because a lifted limit there stopped the open-drain falling edge at
-   ff with "Timestep too small". Nothing moves after that before the edge,
-   so the transient runs without a step limit until just before the ramp.
+   ff with "Timestep too small" in the probe, which used KLU (see Solver).
+   Nothing moves after that before the edge, so the transient runs without a
+   step limit until just before the ramp.
 2. From there it runs at a 10 ps step until the pad is 80% of the way from its
    starting ``.op`` value to its final one, and 8 tau of the load after that,
    where tau is the load's resistance times its capacitance, but for at most
@@ -98,7 +99,8 @@ DM = 100 falling edge covers about a third of its swing in 10 ns and takes 60
 to 110 ns more to come 80% of the way, and a fine step to its 80% crossing
 cost 6,000 to 13,000 points and 170 to 350 s per transient in the probe. The
 fine step itself is needed: with the step limit lifted from the start, the
-loads without a capacitor stopped at the ramp with "Timestep too small" at ff.
+loads without a capacitor stopped at the ramp with "Timestep too small" at ff
+under KLU. We have not run these two forms again with Sparse.
 
 ngspice cannot change its maximum step inside one ``tran``, but it reads the
 limit again on ``resume``, so each phase ends at a ``stop when`` condition and
@@ -111,6 +113,39 @@ from which the pad of DM = 110 rising at ff on its second load, sitting at
 VDDIO, did not grow again in our runs. A mode whose fixture is over 1 kOhm
 runs with a step limit of a two-thousandth of the window. No written mode of
 gpiov2 is that weak.
+
+Solver
+------
+
+The V-t decks use ngspice's Sparse 1.3 solver (``.option sparse``), where the
+sensitiser and the I-V step use KLU. With KLU, the sessions of the CI sample
+at ff stopped with "Timestep too small" on every edge but DM = 100 rising,
+at 0.3 ns, 5.0 ns and 74 ns into a transient (the sample run at 63f9a91),
+and the ff max columns of DM = 100 and DM = 110 were NA in the run of all
+modes. The trouble nodes were a control source's branch, the input
+receiver's feedback node and the output path's pull-up gates.
+
+We ran the DM = 100 falling session at ff of 63f9a91's sample run, cut down
+to its second load, alone, to 30 ns with each change below. A change "ran" when the transient reached
+30 ns:
+
+================================= ===============================
+Change to the deck                Result
+================================= ===============================
+none (KLU)                        stopped at 0.20 ns
+Sparse 1.3                        ran, 66 s of analysis
+method=gear                       stopped at 0.22 ns
+method=gear, maxord=2             stopped at 0.22 ns
+rshunt=1e12                       stopped at 5.0 ns
+xmu=0.2                           stopped at 0.26 ns
+gmin=1e-11                        ran, 56 s
+abstol=1e-10                      ran, 51 s
+================================= ===============================
+
+gmin and abstol ran too, but each widens a tolerance of the simulation, so we
+took the solver. With Sparse the six sessions that had stopped ran to 256 ns
+and settled without a doubling, in 160 to 233 s a session with six running at
+once on 8 cores. We have not traced why KLU loses these transients.
 
 Tables
 ------
@@ -243,17 +278,23 @@ signoff/pending. A tighter reltol (1e-4, 3e-4) or trtol (1) made other
 transients stop with "Timestep too small", and an ``option`` command in the
 control block did not change a transient that was already set up.
 
-At ff the committed step's sessions of DM = 110 rising and falling and of
-DM = 100 falling stopped with "Timestep too small" in the sample run at
-63f9a91, at 74 ns, 5.0 ns and 0.3 ns into the transient, on nodes of the
-input sources and the output path. Those columns are NA, and their rows
-stand on signoff/pending with ngspice's messages.
+These probe runs and the sample run at 63f9a91 used KLU. At ff the
+committed step's sessions of DM = 110 rising and falling and of DM = 100
+falling then stopped with "Timestep too small", which the Sparse solver
+mended (see Solver). A tighter tolerance has not been tried with Sparse.
 
-In the run of all modes at 63f9a91 (``make ibis``, 13 minutes on 8 cores,
-61 minutes of CPU, most of it in the V-t step's 21 new sessions), DM = 101
-was written at tt and ff, its min column being NA from the I-V step, and
-DM = 100 and DM = 110 (both SLOW settings) lost their max column at ff in the
-same way as the sample. The rising session of DM = 110 with SLOW = 1 at ff
-solved its second load's final ``.op`` at 0.73 V instead of VDDIO and then
-crawled at picosecond steps near 283 ns; we stopped it by hand after two
-minutes, and its column is NA.
+In the run of all modes at 63f9a91 (``make ibis``, with KLU), DM = 100 and
+DM = 110, both SLOW settings, lost their max column at ff in the same way as
+the sample, and the rising session of DM = 110 with SLOW = 1 at ff solved its
+second load's final ``.op`` at 0.73 V instead of VDDIO and then crawled at
+picosecond steps near 283 ns until we stopped it.
+
+In the run of all modes at bc2cc56 (``make ibis``, with Sparse, 737 s on
+8 cores, of which the V-t step took 670 s for its 18 sessions not yet in the
+cache, 68 minutes of CPU), every column of every mode with I-V tables was
+written. DM = 100 has all three columns, and DM = 101 and DM = 110 have no
+min column, that column being NA from the I-V step. The falling edge of
+DM = 100 with SLOW = 1 used both doublings, to 1024 ns, on the fixture and
+ramp loads at tt and on all three at ss. DM = 100 with SLOW = 0 at ss and
+DM = 110 with SLOW = 1 at tt doubled once on their falling edges, and every
+other edge settled in 256 ns.
