@@ -6,9 +6,9 @@ This report was written by `bin/copadscan report` from the files of the last run
 
 | Item | Value |
 |---|---|
-| Commit | 4bedc022048cb11ba21a2bc61d15a4cda9a177ce |
+| Commit | 060217ae206b8625ff024e18c445505cc4309b4a |
 | Working tree | clean |
-| Date | 2026-12-21 03:51 UTC |
+| Date | 2026-12-21 11:25 UTC |
 | Corners | tt, ss, ff |
 | Cores | 8 |
 | ngspice | ngspice-45 : Circuit level simulation program |
@@ -27,9 +27,10 @@ Each line is the last run of that step. A run that found every deck in the cache
 
 | Step | Corners | Seconds | Ended (UTC) |
 |---|---|---|---|
-| netlist | - | 4.2 | 2026-12-21T03:50:28Z |
-| sensitise | tt,ss,ff | 13.5 | 2026-12-21T03:50:41Z |
-| iv | tt,ss,ff | 28.7 | 2026-12-21T03:51:11Z |
+| netlist | - | 4.4 | 2026-12-21T11:24:23Z |
+| sensitise | tt,ss,ff | 17.6 | 2026-12-21T11:24:40Z |
+| iv | tt,ss,ff | 34.8 | 2026-12-21T11:25:17Z |
+| vt | tt,ss,ff | 13.8 | 2026-12-21T11:25:31Z |
 
 ## Netlist
 
@@ -333,4 +334,278 @@ The ngspice seconds of each corner's I-V decks, as measured when they ran:
 | ss | 24 | 2722.1 |
 | ff | 24 | 5843.5 |
 
-The last I-V step ran at tt, ss, ff and took 28.7 s of wall time, ending at 2026-12-21T03:51:11Z. A step that finds every deck in the cache takes seconds.
+The last I-V step ran at tt, ss, ff and took 34.8 s of wall time, ending at 2026-12-21T11:25:17Z. A step that finds every deck in the cache takes seconds.
+
+## V-t tables
+
+The V-t step runs each edge of each mode with written I-V tables at three loads, the 50 pF fixture, a second fixture pulling toward the other rail and the [Ramp] load, and writes the reduced waveform tables to build/sky130_fd_io__top_gpiov2/vt/MODE/. A transient runs at a 10 ps step from the ramp until the pad is 80% of the way to its final .op value and 8 tau of its load after that, for at most 2000 steps, then under truncation-error control until the edge has settled. A session that ngspice could not finish makes its column miss with ngspice's message. The first window is 256 ns and doubles at most twice. A column that does not settle, or whose first or last row lies further from the DC solution of the same column's I-V tables at the table's fixture than the specification's vt_endpoint limit, is written as NA, and a mode whose typ column does so is left out.
+
+| Mode | Model type | NA columns | Status |
+|---|---|---|---|
+| dm100_slow0 | I/O_open_drain | - | written |
+| dm100_slow1 | I/O_open_drain | - | written |
+| dm101_slow0 | I/O_open_source | min | written without min |
+| dm101_slow1 | I/O_open_source | min | written without min |
+| dm110_slow0 | I/O | min | written without min |
+| dm110_slow1 | I/O | min | written without min |
+
+- dm101_slow0 is written without min: its I-V column is NA
+- dm101_slow1 is written without min: its I-V column is NA
+- dm110_slow0 is written without min: its I-V column is NA
+- dm110_slow1 is written without min: its I-V column is NA
+
+In the tables below, the settle distance is that of the last sample from the final .op value, and the movement is that of the last tenth of the window. The end-point errors are those of the written table's first and last rows against the I-V tables' DC solution, and the table solution against .op columns give the I-V tables' own error as a voltage at both ends. A table of 250 ns or more lets an IBIS 4.2 simulator take one edge per table length, so patterns above 2 MHz at 256 ns, and above 0.5 MHz at 1024 ns, are over-clocked for it.
+
+### Mode dm100_slow0
+
+| Column | Edge | Load | Rail | R | Window (ns) | Doublings | Settle (mV) | Moved (mV) | First row (mV) | Last row (mV) | Start, table - .op (mV) | End, table - .op (mV) | Rows | Points | ngspice (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | rising | fixture | VDDIO | 50.0 | 256 | 0 | 0.001 | 0.000 | 1.898 | 0.000 | 2.053 | -0.001 | 31 | 2098 | 97.8 |
+| typ | rising | second | VDDIO | 100.0 | 256 | 0 | 0.001 | 0.000 | 0.768 | 0.000 | 0.793 | -0.001 | 64 | 267 | 21.1 |
+| typ | rising | ramp | VDDIO | 50.0 | 256 | 0 | 0.001 | 0.000 | 1.901 | 0.000 | 2.053 | -0.001 | 51 | 260 | 17.8 |
+| typ | falling | fixture | VDDIO | 50.0 | 256 | 0 | 0.821 | 1.128 | 0.000 | 1.233 | -0.001 | 2.053 | 48 | 2100 | 92.4 |
+| typ | falling | second | VDDIO | 100.0 | 256 | 0 | 0.228 | 0.483 | 0.000 | 0.565 | -0.001 | 0.793 | 78 | 2109 | 96.9 |
+| typ | falling | ramp | VDDIO | 50.0 | 256 | 0 | 0.793 | 1.051 | 0.000 | 1.260 | -0.001 | 2.053 | 72 | 2102 | 84.3 |
+| min | rising | fixture | VDDIO | 50.0 | 256 | 0 | 0.001 | 0.000 | 1.709 | 0.000 | 1.949 | -0.001 | 31 | 2098 | 99.5 |
+| min | rising | second | VDDIO | 100.0 | 256 | 0 | 0.002 | 0.000 | 1.431 | 0.000 | 1.517 | -0.002 | 64 | 314 | 22.7 |
+| min | rising | ramp | VDDIO | 50.0 | 256 | 0 | 0.001 | 0.000 | 1.722 | 0.000 | 1.949 | -0.001 | 51 | 304 | 22.9 |
+| min | falling | fixture | VDDIO | 50.0 | 512 | 1 | 0.123 | 0.189 | 0.000 | 1.826 | -0.001 | 1.949 | 48 | 2114 | 115.1 |
+| min | falling | second | VDDIO | 100.0 | 512 | 1 | 0.038 | 0.059 | 0.000 | 1.479 | -0.002 | 1.517 | 78 | 2115 | 98.8 |
+| min | falling | ramp | VDDIO | 50.0 | 512 | 1 | 0.117 | 0.180 | 0.000 | 1.832 | -0.001 | 1.949 | 72 | 2138 | 104.6 |
+| max | rising | fixture | VDDIO | 50.0 | 256 | 0 | 0.001 | 0.000 | 1.062 | 0.000 | 1.084 | -0.001 | 31 | 2098 | 113.9 |
+| max | rising | second | VDDIO | 100.0 | 256 | 0 | 0.002 | 0.000 | 0.387 | 0.000 | 0.390 | -0.002 | 64 | 220 | 23.7 |
+| max | rising | ramp | VDDIO | 50.0 | 256 | 0 | 0.001 | 0.000 | 1.064 | 0.000 | 1.084 | -0.001 | 51 | 215 | 23.1 |
+| max | falling | fixture | VDDIO | 50.0 | 256 | 0 | 0.044 | 0.583 | 0.000 | 1.128 | -0.001 | 1.084 | 48 | 2134 | 104.2 |
+| max | falling | second | VDDIO | 100.0 | 256 | 0 | 0.000 | 0.034 | 0.000 | 0.390 | -0.002 | 0.390 | 78 | 1938 | 84.0 |
+| max | falling | ramp | VDDIO | 50.0 | 256 | 0 | 0.001 | 0.046 | 0.000 | 1.083 | -0.001 | 1.084 | 72 | 2131 | 93.8 |
+
+[Ramp] from the [Ramp] load's waveform, 20% to 80% of the swing from its first row to its settled end:
+
+| Column | Edge | dV (V) | dt (s) | dV/dt (V/ns) | R_load (Ohm) |
+|---|---|---|---|---|---|
+| typ | rising | 1.543792 | 2.305807e-10 | 6.695 | 50.0 |
+| min | rising | 1.229245 | 3.565257e-10 | 3.448 | 50.0 |
+| max | rising | 2.863396 | 1.224550e-10 | 23.38 | 50.0 |
+| typ | falling | 1.543408 | 6.156419e-08 | 0.02507 | 50.0 |
+| min | falling | 1.229311 | 1.069860e-07 | 0.01149 | 50.0 |
+| max | falling | 2.863408 | 2.507138e-08 | 0.1142 | 50.0 |
+
+C_comp with the driver off and the pad at VDDIO/2, from an AC analysis at 10 MHz: typ 0.606 pF, min 0.6023 pF, max 0.6122 pF.
+
+Plots of each table's rows against its transients, with the table's length:
+
+| Table | Plot | Length (ns) |
+|---|---|---|
+| falling fixture | build/sky130_fd_io__top_gpiov2/plots/vt.dm100_slow0.falling.fixture.png | 514 |
+| falling ramp | build/sky130_fd_io__top_gpiov2/plots/vt.dm100_slow0.falling.ramp.png | 514 |
+| falling second | build/sky130_fd_io__top_gpiov2/plots/vt.dm100_slow0.falling.second.png | 514 |
+| rising fixture | build/sky130_fd_io__top_gpiov2/plots/vt.dm100_slow0.rising.fixture.png | 258 |
+| rising ramp | build/sky130_fd_io__top_gpiov2/plots/vt.dm100_slow0.rising.ramp.png | 258 |
+| rising second | build/sky130_fd_io__top_gpiov2/plots/vt.dm100_slow0.rising.second.png | 258 |
+
+### Mode dm100_slow1
+
+| Column | Edge | Load | Rail | R | Window (ns) | Doublings | Settle (mV) | Moved (mV) | First row (mV) | Last row (mV) | Start, table - .op (mV) | End, table - .op (mV) | Rows | Points | ngspice (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | rising | fixture | VDDIO | 50.0 | 256 | 0 | 0.001 | 0.000 | 1.101 | 0.000 | 1.232 | -0.001 | 33 | 2098 | 111.0 |
+| typ | rising | second | VDDIO | 100.0 | 256 | 0 | 0.001 | 0.000 | 1.686 | 0.000 | 1.764 | -0.001 | 63 | 266 | 21.6 |
+| typ | rising | ramp | VDDIO | 50.0 | 256 | 0 | 0.001 | 0.000 | 1.102 | 0.000 | 1.232 | -0.001 | 54 | 259 | 21.2 |
+| typ | falling | fixture | VDDIO | 50.0 | 1024 | 2 | 0.012 | 0.027 | 0.000 | 1.220 | -0.001 | 1.232 | 48 | 2163 | 119.4 |
+| typ | falling | second | VDDIO | 100.0 | 512 | 1 | 1.755 | 1.788 | 0.000 | 0.009 | -0.001 | 1.764 | 72 | 2114 | 110.8 |
+| typ | falling | ramp | VDDIO | 50.0 | 1024 | 2 | 0.012 | 0.026 | 0.000 | 1.221 | -0.001 | 1.232 | 59 | 2160 | 112.1 |
+| min | rising | fixture | VDDIO | 50.0 | 256 | 0 | 0.001 | 0.000 | 1.225 | 0.000 | 1.452 | -0.001 | 33 | 2098 | 121.2 |
+| min | rising | second | VDDIO | 100.0 | 256 | 0 | 0.002 | 0.000 | 1.730 | 0.000 | 1.869 | -0.002 | 63 | 313 | 29.3 |
+| min | rising | ramp | VDDIO | 50.0 | 256 | 0 | 0.001 | 0.000 | 1.253 | 0.000 | 1.452 | -0.001 | 54 | 309 | 30.3 |
+| min | falling | fixture | VDDIO | 50.0 | 1024 | 2 | 0.756 | 1.015 | 0.000 | 0.696 | -0.001 | 1.452 | 48 | 2158 | 119.4 |
+| min | falling | second | VDDIO | 100.0 | 1024 | 2 | 0.320 | 0.446 | 0.000 | 1.549 | -0.002 | 1.869 | 72 | 2141 | 116.4 |
+| min | falling | ramp | VDDIO | 50.0 | 1024 | 2 | 0.735 | 0.989 | 0.000 | 0.717 | -0.001 | 1.452 | 59 | 2158 | 116.4 |
+| max | rising | fixture | VDDIO | 50.0 | 256 | 0 | 0.001 | 0.000 | 0.625 | 0.000 | 0.645 | -0.001 | 33 | 2098 | 115.8 |
+| max | rising | second | VDDIO | 100.0 | 256 | 0 | 0.002 | 0.000 | 1.062 | 0.000 | 1.073 | -0.002 | 63 | 220 | 23.4 |
+| max | rising | ramp | VDDIO | 50.0 | 256 | 0 | 0.001 | 0.000 | 0.626 | 0.000 | 0.645 | -0.001 | 54 | 218 | 18.7 |
+| max | falling | fixture | VDDIO | 50.0 | 256 | 0 | 1.298 | 1.633 | 0.000 | 0.654 | -0.001 | 0.645 | 48 | 2125 | 111.3 |
+| max | falling | second | VDDIO | 100.0 | 256 | 0 | 0.405 | 0.528 | 0.000 | 0.668 | -0.002 | 1.073 | 72 | 2115 | 100.2 |
+| max | falling | ramp | VDDIO | 50.0 | 256 | 0 | 1.268 | 1.553 | 0.000 | 0.623 | -0.001 | 0.645 | 59 | 2106 | 90.0 |
+
+[Ramp] from the [Ramp] load's waveform, 20% to 80% of the swing from its first row to its settled end:
+
+| Column | Edge | dV (V) | dt (s) | dV/dt (V/ns) | R_load (Ohm) |
+|---|---|---|---|---|---|
+| typ | rising | 1.451409 | 2.110241e-10 | 6.878 | 50.0 |
+| min | rising | 1.113996 | 3.053232e-10 | 3.649 | 50.0 |
+| max | rising | 2.773207 | 1.175612e-10 | 23.59 | 50.0 |
+| typ | falling | 1.451480 | 1.268346e-07 | 0.01144 | 50.0 |
+| min | falling | 1.113675 | 2.055021e-07 | 0.005419 | 50.0 |
+| max | falling | 2.772458 | 4.336649e-08 | 0.06393 | 50.0 |
+
+C_comp with the driver off and the pad at VDDIO/2, from an AC analysis at 10 MHz: typ 0.606 pF, min 0.6023 pF, max 0.6122 pF.
+
+Plots of each table's rows against its transients, with the table's length:
+
+| Table | Plot | Length (ns) |
+|---|---|---|
+| falling fixture | build/sky130_fd_io__top_gpiov2/plots/vt.dm100_slow1.falling.fixture.png | 1024 |
+| falling ramp | build/sky130_fd_io__top_gpiov2/plots/vt.dm100_slow1.falling.ramp.png | 1024 |
+| falling second | build/sky130_fd_io__top_gpiov2/plots/vt.dm100_slow1.falling.second.png | 1024 |
+| rising fixture | build/sky130_fd_io__top_gpiov2/plots/vt.dm100_slow1.rising.fixture.png | 258 |
+| rising ramp | build/sky130_fd_io__top_gpiov2/plots/vt.dm100_slow1.rising.ramp.png | 258 |
+| rising second | build/sky130_fd_io__top_gpiov2/plots/vt.dm100_slow1.rising.second.png | 258 |
+
+### Mode dm101_slow0
+
+| Column | Edge | Load | Rail | R | Window (ns) | Doublings | Settle (mV) | Moved (mV) | First row (mV) | Last row (mV) | Start, table - .op (mV) | End, table - .op (mV) | Rows | Points | ngspice (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | rising | fixture | VSSIO | 50.0 | 256 | 0 | 0.065 | 0.014 | 0.000 | 1.628 | 0.001 | -1.693 | 36 | 2098 | 106.4 |
+| typ | rising | second | VSSIO | 100.0 | 256 | 0 | 0.039 | 0.010 | 0.001 | 1.067 | 0.001 | -1.107 | 61 | 446 | 27.4 |
+| typ | rising | ramp | VSSIO | 50.0 | 256 | 0 | 0.060 | 0.011 | 0.001 | 1.633 | 0.001 | -1.693 | 63 | 523 | 26.7 |
+| typ | falling | fixture | VSSIO | 50.0 | 256 | 0 | 0.000 | 0.000 | 1.503 | 0.000 | -1.693 | 0.001 | 31 | 2101 | 100.5 |
+| typ | falling | second | VSSIO | 100.0 | 256 | 0 | 0.000 | 0.000 | 1.031 | 0.001 | -1.107 | 0.001 | 44 | 229 | 18.5 |
+| typ | falling | ramp | VSSIO | 50.0 | 256 | 0 | 0.000 | 0.000 | 1.611 | 0.000 | -1.693 | 0.001 | 45 | 219 | 18.3 |
+| max | rising | fixture | VSSIO | 50.0 | 256 | 0 | 0.020 | 0.022 | 0.000 | 1.665 | -0.000 | -1.685 | 36 | 2098 | 116.5 |
+| max | rising | second | VSSIO | 100.0 | 256 | 0 | 0.008 | 0.001 | 0.000 | 0.831 | -0.000 | -0.839 | 61 | 548 | 38.8 |
+| max | rising | ramp | VSSIO | 50.0 | 256 | 0 | 0.016 | 0.003 | 0.000 | 1.669 | -0.000 | -1.685 | 63 | 1119 | 65.6 |
+| max | falling | fixture | VSSIO | 50.0 | 256 | 0 | 0.000 | 0.000 | 1.582 | 0.000 | -1.685 | -0.000 | 31 | 2102 | 109.6 |
+| max | falling | second | VSSIO | 100.0 | 256 | 0 | 0.000 | 0.000 | 0.814 | 0.001 | -0.839 | -0.000 | 44 | 201 | 17.4 |
+| max | falling | ramp | VSSIO | 50.0 | 256 | 0 | 0.000 | 0.000 | 1.603 | 0.000 | -1.685 | -0.000 | 45 | 196 | 20.1 |
+
+[Ramp] from the [Ramp] load's waveform, 20% to 80% of the swing from its first row to its settled end:
+
+| Column | Edge | dV (V) | dt (s) | dV/dt (V/ns) | R_load (Ohm) |
+|---|---|---|---|---|---|
+| typ | rising | 0.911322 | 1.907467e-09 | 0.4778 | 50.0 |
+| max | rising | 2.171096 | 8.627665e-09 | 0.2516 | 50.0 |
+| typ | falling | 0.911309 | 1.576747e-10 | 5.78 | 50.0 |
+| max | falling | 2.171056 | 1.116918e-10 | 19.44 | 50.0 |
+
+C_comp with the driver off and the pad at VDDIO/2, from an AC analysis at 10 MHz: typ 0.606 pF, max 0.6122 pF.
+
+Plots of each table's rows against its transients, with the table's length:
+
+| Table | Plot | Length (ns) |
+|---|---|---|
+| falling fixture | build/sky130_fd_io__top_gpiov2/plots/vt.dm101_slow0.falling.fixture.png | 258 |
+| falling ramp | build/sky130_fd_io__top_gpiov2/plots/vt.dm101_slow0.falling.ramp.png | 258 |
+| falling second | build/sky130_fd_io__top_gpiov2/plots/vt.dm101_slow0.falling.second.png | 258 |
+| rising fixture | build/sky130_fd_io__top_gpiov2/plots/vt.dm101_slow0.rising.fixture.png | 258 |
+| rising ramp | build/sky130_fd_io__top_gpiov2/plots/vt.dm101_slow0.rising.ramp.png | 258 |
+| rising second | build/sky130_fd_io__top_gpiov2/plots/vt.dm101_slow0.rising.second.png | 258 |
+
+### Mode dm101_slow1
+
+| Column | Edge | Load | Rail | R | Window (ns) | Doublings | Settle (mV) | Moved (mV) | First row (mV) | Last row (mV) | Start, table - .op (mV) | End, table - .op (mV) | Rows | Points | ngspice (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | rising | fixture | VSSIO | 50.0 | 256 | 0 | 0.110 | 0.051 | 0.000 | 1.679 | 0.001 | -1.789 | 30 | 2101 | 112.9 |
+| typ | rising | second | VSSIO | 100.0 | 256 | 0 | 0.080 | 0.718 | 0.001 | 1.027 | 0.001 | -1.107 | 60 | 2119 | 118.5 |
+| typ | rising | ramp | VSSIO | 50.0 | 256 | 0 | 0.106 | 0.048 | 0.001 | 1.684 | 0.001 | -1.789 | 54 | 2105 | 105.2 |
+| typ | falling | fixture | VSSIO | 50.0 | 256 | 0 | 0.000 | 0.000 | 1.588 | 0.000 | -1.789 | 0.001 | 31 | 2101 | 103.6 |
+| typ | falling | second | VSSIO | 100.0 | 256 | 0 | 0.000 | 0.000 | 1.031 | 0.001 | -1.107 | 0.001 | 43 | 229 | 16.1 |
+| typ | falling | ramp | VSSIO | 50.0 | 256 | 0 | 0.000 | 0.000 | 1.702 | 0.000 | -1.789 | 0.001 | 45 | 223 | 17.9 |
+| max | rising | fixture | VSSIO | 50.0 | 256 | 0 | 0.037 | 0.128 | 0.000 | 1.649 | -0.000 | -1.685 | 30 | 2111 | 120.1 |
+| max | rising | second | VSSIO | 100.0 | 256 | 0 | 0.008 | 0.022 | 0.000 | 0.831 | -0.000 | -0.839 | 60 | 1521 | 81.7 |
+| max | rising | ramp | VSSIO | 50.0 | 256 | 0 | 0.017 | 0.007 | 0.000 | 1.668 | -0.000 | -1.685 | 54 | 2041 | 109.5 |
+| max | falling | fixture | VSSIO | 50.0 | 256 | 0 | 0.000 | 0.000 | 1.582 | 0.000 | -1.685 | -0.000 | 31 | 2102 | 111.6 |
+| max | falling | second | VSSIO | 100.0 | 256 | 0 | 0.000 | 0.000 | 0.814 | 0.001 | -0.839 | -0.000 | 43 | 201 | 19.5 |
+| max | falling | ramp | VSSIO | 50.0 | 256 | 0 | 0.000 | 0.000 | 1.603 | 0.000 | -1.685 | -0.000 | 45 | 195 | 19.5 |
+
+[Ramp] from the [Ramp] load's waveform, 20% to 80% of the swing from its first row to its settled end:
+
+| Column | Edge | dV (V) | dt (s) | dV/dt (V/ns) | R_load (Ohm) |
+|---|---|---|---|---|---|
+| typ | rising | 0.911295 | 4.008109e-08 | 0.02274 | 50.0 |
+| max | rising | 2.171096 | 1.367376e-08 | 0.1588 | 50.0 |
+| typ | falling | 0.911306 | 1.572838e-10 | 5.794 | 50.0 |
+| max | falling | 2.171056 | 1.115171e-10 | 19.47 | 50.0 |
+
+C_comp with the driver off and the pad at VDDIO/2, from an AC analysis at 10 MHz: typ 0.606 pF, max 0.6122 pF.
+
+Plots of each table's rows against its transients, with the table's length:
+
+| Table | Plot | Length (ns) |
+|---|---|---|
+| falling fixture | build/sky130_fd_io__top_gpiov2/plots/vt.dm101_slow1.falling.fixture.png | 258 |
+| falling ramp | build/sky130_fd_io__top_gpiov2/plots/vt.dm101_slow1.falling.ramp.png | 258 |
+| falling second | build/sky130_fd_io__top_gpiov2/plots/vt.dm101_slow1.falling.second.png | 258 |
+| rising fixture | build/sky130_fd_io__top_gpiov2/plots/vt.dm101_slow1.rising.fixture.png | 258 |
+| rising ramp | build/sky130_fd_io__top_gpiov2/plots/vt.dm101_slow1.rising.ramp.png | 258 |
+| rising second | build/sky130_fd_io__top_gpiov2/plots/vt.dm101_slow1.rising.second.png | 258 |
+
+### Mode dm110_slow0
+
+| Column | Edge | Load | Rail | R | Window (ns) | Doublings | Settle (mV) | Moved (mV) | First row (mV) | Last row (mV) | Start, table - .op (mV) | End, table - .op (mV) | Rows | Points | ngspice (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | rising | fixture | VSSIO | 50.0 | 256 | 0 | 0.065 | 0.014 | 0.000 | 1.634 | 0.000 | -1.699 | 38 | 2098 | 91.1 |
+| typ | rising | second | VDDIO | 50.0 | 256 | 0 | 0.000 | 0.003 | 1.715 | 0.000 | 1.853 | 0.000 | 44 | 241 | 17.1 |
+| typ | rising | ramp | VSSIO | 50.0 | 256 | 0 | 0.060 | 0.011 | 0.000 | 1.639 | 0.000 | -1.699 | 70 | 523 | 25.1 |
+| typ | falling | fixture | VDDIO | 50.0 | 256 | 0 | 0.142 | 0.196 | 0.000 | 1.711 | 0.000 | 1.853 | 36 | 2097 | 95.5 |
+| typ | falling | second | VSSIO | 50.0 | 256 | 0 | 0.000 | 0.002 | 1.617 | 0.000 | -1.699 | 0.000 | 48 | 232 | 19.9 |
+| typ | falling | ramp | VDDIO | 50.0 | 256 | 0 | 0.121 | 0.153 | 0.000 | 1.731 | 0.000 | 1.853 | 58 | 928 | 48.2 |
+| max | rising | fixture | VSSIO | 50.0 | 256 | 0 | 0.020 | 0.023 | 0.000 | 1.646 | 0.000 | -1.666 | 38 | 2098 | 96.7 |
+| max | rising | second | VDDIO | 50.0 | 256 | 0 | 0.000 | 0.003 | 0.957 | 0.000 | 0.975 | 0.000 | 44 | 211 | 22.3 |
+| max | rising | ramp | VSSIO | 50.0 | 256 | 0 | 0.016 | 0.003 | 0.000 | 1.650 | 0.000 | -1.666 | 70 | 1120 | 59.5 |
+| max | falling | fixture | VDDIO | 50.0 | 256 | 0 | 0.001 | 0.021 | 0.000 | 0.976 | 0.000 | 0.975 | 36 | 2097 | 93.2 |
+| max | falling | second | VSSIO | 50.0 | 256 | 0 | 0.000 | 0.000 | 1.585 | 0.000 | -1.666 | 0.000 | 48 | 203 | 18.8 |
+| max | falling | ramp | VDDIO | 50.0 | 256 | 0 | 0.001 | 0.005 | 0.000 | 0.974 | 0.000 | 0.975 | 58 | 872 | 45.5 |
+
+[Ramp] from the [Ramp] load's waveform, 20% to 80% of the swing from its first row to its settled end:
+
+| Column | Edge | dV (V) | dt (s) | dV/dt (V/ns) | R_load (Ohm) |
+|---|---|---|---|---|---|
+| typ | rising | 0.911322 | 1.915203e-09 | 0.4758 | 50.0 |
+| max | rising | 2.171096 | 8.642941e-09 | 0.2512 | 50.0 |
+| typ | falling | 1.543811 | 5.588757e-09 | 0.2762 | 50.0 |
+| max | falling | 2.863408 | 6.186176e-09 | 0.4629 | 50.0 |
+
+C_comp with the driver off and the pad at VDDIO/2, from an AC analysis at 10 MHz: typ 0.606 pF, max 0.6122 pF.
+
+Plots of each table's rows against its transients, with the table's length:
+
+| Table | Plot | Length (ns) |
+|---|---|---|
+| falling fixture | build/sky130_fd_io__top_gpiov2/plots/vt.dm110_slow0.falling.fixture.png | 258 |
+| falling ramp | build/sky130_fd_io__top_gpiov2/plots/vt.dm110_slow0.falling.ramp.png | 258 |
+| falling second | build/sky130_fd_io__top_gpiov2/plots/vt.dm110_slow0.falling.second.png | 258 |
+| rising fixture | build/sky130_fd_io__top_gpiov2/plots/vt.dm110_slow0.rising.fixture.png | 258 |
+| rising ramp | build/sky130_fd_io__top_gpiov2/plots/vt.dm110_slow0.rising.ramp.png | 258 |
+| rising second | build/sky130_fd_io__top_gpiov2/plots/vt.dm110_slow0.rising.second.png | 258 |
+
+### Mode dm110_slow1
+
+| Column | Edge | Load | Rail | R | Window (ns) | Doublings | Settle (mV) | Moved (mV) | First row (mV) | Last row (mV) | Start, table - .op (mV) | End, table - .op (mV) | Rows | Points | ngspice (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | rising | fixture | VSSIO | 50.0 | 256 | 0 | 0.110 | 0.051 | 0.000 | 1.585 | 0.000 | -1.695 | 33 | 2101 | 112.9 |
+| typ | rising | second | VDDIO | 50.0 | 256 | 0 | 0.000 | 0.003 | 1.715 | 0.000 | 1.853 | 0.000 | 42 | 234 | 19.4 |
+| typ | rising | ramp | VSSIO | 50.0 | 256 | 0 | 0.106 | 0.049 | 0.000 | 1.589 | 0.000 | -1.695 | 62 | 2105 | 110.6 |
+| typ | falling | fixture | VDDIO | 50.0 | 512 | 1 | 0.007 | 0.012 | 0.000 | 1.845 | 0.000 | 1.853 | 35 | 2118 | 111.0 |
+| typ | falling | second | VSSIO | 50.0 | 256 | 0 | 0.000 | 0.000 | 1.612 | 0.000 | -1.695 | 0.000 | 46 | 222 | 18.5 |
+| typ | falling | ramp | VDDIO | 50.0 | 512 | 1 | 0.007 | 0.017 | 0.000 | 1.846 | 0.000 | 1.853 | 52 | 2117 | 110.9 |
+| max | rising | fixture | VSSIO | 50.0 | 256 | 0 | 0.036 | 0.123 | 0.000 | 1.645 | 0.000 | -1.681 | 33 | 2111 | 106.6 |
+| max | rising | second | VDDIO | 50.0 | 256 | 0 | 0.000 | 0.003 | 0.957 | 0.000 | 0.975 | 0.000 | 42 | 202 | 17.5 |
+| max | rising | ramp | VSSIO | 50.0 | 256 | 0 | 0.017 | 0.007 | 0.000 | 1.664 | 0.000 | -1.681 | 62 | 2044 | 88.6 |
+| max | falling | fixture | VDDIO | 50.0 | 256 | 0 | 0.004 | 0.256 | 0.000 | 0.971 | 0.000 | 0.975 | 35 | 2120 | 104.2 |
+| max | falling | second | VSSIO | 50.0 | 256 | 0 | 0.000 | 0.000 | 1.599 | 0.000 | -1.681 | 0.000 | 46 | 200 | 17.0 |
+| max | falling | ramp | VDDIO | 50.0 | 256 | 0 | 0.000 | 0.112 | 0.000 | 0.975 | 0.000 | 0.975 | 52 | 2120 | 94.2 |
+
+[Ramp] from the [Ramp] load's waveform, 20% to 80% of the swing from its first row to its settled end:
+
+| Column | Edge | dV (V) | dt (s) | dV/dt (V/ns) | R_load (Ohm) |
+|---|---|---|---|---|---|
+| typ | rising | 0.911295 | 4.007389e-08 | 0.02274 | 50.0 |
+| max | rising | 2.171096 | 1.367445e-08 | 0.1588 | 50.0 |
+| typ | falling | 1.543880 | 4.728781e-08 | 0.03265 | 50.0 |
+| max | falling | 2.863409 | 1.488435e-08 | 0.1924 | 50.0 |
+
+C_comp with the driver off and the pad at VDDIO/2, from an AC analysis at 10 MHz: typ 0.606 pF, max 0.6122 pF.
+
+Plots of each table's rows against its transients, with the table's length:
+
+| Table | Plot | Length (ns) |
+|---|---|---|
+| falling fixture | build/sky130_fd_io__top_gpiov2/plots/vt.dm110_slow1.falling.fixture.png | 514 |
+| falling ramp | build/sky130_fd_io__top_gpiov2/plots/vt.dm110_slow1.falling.ramp.png | 514 |
+| falling second | build/sky130_fd_io__top_gpiov2/plots/vt.dm110_slow1.falling.second.png | 258 |
+| rising fixture | build/sky130_fd_io__top_gpiov2/plots/vt.dm110_slow1.rising.fixture.png | 258 |
+| rising ramp | build/sky130_fd_io__top_gpiov2/plots/vt.dm110_slow1.rising.ramp.png | 258 |
+| rising second | build/sky130_fd_io__top_gpiov2/plots/vt.dm110_slow1.rising.second.png | 258 |
+
+### V-t step time
+
+The last V-t step ran at tt, ss, ff and took 13.8 s of wall time, ending at 2026-12-21T11:25:31Z. Each transient's ngspice seconds are in the tables above, with its .op runs.
