@@ -789,5 +789,28 @@ test spice-13.1 {line numbers of log messages count line feeds only, and a tag a
     list [copadscan::spice::check_log $text op ngspice.log] [copadscan::spice::tagged $text ngspice.log]
 } -result {{{ngspice.log line 3: Error: no such thing}} {{op {a 1}}}}
 
+# Runs that may fail
+
+test spice-14.1 {with -failures a failed run gives an empty folder and its problem, a passing run its cache folder} -body {
+    set good [copadscan::spice::job [divider 1.91] -tags op -label "divider 1.91"]
+    set bad [copadscan::spice::job [deck opfail.sp] -tags op -label "voltage source loop"]
+    set folders [copadscan::spice::run [list $bad $good] -failures failed]
+    list [lindex $folders 0] [expr {[lindex $folders 1] eq [dict get $good cachedir]}] \
+        [dict keys $failed] [string match "*Transient op failed*(log *ngspice.log)" [dict get $failed "voltage source loop"]]
+} -result {{} 1 {{voltage source loop}} 1}
+
+test spice-14.2 {with -failures an error of the pool itself is not taken for a failed run} -setup {
+    rename copadscan::spice::pool saved_pool
+    proc copadscan::spice::pool {args} {
+        error "worker script missing"
+    }
+} -body {
+    set job [copadscan::spice::job [divider 2.37] -tags op -label "divider 2.37"]
+    copadscan::spice::run [list $job] -failures failed
+} -cleanup {
+    rename copadscan::spice::pool {}
+    rename saved_pool copadscan::spice::pool
+} -returnCodes error -result {worker script missing}
+
 file delete -force $scratch
 cleanupTests

@@ -1005,8 +1005,10 @@ proc copadscan::spice::run {jobs args} {
         }
     } elseif {$failures eq ""} {
         pool $waiting $prefix
-    } else {
-        catch {pool $waiting $prefix}
+    } elseif {[catch {pool $waiting $prefix} message options]
+              && [dict get $options -errorcode] ne {COPADSCAN run}} {
+        # Only the runs' own failures become column misses below
+        return -options $options $message
     }
 
     # With -failures, a run that failed gives an empty folder and its
