@@ -305,3 +305,63 @@ covers each are below.
      - tests/vt.test vt-8.4 and vt-8.5 (a mode without its min column, one
        whose typ column misses, and a V-t reason on a column the I-V step
        left out), and vt-8.7 (modes the I-V step left out are not run).
+
+Review of the layout extraction
+-------------------------------
+
+The plan moves the flow from the kit's netlist to an extraction of the kit's
+layout, and one more review read that plan. Its four cases and what covers
+each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - X1
+     - high
+     - A comparison by model, W, L and terminal classes cannot see which
+       predriver drives a pull-down leg. 19 of the 28 legs reach their
+       predriver through metal option tokens, and a short token moved to the
+       other side changes the fingers on each predriver with every device and
+       class unchanged.
+     - netgen, under the kit's set-up with the loose tolerances set to 1%,
+       compares the unmerged extraction with the schematic net by net, with
+       only the declared differences of the pad spec.
+     - tests/compare.test compare-5.3 (two pull-down legs' gates exchanged)
+       and compare-5.5 (a short token made open) on copies of the pad's
+       extraction, both failing and naming the nets, and compare-4.x on
+       small cases.
+   * - X2
+     - high
+     - The netlist fault's build runs the netlist step on the doubled copy,
+       which would then be the file that signoff's netlist key hands every
+       bench, so the tables and the iv bench would both see the fault and
+       agree at tt.
+     - Only the extraction of the kit's layout writes the file that signoff
+       names. A pad spec that names another extraction has its netlist
+       written beside that extraction, and the step keeps signoff's file.
+     - Not built yet: the decks still simulate the kit's netlist, and the
+       netlist fault on the extraction, whose build checks the handed file's
+       hash, stands on signoff/pending.
+   * - X3
+     - medium
+     - Aggressive merging joins parallel fingers of different W into one line
+       of fractional M, which no schematic device matches, so a comparison on
+       the merged file fails on the clean kit, and a declared exception would
+       hide a real wrong width there.
+     - The comparison runs on the unmerged extraction, and each merged line
+       is tied to its fingers by total W times M.
+     - tests/extract.test extract-5.1 (two widths merged into one line pass)
+       and extract-5.2 (a dropped finger fails, naming its group).
+   * - X4
+     - medium
+     - The coupling extraction sits at the head of every CI run.
+     - The .ext files are cached by the contents of every .mag the cell
+       reads, magic's version and the script.
+     - tests/extract.test extract-2.1, 2.2 and 3.5, and the netlist step's
+       time line in the CI log.

@@ -11,12 +11,42 @@ columns {
     max {process ff condition ff_ff_n40C_1v95_5v50}
 }
 
-# The receiver's gate-grounded clamp (w=5.4, l=0.6) lies below the only bin of
-# esd_nfet_g5v0d10v5, which starts at W = 17.495 um, and ngspice stops on it.
-# The plain 5 V nfet of the same W and L stands in.
+# Layout of the same cell, extracted by magic and compared with the netlist.
+# Subcells are looked up beside it, then in magic's search order.
+layout {$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/mag/sky130_fd_io__top_gpiov2.mag}
+mag_path {
+    $PDK_ROOT/sky130A/libs.ref/sky130_fd_pr/mag
+    $PDK_ROOT/sky130A/libs.ref/sky130_fd_io/mag
+}
+
+# The decks simulate the kit's netlist still. On the extraction, KLU's
+# operating points fail in the sensitiser's vector sweeps and the Sparse
+# solver takes about three times as long, more than CI's 2-core budget holds.
+simulate netlist
+
+# The receiver's gate-grounded clamp (w=5.4, l=0.6, 5.57 um wide in the
+# layout) lies below the only bin of esd_nfet_g5v0d10v5, which starts at
+# W = 17.495 um, and ngspice stops on it. The plain 5 V nfet of the same W
+# and L stands in.
 substitute {
     {cell sky130_fd_io__signal_5_sym_hv_local_5term device XI1
-     from sky130_fd_pr__esd_nfet_g5v0d10v5 to sky130_fd_pr__nfet_g5v0d10v5}
+     from sky130_fd_pr__esd_nfet_g5v0d10v5 to sky130_fd_pr__nfet_g5v0d10v5
+     layout {w 5.57 l 0.6}}
+}
+
+# Differences between the layout and the schematic that netgen may report,
+# in um. Every metal resistor here is a short of at most 0.025 um length.
+differences {
+    {model sky130_fd_pr__esd_nfet_g5v0d10v5 property w schematic 5.4 layout {5.57 5.57}
+     reason {the receiver clamps are drawn 5.57 um wide}}
+    {model sky130_fd_pr__res_generic_m2 property w schematic 0.26 layout {0.65 0.65}
+     reason {the option tokens of the strong drivers' legs are drawn on 0.65 um of metal 2}}
+    {model sky130_fd_pr__res_generic_m1 property w schematic 0.66 layout {0.23 2.5}
+     reason {the metal 1 option tokens of the level shifters and predrivers are drawn 0.23 to 2.5 um wide}}
+    {model sky130_fd_pr__res_generic_m1 property w schematic 1 layout {0.23 0.23}
+     reason {the shorts of the hold-disable block are drawn on 0.23 um of metal 1}}
+    {model sky130_fd_pr__res_generic_m1 property l schematic 1 layout {0.01 0.025}
+     reason {the shorts of the hold-disable block are 0.01 to 0.025 um long in the layout, 1 um in the schematic}}
 }
 
 # The receiver's core output, other outputs left open, and pins tied to VSSA

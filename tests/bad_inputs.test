@@ -13,6 +13,15 @@ set cell sky130_fd_io__top_gpiov2
 set tclsh [info nameofexecutable]
 set bad_cases [file join [file dirname [file normalize [info script]]] cases bad_inputs]
 
+# The pad's layout extracted once, so that each copy's netlist step finds
+# the .ext files in its cache instead of running magic again
+set seed [file join $scratch seed]
+file delete -force $seed
+copadscan::spice::configure -build [file join $seed build]
+set seed_spec [copadscan::pad::read [file join $copadscan::root pads $cell.tcl]]
+copadscan::extract::netlists [dict get $seed_spec layout] [dict get $seed_spec mag_path] [file join $seed extraction]
+set seed_cache [glob -directory [file join $seed build cache] extract-*]
+
 # A fresh copy of the project's sources, with a pad spec copy.tcl that
 # reads cases/copy.spice, a copy of the kit netlist
 proc project {name} {
@@ -21,6 +30,10 @@ proc project {name} {
     file mkdir $root
     foreach folder {bin lib decks pads signoff} {
         file copy [file join $copadscan::root $folder] $root
+    }
+    file mkdir [file join $root build cache]
+    foreach entry $::seed_cache {
+        file copy $entry [file join $root build cache]
     }
     set spec [copadscan::read_file [file join $root pads $::cell.tcl]]
     regsub -line {^netlist .*$} $spec {netlist cases/copy.spice} spec
@@ -149,7 +162,7 @@ run bin/copadscan netlist pads/copy.tcl}
 
     full_disk {
     } {list bash -c "ulimit -f 64; trap '' XFSZ; exec $::tclsh bin/copadscan netlist pads/copy.tcl"} 1
-    {copadscan netlist: cannot write */build/sky130_fd_io__top_gpiov2/netlist.partial*: error writing "*.tmp*": file too large}
+    {copadscan netlist: cannot write */build/sky130_fd_io__top_gpiov2/netlist.partial*/extract/ext from the cache: error copying "*" to "*": file too large}
     {build/sky130_fd_io__top_gpiov2/netlist}
 
     liberty_temperature_against_condition {

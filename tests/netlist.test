@@ -253,7 +253,7 @@ test netlist-2.9 {a substitution in a cell outside the top fails} -body {
 
 test netlist-2.10 {a substitution with a missing key fails} -body {
     driverFlat [list [dict remove $esdSubstitution from]]
-} -returnCodes error -match glob -result {*needs exactly the keys cell, device, from and to}
+} -returnCodes error -match glob -result {*needs exactly the keys cell, device, from and to, and may give the layout's size}
 
 test netlist-2.11 {a substitution given twice fails} -body {
     driverFlat [list $esdSubstitution $esdSubstitution]
@@ -571,5 +571,32 @@ test netlist-6.9 {ngspice simulates the written pad with the kit's models} -body
 } -cleanup {
     file delete -force $run
 } -result {0 1}
+
+# A netlist file that only includes another
+
+test netlist-20.1 {a file of one .include line is read through to the included file, relative to its own folder} -body {
+    set folder [file join [temporaryDirectory] included]
+    file mkdir $folder
+    file copy -force [file join $cases driver.spice] $folder
+    copadscan::write_file [file join $folder handed.sp] "* handed over\n.include driver.spice\n"
+    set parsed [copadscan::netlist::parse_included [file join $folder handed.sp]]
+    list [file tail [dict get $parsed file]] [expr {[llength [dict keys [dict get $parsed subckts]]] > 0}]
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] included]
+} -result {driver.spice 1}
+
+test netlist-20.2 {a file with an .include and other lines is read as it is, and fails on the .include} -body {
+    set path [makeFile "* two statements\n.include driver.sp\nR1 a b 1k\n" twolines.sp]
+    copadscan::netlist::parse_included $path
+} -cleanup {
+    removeFile twolines.sp
+} -returnCodes error -match glob -result {*twolines.sp:2: unsupported control statement .include}
+
+test netlist-20.3 {an included file that does not exist fails naming it} -body {
+    set path [makeFile ".include nothere.sp\n" missing_include.sp]
+    copadscan::netlist::parse_included $path
+} -cleanup {
+    removeFile missing_include.sp
+} -returnCodes error -match glob -result {*/nothere.sp: no such file}
 
 cleanupTests

@@ -47,4 +47,46 @@ test pad-2.2 {an unset PDK_ROOT fails naming the spec and PDK_ROOT} -setup {
     set ::env(PDK_ROOT) $saved
 } -returnCodes error -match glob -result {*/pads/sky130_fd_io__top_gpiov2.tcl: netlist $PDK_ROOT/sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice needs PDK_ROOT, which is not set}
 
+# Simulated netlist
+
+# The gpiov2 spec with its simulate line replaced by extra
+proc spec_with {name extra} {
+    set text [regsub -line {^simulate .*$} [copadscan::read_file $::gpiov2] $extra]
+    set path [file join [temporaryDirectory] $name]
+    copadscan::write_file $path $text
+    return $path
+}
+
+test pad-3.1 {the gpiov2 spec names its layout, with its folders expanded, and simulates its netlist} -body {
+    set spec [copadscan::pad::read $gpiov2]
+    list [dict get $spec simulate] [string match $::env(PDK_ROOT)/*/sky130_fd_io__top_gpiov2.mag [dict get $spec layout]] \
+        [llength [dict get $spec mag_path]] [llength [dict get $spec differences]]
+} -result {netlist 1 2 5}
+
+test pad-3.2 {a spec with a layout and no simulate simulates its extraction, and layout is selectable} -body {
+    list [dict get [copadscan::pad::read [spec_with default.tcl ""]] simulate] \
+        [dict get [copadscan::pad::read [spec_with chosen.tcl "simulate layout"]] simulate]
+} -result {layout layout}
+
+test pad-3.3 {simulate takes layout or netlist only} -body {
+    copadscan::pad::read [spec_with nokit.tcl "simulate nokit"]
+} -returnCodes error -match glob -result {*nokit.tcl: simulate is layout or netlist, not 'nokit'}
+
+test pad-3.4 {simulate layout without a layout fails} -body {
+    set text [regsub -line {^layout .*$} [copadscan::read_file [spec_with nolayout.tcl "simulate layout"]] ""]
+    set path [file join [temporaryDirectory] nolayout.tcl]
+    copadscan::write_file $path $text
+    copadscan::pad::read $path
+} -returnCodes error -match glob -result {*nolayout.tcl: simulate layout needs a 'layout' (.mag) to extract}
+
+test pad-3.5 {a spec without a layout or simulate simulates its netlist} -body {
+    set text [regsub -line {^layout .*$} [copadscan::read_file [spec_with schematic.tcl ""]] ""]
+    set path [file join [temporaryDirectory] schematic.tcl]
+    copadscan::write_file $path $text
+    dict get [copadscan::pad::read $path] simulate
+} -result netlist
+
+foreach name {default.tcl chosen.tcl nokit.tcl nolayout.tcl schematic.tcl} {
+    file delete [file join [temporaryDirectory] $name]
+}
 cleanupTests

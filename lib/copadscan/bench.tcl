@@ -140,12 +140,14 @@ proc copadscan::bench::check_header {read context path} {
 # signoff's netlist with the reader's substitutions, written into folder.
 # Returns its path and the pad cell's ports in that netlist's order, with the
 # directions of the flow's ports, since signoff's copy keeps no *.PININFO.
+# An extraction carries its substitutions already.
 proc copadscan::bench::prepare {spec netlist folder known} {
     set cell [dict get $spec cell]
-    set parsed [copadscan::netlist::parse $netlist]
-    set flat [copadscan::netlist::flatten $parsed $cell [dict get $spec substitute]]
+    set parsed [copadscan::netlist::parse_included $netlist]
+    set substitutions [expr {[copadscan::pad::simulates $spec] eq "layout" ? {} : [dict get $spec substitute]}]
+    set flat [copadscan::netlist::flatten $parsed $cell $substitutions]
     set path [file join $folder $cell.sp]
-    copadscan::write_file $path [copadscan::netlist::write $parsed $cell [dict get $spec substitute]]
+    copadscan::write_file $path [copadscan::netlist::write $parsed $cell $substitutions]
     set directions [dict create]
     foreach row $known {
         dict set directions [dict get $row port] [dict get $row direction]

@@ -3,7 +3,7 @@ namespace eval copadscan {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 }
 
-foreach part {util liberty netlist spice corners pad sensitise iv vt steps bench benchmark report pending cli} {
+foreach part {util liberty netlist extract compare spice corners pad sensitise iv vt steps bench benchmark report pending cli} {
     source [file join [file dirname [info script]] $part.tcl]
 }
 

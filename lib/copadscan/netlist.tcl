@@ -19,6 +19,27 @@ proc copadscan::netlist::parse {path} {
     return [parse_text [copadscan::read_file $path] $path]
 }
 
+# A file that holds nothing but one .include line, as signoff's netlist does
+# when it names a netlist of the project, is read through to that file.
+proc copadscan::netlist::parse_included {path} {
+    set text [copadscan::read_file $path]
+    set statements {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line ne "" && [string index $line 0] ne "*"} {
+            lappend statements $line
+        }
+    }
+    if {[llength $statements] == 1 && [regexp -nocase {^\.include\s+(.+)$} [lindex $statements 0] -> included]} {
+        set included [string trim $included {"' }]
+        if {[file pathtype $included] eq "relative"} {
+            set included [file join [file dirname $path] $included]
+        }
+        return [parse $included]
+    }
+    return [parse_text $text $path]
+}
+
 proc copadscan::netlist::parse_text {text name} {
     set parsed [dict create file $name subckts {} elements {}]
     set open ""
@@ -464,8 +485,9 @@ proc copadscan::netlist::Lookup {parsed cell} {
 proc copadscan::netlist::Substitutions {parsed substitutions} {
     set keyed {}
     foreach substitution $substitutions {
-        if {[catch {dict size $substitution}] || [lsort [dict keys $substitution]] ne {cell device from to}} {
-            copadscan::fail netlist "substitution '$substitution' needs exactly the keys cell, device, from and to"
+        if {[catch {dict size $substitution}]
+                || [lsort [dict keys [dict remove $substitution layout]]] ne {cell device from to}} {
+            copadscan::fail netlist "substitution '$substitution' needs exactly the keys cell, device, from and to, and may give the layout's size"
         }
         dict with substitution {}
         set subckt [Lookup $parsed $cell]

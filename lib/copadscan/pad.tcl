@@ -2,7 +2,7 @@
 namespace eval copadscan::pad {
     variable keys {
         cell pad receiver netlist columns substitute observe tie start sample
-        receiver_off
+        receiver_off layout mag_path simulate differences
     }
     variable required {cell pad receiver netlist columns observe tie}
 
@@ -34,10 +34,30 @@ proc copadscan::pad::read {path} {
     }
     set spec [dict merge $spec $values]
     dict set spec netlist [Expand [dict get $spec netlist] $path]
-    foreach key {substitute start sample receiver_off} {
+    foreach key {substitute start sample receiver_off mag_path differences} {
         if {![dict exists $spec $key]} {
             dict set spec $key {}
         }
+    }
+
+    # Simulated netlist, the layout's extraction or the kit's netlist itself
+    if {![dict exists $spec simulate]} {
+        dict set spec simulate [expr {[dict exists $spec layout] ? "layout" : "netlist"}]
+    }
+    switch -- [dict get $spec simulate] {
+        layout {
+            if {![dict exists $spec layout]} {
+                copadscan::fail pad "$path: simulate layout needs a 'layout' (.mag) to extract"
+            }
+        }
+        netlist {}
+        default {
+            copadscan::fail pad "$path: simulate is layout or netlist, not '[dict get $spec simulate]'"
+        }
+    }
+    if {[dict exists $spec layout]} {
+        dict set spec layout [Expand [dict get $spec layout] $path layout]
+        dict set spec mag_path [lmap folder [dict get $spec mag_path] {Expand $folder $path mag_path}]
     }
     return $spec
 }
@@ -57,14 +77,14 @@ proc copadscan::pad::Set {interp key args} {
 
 # $PDK_ROOT in the netlist path. A relative path is taken from the project
 # root, so that a copy of the project reads its own files.
-proc copadscan::pad::Expand {value path} {
+proc copadscan::pad::Expand {value path {key netlist}} {
     global env
     if {[string match {*$PDK_ROOT*} $value]} {
         if {![info exists env(PDK_ROOT)]} {
-            copadscan::fail pad "$path: netlist $value needs PDK_ROOT, which is not set"
+            copadscan::fail pad "$path: $key $value needs PDK_ROOT, which is not set"
         }
         if {$env(PDK_ROOT) eq ""} {
-            copadscan::fail pad "$path: netlist $value needs PDK_ROOT, which is empty"
+            copadscan::fail pad "$path: $key $value needs PDK_ROOT, which is empty"
         }
         set value [string map [list {$PDK_ROOT} $env(PDK_ROOT)] $value]
     }
@@ -72,6 +92,12 @@ proc copadscan::pad::Expand {value path} {
         set value [file join $copadscan::root $value]
     }
     return $value
+}
+
+# What the decks simulate, layout or netlist. A spec made in memory without
+# the key simulates its netlist.
+proc copadscan::pad::simulates {spec} {
+    return [expr {[dict exists $spec simulate] ? [dict get $spec simulate] : "netlist"}]
 }
 
 # Build folder of a pad, and of one corner below it

@@ -17,6 +17,13 @@ namespace eval copadscan::report {
     variable headings {
         cone {pin Pin domain Domain first_rail {First stage rail} related_power_pin related_power_pin}
         substitutions {name Device from From to To w W l L}
+        differences {
+            model Model property Property schematic {Schematic (um)} layout {Layout (um)}
+            found Found reason Reason
+        }
+        layout_substitutions {
+            merged {Merged line} finger Finger model From to To schematic {Schematic device}
+        }
         holds {
             pin Pin a {Run a} b {Run b} hold Hold enable Enable
             inlow_a {IN, pad low, run a (V)} inhigh_a {IN, pad high, run a (V)}
@@ -221,6 +228,9 @@ proc copadscan::report::write {spec} {
     append middle "The pad's hierarchy is read from [dict get $spec netlist] and flattened. "
     append middle "These devices fit no model bin and are replaced by the pad spec:\n\n"
     append middle [Table {*}[Tsv_table [file join $build netlist substitutions.tsv] substitutions]]
+    if {[dict exists $spec layout]} {
+        append middle [Extraction_section $spec $build]
+    }
     append middle "\nThe pins [join [dict get $spec tie] {, }] are tied to VSSA through 1 GOhm, so that every node has a DC path.\n\n"
     append middle "Control cone, with the domain of each pin's first stage and the Liberty's related_power_pin:\n\n"
     append middle [Table {*}[Tsv_table [file join $build netlist cone.tsv] cone]]
@@ -270,6 +280,36 @@ proc copadscan::report::write {spec} {
 }
 
 # Commit and working tree of the Run table of a report
+# The layout extraction that the decks simulate, its comparison with the
+# schematic and the substitutions in it
+proc copadscan::report::Extraction_section {spec build} {
+    set figures [dict create]
+    foreach row [Fields [file join $build netlist extraction.tsv] 2 "an item and its value"] {
+        dict set figures {*}$row
+    }
+    foreach name {magic cached devices capacitors floating_capacitors zero_capacitors compared_devices compared_nets feedback_errors no_such_node merged_groups} {
+        if {![dict exists $figures $name]} {
+            copadscan::fail report "[file join $build netlist extraction.tsv]: no item $name"
+        }
+    }
+    set text "\n### Layout extraction\n\n"
+    append text "The netlist step extracts [dict get $spec layout] with magic [dict get $figures magic], with coupling capacitance and no resistance, and writes it merged to build/[dict get $spec cell]/netlist/extracted.sp. "
+    if {[copadscan::pad::simulates $spec] eq "layout"} {
+        append text "The decks simulate that netlist. "
+    } else {
+        append text "The decks simulate the kit's netlist, as the pad spec's simulate says. "
+    }
+    append text "It holds [dict get $figures devices] devices and [dict get $figures capacitors] capacitors. "
+    append text "[dict get $figures floating_capacitors] capacitors on nodes that touch no device or port and [dict get $figures zero_capacitors] of value 0 were dropped. "
+    append text "magic reported [dict get $figures feedback_errors] feedback errors and ext2spice [dict get $figures no_such_node] 'no such node' warnings. "
+    append text "Each of the [dict get $figures merged_groups] groups of parallel fingers keeps its total W times M in the merged netlist.\n\n"
+    append text "netgen matched the unmerged extraction to the schematic with [dict get $figures compared_devices] devices and [dict get $figures compared_nets] nets on each side, and found these differences, each declared in the pad spec:\n\n"
+    append text [Table {*}[Tsv_table [file join $build netlist differences.tsv] differences]]
+    append text "\nSubstituted lines of the merged extraction, with the finger each stands for and the schematic device that netgen matched to it:\n\n"
+    append text [Table {*}[Tsv_table [file join $build netlist layout_substitutions.tsv] layout_substitutions]]
+    return $text
+}
+
 proc copadscan::report::Run_commit {path} {
     set found [dict create]
     set section ""

@@ -43,12 +43,25 @@ proc copadscan::steps::netlist {spec} {
         file delete -force $out
         return -options $options $message
     }
-    log_time $spec netlist - [expr {([clock milliseconds] - $started) / 1000.0}]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    log_time $spec netlist - $seconds
     lassign $counts devices outputs cone substituted
     puts "netlist: $devices devices, $outputs output FETs, cone [join $cone]"
     foreach entry $substituted {
         puts "netlist: substituted [dict get $entry name]: [dict get $entry from] -> [dict get $entry to] (w=[dict get $entry w] l=[dict get $entry l])"
     }
+    if {[dict exists $spec layout]} {
+        set figures [dict create]
+        foreach row [copadscan::read_table [file join $folder extraction.tsv]] {
+            dict set figures [dict get $row item] [dict get $row value]
+        }
+        puts [format "netlist: layout extracted by magic %s%s, %d devices and %d capacitors kept, %d capacitors on nodes without a device dropped; netgen matched %d devices and %d nets with %d declared property differences; the decks simulate the %s" \
+            [dict get $figures magic] [expr {[dict get $figures cached] ? " (cached)" : ""}] \
+            [dict get $figures devices] [dict get $figures capacitors] [dict get $figures floating_capacitors] \
+            [dict get $figures compared_devices] [dict get $figures compared_nets] [dict get $figures property_differences] \
+            [expr {[copadscan::pad::simulates $spec] eq "layout" ? "extraction" : "netlist"}]]
+    }
+    puts [format "netlist: took %.1f s" $seconds]
 }
 
 # Tables, prepared netlist and hash of the netlist step, written into out
@@ -122,9 +135,140 @@ proc copadscan::steps::Prepare {spec out} {
         lappend substituted $entry
     }
     copadscan::write_table [file join $out substitutions.tsv] {name from to w l} $substituted
-    copadscan::write_file [file join $out $cell.sp] [copadscan::netlist::write $parsed $cell $substitutions]
-    copadscan::write_file [file join $out flat.sha256] [copadscan::netlist::hash $flat]\n
+
+    # Simulated netlist, the schematic's own or the layout's extraction
+    if {[dict exists $spec layout]} {
+        set extracted [Extraction $spec $parsed $out]
+    }
+    if {[copadscan::pad::simulates $spec] eq "layout"} {
+        set simulated [copadscan::netlist::parse $extracted]
+        set simulated_flat [copadscan::netlist::flatten $simulated $cell {}]
+        copadscan::netlist::check_bins $simulated_flat $bins
+        copadscan::write_file [file join $out $cell.sp] [copadscan::netlist::write $simulated $cell {}]
+        copadscan::write_file [file join $out flat.sha256] [copadscan::netlist::hash $simulated_flat]\n
+    } else {
+        copadscan::write_file [file join $out $cell.sp] [copadscan::netlist::write $parsed $cell $substitutions]
+        copadscan::write_file [file join $out flat.sha256] [copadscan::netlist::hash $flat]\n
+    }
     return [list [llength [dict get $flat devices]] [llength $outputs] [dict keys $cone] $substituted]
+}
+
+# Extraction of the pad's layout, its comparison with the schematic and the
+# merged netlist for simulation, out/extracted.sp, whose path it returns. The
+# figures go to out/extraction.tsv, the declared differences with their
+# counts to out/differences.tsv and the matched substitutions to
+# out/layout_substitutions.tsv.
+proc copadscan::steps::Extraction {spec parsed out} {
+    set cell [dict get $spec cell]
+    set folder [file join $out extract]
+    file mkdir $folder
+    set files [copadscan::extract::netlists [dict get $spec layout] [dict get $spec mag_path] $folder]
+    set written [file join $out extracted.sp]
+    set groups [copadscan::extract::check_merge [dict get $files unmerged] [dict get $files merged]]
+
+    # Comparison on every finger
+    set schematic [file join $folder schematic.sp]
+    copadscan::write_file $schematic [copadscan::netlist::write $parsed $cell {}]
+    set declared {}
+    foreach difference [dict get $spec differences] {
+        # A malformed entry goes as it is, for the comparison to name
+        if {![catch {dict size $difference}]} {
+            dict set difference where "[dict get $spec file]: differences"
+        }
+        lappend declared $difference
+    }
+    set comparison [copadscan::compare::run [dict get $files unmerged] $schematic $cell $declared [file join $folder compare]]
+
+    # Simulated netlist
+    set substitutions {}
+    foreach entry [dict get $spec substitute] {
+        if {[dict exists $entry layout]} {
+            lappend substitutions $entry
+        }
+    }
+    set ports [dict get [copadscan::netlist::Lookup $parsed $cell] ports]
+    set simulated [copadscan::extract::simulated [dict get $files merged] $cell $ports $substitutions [dict get $files version]]
+    copadscan::write_file $written [dict get $simulated text]
+    copadscan::write_table [file join $out layout_substitutions.tsv] {merged finger model to schematic} \
+        [Layout_matches $substitutions [dict get $simulated replaced] $files $comparison]
+
+    set rows {}
+    foreach {item value} [list \
+            magic [dict get $files version] \
+            key [dict get $files key] \
+            cached [dict get $files cached] \
+            layout_cells [dict get $files cells] \
+            feedback_errors [dict get $files feedback_errors] \
+            no_such_node [dict get $files no_such_node] \
+            merged_groups $groups \
+            devices [dict get $simulated devices] \
+            capacitors [dict get $simulated capacitors] \
+            floating_capacitors [dict get $simulated floating] \
+            zero_capacitors [dict get $simulated zero] \
+            compared_devices [dict get $comparison devices] \
+            compared_nets [dict get $comparison nets] \
+            property_differences [llength [dict get $comparison differences]]] {
+        lappend rows [dict create item $item value $value]
+    }
+    copadscan::write_table [file join $out extraction.tsv] {item value} $rows
+
+    # Declared differences with the count that netgen reported under each
+    set counts [lrepeat [llength [dict get $spec differences]] 0]
+    foreach difference [dict get $comparison differences] {
+        set index [dict get $difference declaration]
+        lset counts $index [expr {[lindex $counts $index] + 1}]
+    }
+    set rows {}
+    foreach declared [dict get $spec differences] count $counts {
+        lappend rows [dict create model [dict get $declared model] property [dict get $declared property] \
+            schematic [dict get $declared schematic] layout [join [dict get $declared layout] " to "] \
+            found $count reason [dict get $declared reason]]
+    }
+    copadscan::write_table [file join $out differences.tsv] {model property schematic layout found reason} $rows
+    return $written
+}
+
+# Each substituted merged line, the finger of the unmerged extraction with
+# its model and nodes, and the schematic device that the comparison matched
+# to that finger.
+proc copadscan::steps::Layout_matches {substitutions replaced files comparison} {
+    set merged [copadscan::extract::read_subckt [dict get $files merged]]
+    set unmerged [copadscan::extract::read_subckt [dict get $files unmerged]]
+    set fingers [dict create]
+    foreach element [dict get $unmerged elements] {
+        lassign $element number fields
+        set device [copadscan::extract::device $fields [dict get $files unmerged]:$number]
+        if {[dict get $device kind] eq "device"} {
+            dict lappend fingers [list [string tolower [dict get $device model]] [dict get $device nodes]] [lindex $fields 0]
+        }
+    }
+    set schematic [dict create]
+    foreach difference [dict get $comparison differences] {
+        dict set schematic [dict get $difference layout] [dict get $difference schematic]
+    }
+    set rows {}
+    dict for {index names} $replaced {
+        set substitution [lindex $substitutions $index]
+        foreach element [dict get $merged elements] {
+            lassign $element number fields
+            if {[lindex $fields 0] ni $names} {
+                continue
+            }
+            set device [copadscan::extract::device $fields [dict get $files merged]:$number]
+            set group [list [string tolower [dict get $substitution from]] [dict get $device nodes]]
+            set matched [expr {[dict exists $fingers $group] ? [dict get $fingers $group] : {}}]
+            if {[llength $matched] != 1} {
+                copadscan::fail steps "[dict get $files merged]: substituted line [lindex $fields 0] stands for [llength $matched] fingers of [dict get $substitution from] in [dict get $files unmerged], where one was expected"
+            }
+            set finger [lindex $matched 0]
+            # netgen names the pair only where a property differs
+            set label "[dict get $substitution from]:[string range $finger 1 end]"
+            set match [expr {[dict exists $schematic $label] ? [dict get $schematic $label] : "-"}]
+            lappend rows [dict create merged [lindex $fields 0] finger $finger model [dict get $substitution from] \
+                to [dict get $substitution to] schematic $match]
+        }
+    }
+    return $rows
 }
 
 # Inputs of the netlist step
@@ -132,7 +276,11 @@ proc copadscan::steps::Prepare {spec out} {
 # The netlist step records the SHA-256 of the netlist and the pad spec it
 # read, and every later step compares them with the files as they are now.
 proc copadscan::steps::Source_files {spec} {
-    return [list netlist [file normalize [dict get $spec netlist]] pad_spec [file normalize [dict get $spec file]]]
+    set files [list netlist [file normalize [dict get $spec netlist]] pad_spec [file normalize [dict get $spec file]]]
+    if {[copadscan::pad::simulates $spec] eq "layout"} {
+        lappend files layout [file normalize [dict get $spec layout]]
+    }
+    return $files
 }
 
 proc copadscan::steps::Source_digests {files} {

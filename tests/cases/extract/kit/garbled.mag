@@ -1,0 +1,4 @@
+magic
+tech sky130A
+use leaf
+<< end >>

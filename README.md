@@ -1,6 +1,6 @@
 # copadscan
 
-copadscan builds board-level models of sky130 I/O pads from the kit's own transistor netlist. It reads one pad of sky130_fd_io (sky130_fd_io__top_gpiov2 first), finds by ngspice runs which control settings drive, release or clamp the pad, and writes the sensitisation table, the drive modes and, for each drive mode, the [Pulldown], [Pullup], [GND Clamp] and [POWER Clamp] tables of IBIS 4.2, the rising and falling waveforms at three loads, [Ramp] and C_comp at the typ, min and max corners. The IBIS 4.2 writer and the playback bench follow in later steps, and signoff/pending lists every part that is not built yet.
+copadscan builds board-level models of sky130 I/O pads from the kit's own transistor netlist, and checks an extraction of the kit's layout of the same cell against it. It reads one pad of sky130_fd_io (sky130_fd_io__top_gpiov2 first), finds by ngspice runs which control settings drive, release or clamp the pad, and writes the sensitisation table, the drive modes and, for each drive mode, the [Pulldown], [Pullup], [GND Clamp] and [POWER Clamp] tables of IBIS 4.2, the rising and falling waveforms at three loads, [Ramp] and C_comp at the typ, min and max corners. The IBIS 4.2 writer and the playback bench follow in later steps, and signoff/pending lists every part that is not built yet.
 
 Every number comes from our own ngspice runs on the kit's models. The kit's Liberty files are read for operating conditions and polarity references, never copied.
 
@@ -13,7 +13,7 @@ make ibis     # the whole flow on sky130_fd_io__top_gpiov2, every drive mode at 
 make check    # unit tests, the CI sample of the flow, then signoff
 ```
 
-`.ci/run` installs the Debian packages first (tcl, tcllib, make, git, rsync, python3, coreutils, util-linux, gnuplot-nox, patch) and then runs `make check`. The CI sample is the two drive modes that the pad spec's `sample` names (DM = 110 and DM = 100, both with SLOW = 0), at every corner. The netlist step records the SHA-256 of the kit netlist and the pad spec it read, and every later step fails, naming the file and the command to run, when either has changed since. A step removes its earlier outputs when it starts, so a step that fails leaves nothing that a later step or bench could take for a result. One step can be run alone, for example `bin/copadscan sensitise pads/sky130_fd_io__top_gpiov2.tcl --corner tt`, `bin/copadscan iv pads/sky130_fd_io__top_gpiov2.tcl --modes sample` or `bin/copadscan vt pads/sky130_fd_io__top_gpiov2.tcl --modes sample`. The flow writes only under build/. The results go to build/sky130_fd_io__top_gpiov2/, with a short report of the sensitisation table, the I-V and V-t figures and the deck times in its short/ folder. doc/sensitiser.rst, doc/iv.rst and doc/vt.rst describe the steps.
+`.ci/run` installs the Debian packages first (tcl, tcllib, make, git, rsync, python3, coreutils, util-linux, gnuplot-nox, patch) and then runs `make check`. The CI sample is the two drive modes that the pad spec's `sample` names (DM = 110 and DM = 100, both with SLOW = 0), at every corner. The netlist step extracts the pad's layout, compares it with the kit netlist by netgen and writes the netlist that the decks simulate, which the pad spec's `simulate` chooses (doc/extraction.rst). It records the SHA-256 of the kit netlist, the layout's top cell and the pad spec it read, and every later step fails, naming the file and the command to run, when either has changed since. A step removes its earlier outputs when it starts, so a step that fails leaves nothing that a later step or bench could take for a result. One step can be run alone, for example `bin/copadscan sensitise pads/sky130_fd_io__top_gpiov2.tcl --corner tt`, `bin/copadscan iv pads/sky130_fd_io__top_gpiov2.tcl --modes sample` or `bin/copadscan vt pads/sky130_fd_io__top_gpiov2.tcl --modes sample`. The flow writes only under build/. The results go to build/sky130_fd_io__top_gpiov2/, with a short report of the sensitisation table, the I-V and V-t figures and the deck times in its short/ folder. doc/extraction.rst, doc/sensitiser.rst, doc/iv.rst and doc/vt.rst describe the steps.
 
 The committed copies in reports/ are made by `make reports` (`bin/copadscan reports PADSPEC`), which copies the short report of the last run into reports/. It refuses a report whose run was made from a tree with uncommitted changes or from an unknown commit, and one whose commit differs from HEAD in lib/, decks/, pads/ or bin/, so that a committed report always names the clean commit that made it. The usual order is to commit the sources, run `make ibis`, run `make reports` and commit reports/.
 
@@ -23,7 +23,8 @@ The committed copies in reports/ are made by `make reports` (`bin/copadscan repo
 |---|---|
 | tclsh 8.6 with tcltest and tcllib | the flow and its tests |
 | ngspice 45 | every simulation, in batch mode, one thread a run |
-| the sky130A kit in $PDK_ROOT | pad netlist, device models and Liberty files, read in place |
+| the sky130A kit in $PDK_ROOT | pad netlist and layout, device models, Liberty files and the magic and netgen set-ups, read in place |
+| magic 8.3 and netgen 1.5 | the extraction of the pad's layout and its comparison with the schematic |
 | python3 (3.11 or later, for tomllib) | reads the limits of signoff/copadscan.limits.toml for the I-V and V-t steps and one unit test |
 | gnuplot | the report's plots of each I-V table against its sweep and each waveform table against its transient |
 | coreutils and util-linux | sha256sum for cache keys and digests, and setpriv, which ends a step's workers and ngspice runs with the step |
