@@ -97,22 +97,24 @@ failed and ngspice's transient operating point under way. Without
 points, but slowly:
 
 ============================================ =========== ===============
-Decks (CPU seconds)                          Kit netlist Extraction,
+Decks (ngspice seconds)                      Kit netlist Extraction,
                                              with KLU    with Sparse
 ============================================ =========== ===============
-33 hold transients of the sensitiser, 3      850         2474
+33 hold transients of the sensitiser, 3      850         3069
 corners
-one vector sweep at tt, 101 points           47 to 91    224 (205 of it
-                                                         user time)
+18 vector sweeps of the sensitiser, 3        1321        4876
+corners
+one vector sweep at tt, 101 points, alone    47 to 91    224
 the same sweep, capacitors taken out         -           167
 ============================================ =========== ===============
 
 The kit netlist's figures are the deck times of the committed report. The
-extraction's are from the sample flow and single runs of 2026-12-21 on the
+extraction's are from a sample flow and single runs of 2026-12-21 on the
 working tree of this change, with other runs on the machine at the same time.
-At about three times the kit netlist's cost, the CI sample would run past its
-60 minutes on 2 cores, so gpiov2 simulates the kit's netlist until the decks
-are made cheaper on the extraction. signoff/pending holds that item.
+At 3.7 times the kit netlist's cost for the whole sensitiser, the CI sample
+would run far past its 60 minutes on 2 cores, so gpiov2 simulates the kit's
+netlist until the decks are made cheaper on the extraction. signoff/pending
+holds that item.
 
 Checks
 ------
@@ -152,3 +154,20 @@ nwell along the pad's left edge, and one node whose name the extractor could
 not find in the output path. ext2spice's four warnings are merge lines of
 the output path that name subcell nodes which do not exist, and netgen finds
 no open net after them.
+
+The sensitiser, run on the extraction at every corner in the same sample
+flow, found the same twelve drive modes as on the kit's netlist, with no
+polarity, mode or input mismatch. The strong drivers' typical strengths
+moved as follows (Ohm):
+
+====== ============== ============== ================ ================
+Corner R_up, netlist  R_up, layout   R_down, netlist  R_down, layout
+====== ============== ============== ================ ================
+tt     55.86          60.02          23.61            22.91
+ss     73.41          78.87          31.56            30.65
+ff     32.12          34.08          15.89            15.44
+====== ============== ============== ================ ================
+
+The pull-up is about 7% weaker on the extraction and the pull-down about 3%
+stronger. The I-V and V-t steps were not run on the extraction.
+

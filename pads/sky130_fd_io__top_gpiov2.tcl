@@ -21,7 +21,7 @@ mag_path {
 
 # The decks simulate the kit's netlist still. On the extraction, KLU's
 # operating points fail in the sensitiser's vector sweeps and the Sparse
-# solver takes about three times as long, more than CI's 2-core budget holds.
+# solver takes 3.7 times as long, more than CI's 2-core budget holds.
 simulate netlist
 
 # The receiver's gate-grounded clamp (w=5.4, l=0.6, 5.57 um wide in the
