@@ -6,11 +6,11 @@ This report was written by `bin/copadscan report` from the files of the last run
 
 | Item | Value |
 |---|---|
-| Commit | 060217ae206b8625ff024e18c445505cc4309b4a |
+| Commit | ba0f7febcd0b4542b7b15092a588bf18bde8e430 |
 | Working tree | clean |
-| Date | 2026-12-21 11:25 UTC |
+| Date | 2026-12-21 13:07 UTC |
 | Corners | tt, ss, ff |
-| Cores | 8 |
+| Cores | 2 |
 | ngspice | ngspice-45 : Circuit level simulation program |
 
 | Column | Process | Liberty condition |
@@ -27,10 +27,10 @@ Each line is the last run of that step. A run that found every deck in the cache
 
 | Step | Corners | Seconds | Ended (UTC) |
 |---|---|---|---|
-| netlist | - | 4.4 | 2026-12-21T11:24:23Z |
-| sensitise | tt,ss,ff | 17.6 | 2026-12-21T11:24:40Z |
-| iv | tt,ss,ff | 34.8 | 2026-12-21T11:25:17Z |
-| vt | tt,ss,ff | 13.8 | 2026-12-21T11:25:31Z |
+| netlist | - | 10.8 | 2026-12-21T13:06:31Z |
+| sensitise | tt,ss,ff | 17.9 | 2026-12-21T13:06:49Z |
+| iv | tt,ss,ff | 36.4 | 2026-12-21T13:07:27Z |
+| vt | tt,ss,ff | 16.5 | 2026-12-21T13:07:44Z |
 
 ## Netlist
 
@@ -40,6 +40,27 @@ The pad's hierarchy is read from /opt/pdk/sky130A/libs.ref/sky130_fd_io/spice/sk
 |---|---|---|---|---|
 | Xipath_q0/XI120/Xggnfet6_q0/XI1 | sky130_fd_pr__esd_nfet_g5v0d10v5 | sky130_fd_pr__nfet_g5v0d10v5 | 5.4 | 0.6 |
 | Xipath_q0/XI120/Xggnfet1_q0/XI1 | sky130_fd_pr__esd_nfet_g5v0d10v5 | sky130_fd_pr__nfet_g5v0d10v5 | 5.4 | 0.6 |
+
+### Layout extraction
+
+The netlist step extracts /opt/pdk/sky130A/libs.ref/sky130_fd_io/mag/sky130_fd_io__top_gpiov2.mag with magic 8.3.629, with coupling capacitance and no resistance, and writes it merged to build/sky130_fd_io__top_gpiov2/netlist/extracted.sp. The decks simulate the kit's netlist, as the pad spec's simulate says. It holds 1208 devices and 7163 capacitors. 125 capacitors on nodes that touch no device or port and 3552 of value 0 were dropped. magic reported 15 feedback errors and ext2spice 4 'no such node' warnings. Each of the 1205 groups of parallel fingers keeps its total W times M in the merged netlist.
+
+netgen matched the unmerged extraction to the schematic with 1200 devices and 726 nets on each side, and found these differences, each declared in the pad spec:
+
+| Model | Property | Schematic (um) | Layout (um) | Found | Reason |
+|---|---|---|---|---|---|
+| sky130_fd_pr__esd_nfet_g5v0d10v5 | w | 5.4 | 5.57 to 5.57 | 2 | the receiver clamps are drawn 5.57 um wide |
+| sky130_fd_pr__res_generic_m2 | w | 0.26 | 0.65 to 0.65 | 72 | the option tokens of the strong drivers' legs are drawn on 0.65 um of metal 2 |
+| sky130_fd_pr__res_generic_m1 | w | 0.66 | 0.23 to 2.5 | 112 | the metal 1 option tokens of the level shifters and predrivers are drawn 0.23 to 2.5 um wide |
+| sky130_fd_pr__res_generic_m1 | w | 1 | 0.23 to 0.23 | 3 | the shorts of the hold-disable block are drawn on 0.23 um of metal 1 |
+| sky130_fd_pr__res_generic_m1 | l | 1 | 0.01 to 0.025 | 3 | the shorts of the hold-disable block are 0.01 to 0.025 um long in the layout, 1 um in the schematic |
+
+Substituted lines of the merged extraction, with the finger each stands for and the schematic device that netgen matched to it:
+
+| Merged line | Finger | From | To | Schematic device |
+|---|---|---|---|---|
+| X552 | X1066 | sky130_fd_pr__esd_nfet_g5v0d10v5 | sky130_fd_pr__nfet_g5v0d10v5 | sky130_fd_io__gpiov2_ipath:ipath_q0/sky130_fd_io__gpio_ovtv2_buf_localesd:I120/sky130_fd_io__signal_5_sym_hv_local_5term:ggnfet1_q0/sky130_fd_pr__esd_nfet_g5v0d10v5:I1 |
+| X553 | X1067 | sky130_fd_pr__esd_nfet_g5v0d10v5 | sky130_fd_pr__nfet_g5v0d10v5 | sky130_fd_io__gpiov2_ipath:ipath_q0/sky130_fd_io__gpio_ovtv2_buf_localesd:I120/sky130_fd_io__signal_5_sym_hv_local_5term:ggnfet6_q0/sky130_fd_pr__esd_nfet_g5v0d10v5:I1 |
 
 The pins AMUXBUS_A, AMUXBUS_B, PAD_A_ESD_0_H, PAD_A_ESD_1_H, PAD_A_NOESD_H are tied to VSSA through 1 GOhm, so that every node has a DC path.
 
@@ -334,7 +355,7 @@ The ngspice seconds of each corner's I-V decks, as measured when they ran:
 | ss | 24 | 2722.1 |
 | ff | 24 | 5843.5 |
 
-The last I-V step ran at tt, ss, ff and took 34.8 s of wall time, ending at 2026-12-21T11:25:17Z. A step that finds every deck in the cache takes seconds.
+The last I-V step ran at tt, ss, ff and took 36.4 s of wall time, ending at 2026-12-21T13:07:27Z. A step that finds every deck in the cache takes seconds.
 
 ## V-t tables
 
@@ -608,4 +629,4 @@ Plots of each table's rows against its transients, with the table's length:
 
 ### V-t step time
 
-The last V-t step ran at tt, ss, ff and took 13.8 s of wall time, ending at 2026-12-21T11:25:31Z. Each transient's ngspice seconds are in the tables above, with its .op runs.
+The last V-t step ran at tt, ss, ff and took 16.5 s of wall time, ending at 2026-12-21T13:07:44Z. Each transient's ngspice seconds are in the tables above, with its .op runs.
