@@ -171,3 +171,28 @@ ff     32.12          34.08          15.89            15.44
 The pull-up is about 7% weaker on the extraction and the pull-down about 3%
 stronger. The I-V and V-t steps were not run on the extraction.
 
+Kit timing
+----------
+
+doc/probes/kit_timing.tcl runs our transistor decks on the extraction against
+the OUT to PAD tables of the kit's tt Liberty, at the smallest input
+transition and every load index: DM = 110 on its combinational arc (rise and
+fall) and DM = 100 on its three_state_enable_fall arc, each transient a
+capacitor at PAD. Its run of 2026-12-21 on the sample build of the extraction
+above (42 decks, output in doc/probes/kit_timing.out) gave:
+
+=============================== ============= ============= ============
+Load                            DM = 110      DM = 100      Both modes
+=============================== ============= ============= ============
+the table's index               6.6%          9.9%          7.8%
+the index less PAD's 1.117 pF   2.5%          3.8%          3.3%
+=============================== ============= ============= ============
+
+Each figure is the median absolute error over delays and transitions (28
+points for DM = 110, 14 for DM = 100). The load indices start at 1.127 pF,
+which suggests that they hold PAD's own pin capacitance, 1.117 pF, which the
+extraction models already. We have not settled which reading the kit means.
+The worst points are the fall transitions at the smallest loads, +29.3% at
+the index and +17.9% with the pin capacitance taken off. This is a
+measurement ahead of the playback bench, not a gate.
+
