@@ -273,11 +273,12 @@ proc copadscan::steps::Layout_matches {substitutions replaced files comparison} 
 
 # Inputs of the netlist step
 
-# The netlist step records the SHA-256 of the netlist and the pad spec it
-# read, and every later step compares them with the files as they are now.
+# The netlist step records the SHA-256 of the netlist, the layout's top cell
+# and the pad spec it read, and every later step compares them with the
+# files as they are now.
 proc copadscan::steps::Source_files {spec} {
     set files [list netlist [file normalize [dict get $spec netlist]] pad_spec [file normalize [dict get $spec file]]]
-    if {[copadscan::pad::simulates $spec] eq "layout"} {
+    if {[dict exists $spec layout]} {
         lappend files layout [file normalize [dict get $spec layout]]
     }
     return $files
