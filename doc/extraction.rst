@@ -89,12 +89,12 @@ Solver and time
 ---------------
 
 The decks of the sensitiser and the I-V step use KLU, which on the kit's
-netlist is fast. On the extraction its operating points fail. A tt vector
-sweep of the sensitiser, run with the extraction, was still in its first
-point after 8 minutes, with dynamic gmin, true gmin and source stepping
-failed and ngspice's transient operating point under way. Without
-``noopiter`` it failed the same way. The Sparse solver solves those operating
-points, but slowly:
+netlist is fast. On the extraction its operating points fail. One tt vector
+sweep deck of the sensitiser, run alone with KLU on the extraction, was
+stopped by a 15-minute limit in its first point, with dynamic gmin, true gmin
+and source stepping failed and ngspice's transient operating point under
+way. Without ``noopiter``, and with the capacitors taken out, it ended the
+same way. The Sparse solver solves those operating points, but slowly:
 
 ============================================ =========== ===============
 Decks (ngspice seconds)                      Kit netlist Extraction,
