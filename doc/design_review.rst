@@ -311,7 +311,7 @@ Review of the layout extraction
 
 The plan moves the flow from the kit's netlist to an extraction of the kit's
 layout, and one more review read that plan. Its four cases and what covers
-each are below.
+each are below, with X5, found later against the kit's tables.
 
 .. list-table::
    :header-rows: 1
@@ -365,3 +365,9 @@ each are below.
        reads, magic's version and the script.
      - tests/extract.test extract-2.1, 2.2 and 3.5, and the netlist step's
        time line in the CI log.
+   * - X5
+     - high
+     - gpiov2's tables from the kit's netlist miss the kit median's 25% for a
+       plain netlist, being 25 to 27% off at tt.
+     - The decks are to simulate the extraction.
+     - Not built yet. design:part:playback stands on signoff/pending.

@@ -85,6 +85,13 @@ bench exists. ``simulate netlist`` keeps the kit's netlist as the simulated
 circuit, with the bound of 25% for a plain netlist, and the netlist step still
 extracts and compares the layout where one is given.
 
+gpiov2's own netlist misses that bound. It is 25 to 27% off the kit's tables
+at tt, with the load index taken less PAD's pin capacitance, in the two probes
+of DM = 110 (OUT to PAD, 16 to 24 points) that "copadscan architecture" gives
+under "Playback bench". The tables that gpiov2 writes with ``simulate
+netlist`` therefore fail the kit median until the decks simulate the
+extraction.
+
 Solver and time
 ---------------
 
