@@ -367,7 +367,7 @@ each are below, with X5, found later against the kit's tables.
        time line in the CI log.
    * - X5
      - high
-     - gpiov2's tables from the kit's netlist miss the kit median's 25% for a
-       plain netlist, being 25 to 27% off at tt.
+     - gpiov2's tables from the kit's netlist miss the kit median's bound for
+       a plain netlist ("Layout extraction", section "Choosing the netlist").
      - The decks are to simulate the extraction.
      - Not built yet. design:part:playback stands on signoff/pending.
